@@ -1,0 +1,83 @@
+# epiguard_decks: builds the library from source into build/, in the order of the data
+# flow (gds, lef, extract, lib, verilog), and checks it.
+#   make          installs the venv if missing, builds every view, prints the cell table
+#   make check    pytest, then `signoff run signoff/epiguard.toml`; fails if either fails
+#   make release  copies the rebuilt views into lef/, lib/ and verilog/ for committing
+
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+VENV    := .venv
+PY      := $(VENV)/bin/python
+JOBS    ?= $(shell nproc)
+# Cells whose PCell exists; the library's other cells stand in signoff/pending.
+CELLS   := ep_maj3_1
+CORNERS := tt ss
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEFS      := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS      := $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+PCELLS    := $(wildcard cells/pcells/*.py) cells/epiguard_lib.py cells/make_gds.py
+
+.PHONY: all venv gds lef extract lib verilog table check test signoff release clean
+all: venv gds lef extract lib verilog table
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gds: $(GDS)
+build/gds/%.gds: cells/$$*/$$*.py $(PCELLS)
+	@mkdir -p $(@D)
+	klayout -zz -r cells/make_gds.py -rd cell=$* -rd out=$@
+
+lef: $(LEFS)
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py | venv
+	@mkdir -p $(@D)
+	$(PY) -m epiguard.lef --gds $< --cell $* --schematic cells/$*/$*.spice --out $@
+
+extract: $(EXTRACTED)
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/epiguard.toml
+	signoff extract signoff/epiguard.toml $*
+
+lib: $(LIBS)
+# One library a corner, every built cell in it.
+define LIB_RULE
+build/lib/$(1)/epiguard_$(1).lib: $$(EXTRACTED) $$(GDS) $$(wildcard characterize/*.py) characterize/cells.toml signoff/epiguard.limits.toml | venv
+	$$(PY) -m characterize lib --corner $(1) --cells $$(CELLS) --netlists build/extracted --gds build/gds \
+	    --out $$@ --work build/char/$(1) --jobs $$(JOBS)
+endef
+$(foreach c,$(CORNERS),$(eval $(call LIB_RULE,$(c))))
+
+verilog: $(VERILOG)
+build/verilog/%.v: build/lib/tt/epiguard_tt.lib cells/$$*/$$*.v $(wildcard characterize/*.py) | venv
+	$(PY) -m characterize verilog --lib $< --cells $* --src cells --out build/verilog
+
+table: $(GDS) | venv
+	@$(PY) -m epiguard.area --gds-dir build/gds --cells $(CELLS)
+
+# Views that signoff reads are committed copies; [[rebuilt]] holds them equal to build/.
+release: lef lib verilog
+	cp $(LEFS) lef/
+	cp $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib) lib/
+	cp $(VERILOG) verilog/
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: gds lef extract lib verilog
+	signoff run signoff/epiguard.toml
+
+# Both run even when the first fails, so that one CI run shows both verdicts.
+check: all
+	@rc=0; $(MAKE) test || rc=1; $(MAKE) signoff || rc=1; exit $$rc
+
+clean:
+	rm -rf build

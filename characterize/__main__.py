@@ -1,0 +1,117 @@
+"""The characteriser's command line.
+
+    python -m characterize lib --corner tt --cells ep_maj3_1 --netlists build/extracted --gds build/gds \\
+        --out build/lib/tt/epiguard_tt.lib --work build/char/tt --jobs N
+    python -m characterize verilog --lib build/lib/tt/epiguard_tt.lib --cells ep_maj3_1 --src cells --out build/verilog
+    python -m characterize bench --netlists build/extracted --work build/bench
+
+Any input it cannot use ends it with a message on stderr and exit status 1."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import bench, combinational, corners, describe, layout, liberty, netlist, verilog
+from .errors import CharacteriseError
+
+
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def names(values):
+    found = [name for value in values for name in value.replace(",", " ").split()]
+    if not found:
+        raise CharacteriseError("name at least one cell with --cells")
+    return found
+
+
+def lib(args):
+    started = time.monotonic()
+    corner = corners.read(args.limits, args.corner)
+    corners.kit_root()
+    cells = [describe.load(name, args.descriptions) for name in names(args.cells)]
+    prepared = []
+    for cell in cells:  # every input is checked before the first run
+        if cell.kind != "combinational":
+            raise CharacteriseError(f"{cell.name} is a {cell.kind}: the characteriser builds only combinational cells so far")
+        found = netlist.read(Path(args.netlists) / f"{cell.name}.spice", cell)
+        area = layout.area_um2(Path(args.gds) / f"{cell.name}.gds", cell.name)
+        prepared.append((cell, found, area))
+    work, results = Path(args.work), []
+    for cell, found, area in prepared:
+        result = combinational.characterise(cell, found, corner, area, work, args.jobs)
+        (work / cell.name / "measured.json").write_text(json.dumps(result.measured, indent=1, sort_keys=True) + "\n")
+        results.append(result)
+    library = args.library or f"epiguard_{corner.name}"
+    liberty.write(Path(args.out), library, results, Path(args.netlists).as_posix() + "/CELL.spice")
+    print(f"wrote {args.out}: {', '.join(cell.name for cell in cells)} at {corner.name} ({corner.conditions}) "
+          f"in {time.monotonic() - started:.1f} s with --jobs {args.jobs}")
+
+
+def write_verilog(args):
+    for name in names(args.cells):
+        target = verilog.write(args.lib, name, Path(args.src) / name / f"{name}.v", args.out)
+        print(f"wrote {target}")
+
+
+def run_bench(args):
+    if args.write_deck:
+        print(f"wrote {bench.write_deck(Path(args.deck))}")
+        return
+    if not args.netlists or not args.work:
+        raise CharacteriseError("bench needs --netlists and --work (or --write-deck)")
+    print(bench.run(Path(args.deck), Path(args.netlists), Path(args.work)), end="")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m characterize", description=__doc__.split("\n")[0])
+    commands = top.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("lib", help="characterise cells at a corner and write a whole Liberty library")
+    one.add_argument("--corner", required=True, help="a [[corner]] name of the limits file")
+    one.add_argument("--cells", required=True, nargs="+")
+    one.add_argument("--netlists", required=True, help="folder of CELL.spice, from signoff extract")
+    one.add_argument("--gds", required=True, help="folder of CELL.gds, for the area")
+    one.add_argument("--out", required=True, help="the Liberty file to write")
+    one.add_argument("--work", required=True, help="folder for the runs")
+    one.add_argument("--jobs", type=int, default=cores(), help="ngspice runs side by side (default: the cores there are)")
+    one.add_argument("--limits", default="signoff/epiguard.limits.toml")
+    one.add_argument("--descriptions", default=str(describe.DESCRIPTIONS))
+    one.add_argument("--library", help="the library's name (default epiguard_CORNER)")
+    one.set_defaults(run=lib)
+    two = commands.add_parser("verilog", help="write Verilog models with specify delays from a Liberty file")
+    two.add_argument("--lib", required=True)
+    two.add_argument("--cells", required=True, nargs="+")
+    two.add_argument("--src", required=True, help="folder of CELL/CELL.v")
+    two.add_argument("--out", required=True)
+    two.set_defaults(run=write_verilog)
+    three = commands.add_parser("bench", help="run the ep_maj3_1 against kit voter bench")
+    three.add_argument("--netlists", help="folder of ep_maj3_1.spice")
+    three.add_argument("--work", help="folder for the run")
+    three.add_argument("--deck", default=str(bench.DECK))
+    three.add_argument("--write-deck", action="store_true", help="write the deck afresh, and run nothing")
+    three.set_defaults(run=run_bench)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if getattr(args, "jobs", 1) < 1:
+        print("characterize: error: --jobs is at least 1", file=sys.stderr)
+        return 1
+    try:
+        args.run(args)
+    except CharacteriseError as error:
+        print(f"characterize: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

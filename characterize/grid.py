@@ -1,0 +1,23 @@
+"""The kit's table grids and measurement conventions, which our libraries keep.
+
+The index values are those of the kit's TIMING_DELAY_7x7ds1 and POWER_7x7ds1 templates in
+$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, which its _1
+combinational cells use (tests/test_characterize.py reads the kit's file and compares)."""
+
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+
+# Liberty thresholds in percent of the swing, and the slew derate, as the kit's libraries state them.
+INPUT_PCT = 50
+OUTPUT_PCT = 50
+SLEW_LOWER_PCT = 20
+SLEW_UPPER_PCT = 80
+SLEW_DERATE = 1.0
+
+
+def ramp_s(slew_s):
+    """How long a straight rail-to-rail input ramp lasts whose table slew (slew_lower to slew_upper,
+    divided by slew_derate_from_library) is slew_s."""
+    return slew_s * SLEW_DERATE / ((SLEW_UPPER_PCT - SLEW_LOWER_PCT) / 100)

@@ -1,0 +1,69 @@
+Results
+=======
+
+ep_maj3_1 against the kit voter
+-------------------------------
+
+The smallest majority voter made of kit gates is sg13g2_nand2_1 on A and B plus sg13g2_a22oi_1 on
+A_N, B_N, C_N and the nand's output: X = !(A_N·B_N + C_N·!(A·B)), with the complements taken from
+a flip-flop's Q_N. The bench characterize/benches/maj3_vs_kit_voter.sp is a plain ngspice deck. It
+drives ep_maj3_1 and the kit voter in the same run at tt (typ_1p20V_25C: mos_tt, 1.2 V, 25 C). Both
+see the same ideal input edges: straight ramps of A, B and C and their complements, which cross
+50% at the same instant. Each output carries 0.0234 pF, the load of the Liberty grid nearest a
+fanout of four of _1 inputs. The inputs walk through every input edge that moves the output: each
+of A, B and C rises and falls once with each of its two sensitising side states, 12 edges. Each
+input slew has its own copy of both voters. The figure is the worst 50%-to-50% delay from the
+moving input to X over those 12 edges. ep_maj3_1 is its extracted netlist; the kit's cells come
+from libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice by ``.include``, through the kit's
+.spiceinit.
+
+Command (ep_maj3_1 as build/extracted/ep_maj3_1.spice held it on the day of the run)::
+
+    .venv/bin/python -m characterize bench --netlists build/extracted --work /tmp/epiguard_char_dev/bench_ext
+
+====================  ===============  ===============  ==================================
+input slew (20-80%)   ep_maj3_1 worst  kit voter worst  worst edge
+====================  ===============  ===============  ==================================
+18.6 ps               155.8 ps         202.9 ps         ep_maj3_1: B falls with A=0 C=1;
+                                                        kit voter: B rises with A=0 C=1
+96.6 ps               181.8 ps         231.5 ps         the same edges
+====================  ===============  ===============  ==================================
+
+ep_maj3_1 is 47 ps (23%) faster at 18.6 ps and 50 ps (21%) faster at 96.6 ps. Its worst edges
+agree with its own Liberty library at the same points (cell_fall of B to X in epiguard_tt is
+155.8 ps and 181.8 ps at 0.0186 ns and 0.0966 ns, 0.0234 pF; see "Characterisation time" for the
+command). The kit voter's worst edge is a rise of X through the two series PMOS of sg13g2_a22oi_1.
+By LEF, ep_maj3_1 is 3.84 x 3.78 um (14.52 um², build/lef/ep_maj3_1.lef) and the kit voter is
+7.2576 + 10.8864 = 18.14 um² (the kit's sg13g2_stdcell.lef).
+
+The bench walks from one side state to the next, so an edge's floating inner nodes hold what the
+previous edges left; the characteriser instead starts every edge from its DC operating point, as
+signoff does. For ep_maj3_1 both give the same worst delays here.
+
+Characterisation time
+---------------------
+
+Wall time of characterising ep_maj3_1 on this machine (8 cores, of which a run may use 3), from
+build/extracted/ep_maj3_1.spice and build/gds/ep_maj3_1.gds, measured with ``/usr/bin/time``. Each
+corner is 8 ngspice runs: one transient per input slew of the grid (7) and one DC run for leakage.
+Each transient holds 84 copies of the cell (12 input edges, each from its own DC operating point,
+times 7 loads), and the first also 12 copies on the lightest load for pin capacitance.
+
+Command, with CORNER tt or ss and N the jobs (the outputs went to a scratch folder)::
+
+    .venv/bin/python -m characterize lib --corner CORNER --cells ep_maj3_1 --netlists build/extracted \
+        --gds build/gds --out /tmp/epiguard_char_dev/timing/a/jN/lib/CORNER/epiguard_CORNER.lib \
+        --work /tmp/epiguard_char_dev/timing/a/jN/char/CORNER --jobs N
+
+======  ========  =========  ===========
+corner  --jobs N  wall time  CPU (user)
+======  ========  =========  ===========
+tt      3         21.7 s     52.5 s
+ss      3         21.6 s     51.6 s
+tt      2         32.2 s     56.6 s
+ss      2         30.7 s     55.1 s
+======  ========  =========  ===========
+
+A repeat of the tt run with --jobs 3 took 23.2 s and wrote a file identical to the first, as did
+the run with --jobs 2. About 3 s of each transient's 7 to 8 s is ngspice expanding the 84 to 96
+copies of the kit's transistor subcircuits.

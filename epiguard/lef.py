@@ -1,0 +1,510 @@
+"""LEF 5.8 abstract of one epiguard row cell, written from the cell's GDS and its schematic.
+
+Reads a flat GDS with klayout.db: the boundary 189/4 gives SIZE (origin at its lower
+left), Metal1..Metal5 (drawing /0 and pin /2, merged) give the shapes, and the labels on
+each metal's text layer (/25) name the nets. A pin is all metal connected to its labelled
+shape, through each layer and through Via1..Via4. Every other metal shape goes under OBS.
+The ports, their order and their directions come from the .subckt of the schematic:
+a port that reaches only gates is an INPUT, one that reaches only sources and drains is an
+OUTPUT, VDD and VSS are the rails. ANTENNAGATEAREA is the schematic's sum of W x L x m on
+the port's gates; ANTENNADIFFAREA is the GDS's Activ outside GatPoly that a Cont joins to
+the pin's Metal1, as the kit's LEF gives them. SITE CoreSite is not defined here: the kit
+defines it in sg13g2_stdcell.lef (not in sg13g2_tech.lef), which the flow reads first.
+
+    python -m epiguard.lef --gds build/gds/ep_maj3_1.gds --cell ep_maj3_1 \\
+        --schematic cells/ep_maj3_1/ep_maj3_1.spice --out build/lef/ep_maj3_1.lef
+
+Exit 0 when the LEF is written; 2 with a message on stderr when it cannot be.
+"""
+
+import argparse
+import os
+import re
+import sys
+from decimal import Decimal
+
+import klayout.db as db
+
+from epiguard import gdsio
+
+# Metal layers by the kit's names and GDS numbers; VIAS[i] joins METALS[i] and METALS[i + 1].
+METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67))
+VIAS = (("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66))
+DRAWING, PIN, LABEL = 0, 2, 25
+BOUNDARY = (189, 4)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+
+SITE = "CoreSite"
+RAIL_HALF_WIDTH_UM = Decimal("0.22")  # rails are 0.44 um wide, centred on y = 0 and y = height
+RAILS = {"VDD": "POWER", "VSS": "GROUND"}
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+
+
+class LefError(Exception):
+    """An input that the LEF cannot be written from; the message says which and why."""
+
+
+# ---------------------------------------------------------------- schematic
+
+_SUFFIXES = (("meg", 6), ("f", -15), ("p", -12), ("n", -9), ("u", -6), ("m", -3),
+             ("k", 3), ("g", 9), ("t", 12))
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix (0.64u, 130.00n, 1e-6) as a Decimal."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value, suffix = Decimal(match.group(1)), match.group(2)
+    if not suffix:
+        return value
+    for name, exponent in _SUFFIXES:
+        if suffix.startswith(name):
+            return value.scaleb(exponent)
+    raise ValueError(f"not a SPICE number: {text!r}")
+
+
+class Subckt:
+    """One .subckt: its name, its ports in order and its element lines as token lists."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.elements = []
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if lines:
+                lines[-1] += " " + stripped[1:]
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def read_spice(path):
+    """Every .subckt of a SPICE or CDL file, keyed by its lower-case name."""
+    if not os.path.isfile(path):
+        raise LefError(f"schematic {path} does not exist")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+    subckts = {}
+    current = None
+    for line in _logical_lines(text):
+        line = re.sub(r"\s*=\s*", "=", line)
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if len(tokens) < 2:
+                raise LefError(f"{path}: .subckt line without a name: {line!r}")
+            ports = [t for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
+            current = Subckt(tokens[1], ports)
+            subckts[tokens[1].lower()] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("."):
+            current.elements.append(tokens)
+    return subckts
+
+
+def _params(tokens):
+    params = {}
+    for token in tokens:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            params[key.lower()] = value
+    return params
+
+
+def flat_devices(subckts, cell, path="schematic"):
+    """The MOS devices of `cell`, flattened through the subcircuits the file defines.
+
+    Each device is (model, drain, gate, source, bulk, w_um, l_um, m). Nets inside
+    instances get the instance path as a prefix; the cell's ports keep their names.
+    """
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise LefError(f"{path} has no .subckt {cell}")
+    devices = []
+
+    def walk(sub, netmap, prefix, mult, depth):
+        if depth > 32:
+            raise LefError(f"{path}: subcircuits nest deeper than 32 levels below {cell}")
+        for tokens in sub.elements:
+            name = tokens[0]
+            kind = name[0].lower()
+            if kind not in "xm":
+                continue
+            positional = [t for t in tokens[1:] if "=" not in t]
+            params = _params(tokens[1:])
+            if not positional:
+                raise LefError(f"{path}: element {name} in {sub.name} has no nodes")
+            model = positional[-1]
+            nodes = positional[:-1]
+            mult_here = mult * spice_value(params.get("m", "1"))
+            if model.lower() in MOS_MODELS:
+                if len(nodes) != 4:
+                    raise LefError(f"{path}: device {name} in {sub.name} has {len(nodes)} nodes, "
+                                   f"a MOS needs 4 (d g s b)")
+                try:
+                    w_um = spice_value(params["w"]).scaleb(6)
+                    l_um = spice_value(params["l"]).scaleb(6)
+                except KeyError as missing:
+                    raise LefError(f"{path}: device {name} in {sub.name} has no {missing.args[0]}=") from None
+                except ValueError as bad:
+                    raise LefError(f"{path}: device {name} in {sub.name}: {bad}") from None
+                mapped = [netmap.get(n, prefix + n) for n in nodes]
+                devices.append((model.lower(), *mapped, w_um, l_um, mult_here))
+            elif kind == "x":
+                child = subckts.get(model.lower())
+                if child is None:
+                    raise LefError(f"{path}: instance {name} in {sub.name} is of {model}, which is neither "
+                                   f"a MOS ({', '.join(MOS_MODELS)}) nor a .subckt of the file")
+                if len(nodes) != len(child.ports):
+                    raise LefError(f"{path}: instance {name} in {sub.name} has {len(nodes)} nodes, "
+                                   f"{child.name} has {len(child.ports)} ports")
+                childmap = {port: netmap.get(node, prefix + node) for port, node in zip(child.ports, nodes)}
+                walk(child, childmap, f"{prefix}{name}/", mult_here, depth + 1)
+            else:
+                raise LefError(f"{path}: device {name} in {sub.name} has model {model}, not a MOS of the kit "
+                               f"({', '.join(MOS_MODELS)})")
+
+    walk(top, {port: port for port in top.ports}, "", Decimal(1), 0)
+    return top.ports, devices
+
+
+def port_directions(ports, devices, overrides, path="schematic"):
+    """Direction, USE and gate area (um2) of each port, from how the devices use it."""
+    result = {}
+    for port in ports:
+        if port in RAILS:
+            result[port] = ("INOUT", RAILS[port], Decimal(0))
+            continue
+        gates = [d for d in devices if d[2] == port]
+        channels = [d for d in devices if port in (d[1], d[3])]
+        gate_area = sum((d[5] * d[6] * d[7] for d in gates), Decimal(0))
+        if port in overrides:
+            direction = overrides[port]
+        elif gates and not channels:
+            direction = "INPUT"
+        elif channels and not gates:
+            direction = "OUTPUT"
+        elif gates and channels:
+            raise LefError(f"cannot decide the direction of port {port}: in {path} it reaches "
+                           f"{len(gates)} gate(s) and {len(channels)} source/drain(s); "
+                           f"give --direction {port}=INPUT|OUTPUT|INOUT")
+        else:
+            raise LefError(f"cannot decide the direction of port {port}: in {path} it reaches no "
+                           f"gate, source or drain; give --direction {port}=INPUT|OUTPUT|INOUT")
+        result[port] = (direction, "SIGNAL", gate_area)
+    return result
+
+
+# ---------------------------------------------------------------- layout
+
+def read_cell(gds, cell_name):
+    return gdsio.read_cell(gds, cell_name, LefError)
+
+
+def region(layout, cell, layer, datatype):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def labels(layout, cell, layer):
+    """(text, x, y) of each label on the layer's text datatype in the top cell, in dbu."""
+    index = layout.find_layer(layer, LABEL)
+    if index is None:
+        return []
+    found = []
+    for shape in cell.shapes(index).each(db.Shapes.STexts):
+        text = shape.text
+        found.append((text.string, text.x, text.y))
+    return sorted(found)
+
+
+def boundary_box(layout, cell, gds):
+    boundary = region(layout, cell, *BOUNDARY).merged()
+    if boundary.is_empty():
+        raise LefError(f"{gds}: cell {cell.name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    if boundary.count() != 1 or not boundary.is_box():
+        raise LefError(f"{gds}: the boundary of {cell.name} on {BOUNDARY[0]}/{BOUNDARY[1]} is not one rectangle")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{gds}: the boundary of {cell.name} has its lower left at "
+                       f"({box.left}, {box.bottom}) dbu, not at the origin")
+    return box
+
+
+class _Union:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, key):
+        self.parent.setdefault(key, key)
+        while self.parent[key] != key:
+            self.parent[key] = self.parent[self.parent[key]]
+            key = self.parent[key]
+        return key
+
+    def join(self, a, b):
+        ra, rb = self.find(a), self.find(b)
+        if ra != rb:
+            self.parent[max(ra, rb)] = min(ra, rb)
+
+
+def _polygon_key(polygon):
+    box = polygon.bbox()
+    return (box.left, box.bottom, box.right, box.top, str(polygon))
+
+
+class Abstract:
+    """The figures of one cell's LEF, found from the GDS and the schematic."""
+
+    def __init__(self, gds, cell_name, schematic, overrides=None):
+        self.cell_name = cell_name
+        self.gds = gds
+        self.schematic = schematic
+        overrides = dict(overrides or {})
+        subckts = read_spice(schematic)
+        self.ports, devices = flat_devices(subckts, cell_name, schematic)
+        unknown = sorted(set(overrides) - set(self.ports))
+        if unknown:
+            raise LefError(f"--direction names {', '.join(unknown)}, not a port of {cell_name} in {schematic}")
+        self.directions = port_directions(self.ports, devices, overrides, schematic)
+        missing_rails = [r for r in RAILS if r not in self.ports]
+        if missing_rails:
+            raise LefError(f"{schematic}: {cell_name} has no port {' or '.join(missing_rails)}; a row cell needs both rails")
+
+        self.layout, self.cell = read_cell(gds, cell_name)
+        self.dbu = Decimal(repr(self.layout.dbu))
+        self.box = boundary_box(self.layout, self.cell, gds)
+        self._connect()
+        self._check_rails()
+
+    # connectivity: merged polygons per metal, joined by vias
+    def _connect(self):
+        layout, cell = self.layout, self.cell
+        self.polygons = []
+        for _, number in METALS:
+            metal = (region(layout, cell, number, DRAWING) + region(layout, cell, number, PIN)).merged()
+            self.polygons.append(sorted(metal.each(), key=_polygon_key))
+        union = _Union()
+        for i, polys in enumerate(self.polygons):
+            for k in range(len(polys)):
+                union.find((i, k))
+        for i, (_, number) in enumerate(VIAS):
+            for via in region(layout, cell, number, DRAWING).merged().each():
+                via_region = db.Region(via)
+                touched = [(j, k) for j in (i, i + 1) for k, p in enumerate(self.polygons[j])
+                           if p.bbox().overlaps(via.bbox()) and not (db.Region(p) & via_region).is_empty()]
+                for node in touched[1:]:
+                    union.join(touched[0], node)
+        self.union = union
+
+        names = {}  # component root -> set of label texts
+        for i, (metal_name, number) in enumerate(METALS):
+            for text, x, y in labels(layout, cell, number):
+                point = db.Point(x, y)
+                hits = [k for k, p in enumerate(self.polygons[i]) if p.inside(point)]
+                if not hits:
+                    raise LefError(f"{self.gds}: label {text!r} on {metal_name} ({number}/{LABEL}) at "
+                                   f"({self.um(x)}, {self.um(y)}) um lies on no {metal_name} shape")
+                names.setdefault(union.find((i, hits[0])), set()).add(text)
+        port_set = set(self.ports)
+        self.pin_roots = {port: set() for port in self.ports}
+        for root, texts in sorted(names.items()):
+            named_ports = sorted(texts & port_set)
+            if len(named_ports) > 1:
+                raise LefError(f"{self.gds}: labels {' and '.join(named_ports)} lie on one connected "
+                               f"metal net; ports must not be shorted")
+            for other in sorted(texts - port_set):
+                print(f"epiguard.lef: note: label {other!r} names no port of {self.cell_name} in "
+                      f"{self.schematic}; its metal goes under OBS", file=sys.stderr)
+            if named_ports:
+                self.pin_roots[named_ports[0]].add(root)
+        unlabelled = [p for p in self.ports if not self.pin_roots[p]]
+        if unlabelled:
+            raise LefError(f"{self.gds}: port(s) {', '.join(unlabelled)} of {self.cell_name} have no label on "
+                           f"any metal text layer ({', '.join(f'{n}/{LABEL}' for _, n in METALS)})")
+
+    def shapes_of(self, roots):
+        """Per metal index, the merged polygons whose component is in `roots`."""
+        return [[p for k, p in enumerate(polys) if self.union.find((i, k)) in roots]
+                for i, polys in enumerate(self.polygons)]
+
+    def pin_shapes(self, port):
+        return self.shapes_of(self.pin_roots[port])
+
+    def obs_shapes(self):
+        taken = set().union(*self.pin_roots.values())
+        every = {self.union.find((i, k)) for i, polys in enumerate(self.polygons) for k in range(len(polys))}
+        return self.shapes_of(every - taken)
+
+    def _check_rails(self):
+        half = int(RAIL_HALF_WIDTH_UM / self.dbu)
+        for port, y in (("VSS", 0), ("VDD", self.box.top)):
+            rail = db.Box(0, y - half, self.box.right, y + half)
+            metal1 = db.Region()
+            for polygon in self.pin_shapes(port)[0]:
+                metal1.insert(polygon)
+            if not (db.Region(rail) - metal1).is_empty():
+                raise LefError(f"{self.gds}: the Metal1 of {port} does not cover its rail "
+                               f"{self.rect_text(rail)} (0.44 um wide, across the cell, centred on "
+                               f"y = {self.um(y)} um)")
+
+    def side_wires(self):
+        """Inner metal (neither rail) that reaches the left or right side of the cell."""
+        found = []
+        every = {self.union.find((i, k)) for i, polys in enumerate(self.polygons) for k in range(len(polys))}
+        inner = every - self.pin_roots["VDD"] - self.pin_roots["VSS"]
+        for i, polys in enumerate(self.shapes_of(inner)):
+            for polygon in polys:
+                box = polygon.bbox()
+                if box.left <= 0 or box.right >= self.box.right:
+                    found.append((METALS[i][0], box))
+        return found
+
+    def diff_area_um2(self, port):
+        """Activ outside GatPoly that a Cont joins to the port's Metal1."""
+        layout, cell = self.layout, self.cell
+        metal1 = db.Region()
+        for polygon in self.pin_shapes(port)[0]:
+            metal1.insert(polygon)
+        diffusion = (region(layout, cell, *ACTIV) - region(layout, cell, *GATPOLY)).merged()
+        contacts = region(layout, cell, *CONT).merged().overlapping(metal1)
+        joined = diffusion.overlapping(contacts)
+        return Decimal(joined.area()) * self.dbu * self.dbu
+
+    # number formatting: exact decimals from integer dbu, trailing zeros dropped
+    def um(self, value):
+        return _decimal_text(Decimal(value) * self.dbu)
+
+    def rect_text(self, box):
+        return f"{self.um(box.left)} {self.um(box.bottom)} {self.um(box.right)} {self.um(box.top)}"
+
+    def geometry_lines(self, shapes, indent):
+        lines = []
+        for i, polys in enumerate(shapes):
+            if not polys:
+                continue
+            rects, others = [], []
+            for polygon in polys:
+                pieces = [polygon] if polygon.is_box() else polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
+                for piece in pieces:
+                    if piece.is_box():
+                        box = piece.bbox()
+                        rects.append((box.left, box.bottom, box.right, box.top))
+                    else:
+                        others.append(tuple((p.x, p.y) for p in piece.each_point()))
+            lines.append(f"{indent}LAYER {METALS[i][0]} ;")
+            for left, bottom, right, top in sorted(rects):
+                lines.append(f"{indent}  RECT {self.um(left)} {self.um(bottom)} {self.um(right)} {self.um(top)} ;")
+            for points in sorted(others):
+                coords = " ".join(f"{self.um(x)} {self.um(y)}" for x, y in points)
+                lines.append(f"{indent}  POLYGON {coords} ;")
+        return lines
+
+    def lef_text(self):
+        name = self.cell_name
+        out = [
+            f"# LEF 5.8 abstract of {name}, generated by epiguard.lef from the GDS "
+            f"{os.path.basename(self.gds)} and the ports of {os.path.basename(self.schematic)}.",
+            "# Do not edit: rebuild it. SITE CoreSite is the kit's: read sg13g2_stdcell.lef first.",
+            "VERSION 5.8 ;",
+            'BUSBITCHARS "[]" ;',
+            'DIVIDERCHAR "/" ;',
+            "",
+            f"MACRO {name}",
+            "  CLASS CORE ;",
+            "  ORIGIN 0 0 ;",
+            f"  FOREIGN {name} 0 0 ;",
+            f"  SIZE {self.um(self.box.right)} BY {self.um(self.box.top)} ;",
+            "  SYMMETRY X Y ;",
+            f"  SITE {SITE} ;",
+        ]
+        for port in self.ports:
+            direction, use, gate_area = self.directions[port]
+            out.append(f"  PIN {port}")
+            out.append(f"    DIRECTION {direction} ;")
+            out.append(f"    USE {use} ;")
+            if port in RAILS:
+                out.append("    SHAPE ABUTMENT ;")
+            elif direction == "INPUT" and gate_area > 0:
+                out.append("    ANTENNAMODEL OXIDE1 ;")
+                out.append(f"      ANTENNAGATEAREA {_decimal_text(gate_area)} LAYER Metal1 ;")
+            elif direction == "OUTPUT":
+                diff_area = self.diff_area_um2(port)
+                if diff_area > 0:
+                    out.append(f"    ANTENNADIFFAREA {_decimal_text(diff_area)} LAYER Metal1 ;")
+            out.append("    PORT")
+            out.extend(self.geometry_lines(self.pin_shapes(port), "      "))
+            out.append("    END")
+            out.append(f"  END {port}")
+        obs = self.geometry_lines(self.obs_shapes(), "    ")
+        if obs:
+            out.append("  OBS")
+            out.extend(obs)
+            out.append("  END")
+        out.append(f"END {name}")
+        out.append("")
+        out.append("END LIBRARY")
+        return "\n".join(out) + "\n"
+
+
+def _decimal_text(value):
+    text = format(value.normalize(), "f")
+    return "0" if text in ("-0", "") else text
+
+
+def _parse_overrides(items):
+    overrides = {}
+    for item in items or []:
+        port, sep, direction = item.partition("=")
+        if not sep or direction.upper() not in DIRECTIONS or not port:
+            raise LefError(f"--direction {item!r}: give PORT=INPUT, PORT=OUTPUT or PORT=INOUT")
+        overrides[port] = direction.upper()
+    return overrides
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m epiguard.lef",
+        description="Write the LEF 5.8 abstract of one row cell from its GDS and schematic.")
+    parser.add_argument("--gds", required=True, help="flat GDS of the cell (boundary on 189/4)")
+    parser.add_argument("--cell", required=True, help="the cell's name in the GDS and the schematic")
+    parser.add_argument("--schematic", required=True, help="SPICE file with the cell's .subckt")
+    parser.add_argument("--out", required=True, help="LEF file to write")
+    parser.add_argument("--direction", action="append", metavar="PORT=DIR",
+                        help="direction of a port that the schematic leaves undecided (INPUT, OUTPUT, INOUT)")
+    args = parser.parse_args(argv)
+    try:
+        abstract = Abstract(args.gds, args.cell, args.schematic, _parse_overrides(args.direction))
+        text = abstract.lef_text()
+    except LefError as err:
+        print(f"epiguard.lef: error: {err}", file=sys.stderr)
+        return 2
+    for layer, box in abstract.side_wires():
+        print(f"epiguard.lef: warning: {layer} of an inner net reaches the cell's side at "
+              f"{abstract.rect_text(box)}", file=sys.stderr)
+    out_dir = os.path.dirname(args.out)
+    if out_dir:
+        os.makedirs(out_dir, exist_ok=True)
+    with open(args.out, "w", encoding="ascii") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

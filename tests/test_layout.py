@@ -1,0 +1,72 @@
+"""Tests of the PCells as drawn: the generator's output is reproducible, nSD is never
+drawn (design review R6), the cell fits the row template, and every port is labelled."""
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from pcells import tech as T
+import epiguard_lib
+
+BUILT = sorted(epiguard_lib.CELLS)
+
+
+def build(tmp_path, name):
+    out = tmp_path / f"{name}.gds"
+    subprocess.run([sys.executable, f"{ROOT}/cells/make_gds.py", name, str(out)], check=True, capture_output=True)
+    layout = db.Layout()
+    layout.read(str(out))
+    return out, layout
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_same_source_same_bytes(tmp_path, name):
+    for sub in ("a", "b"):
+        (tmp_path / sub).mkdir()
+    first, _ = build(tmp_path / "a", name)
+    second, _ = build(tmp_path / "b", name)
+    assert first.read_bytes() == second.read_bytes()
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_no_nsd_and_row_template(tmp_path, name):
+    _, layout = build(tmp_path, name)
+    assert [c.name for c in layout.each_cell()] == [name], "one flat top cell named after the cell"
+    top = layout.top_cell()
+    nsd = layout.find_layer(*T.LAYERS["nSD"])
+    assert nsd is None or top.shapes(nsd).is_empty(), "nSD drawn: the kit's LVS would drop those devices"
+    boundary = db.Region(top.shapes(layout.find_layer(*T.LAYERS["prBoundary"]))).bbox()
+    assert boundary.left == 0 and boundary.bottom == 0
+    assert boundary.height() == T.ROW_H
+    assert boundary.width() % T.SITE_W == 0
+    nwell = db.Region(top.shapes(layout.find_layer(*T.LAYERS["NWell"]))).bbox()
+    # Inside the ranges measured over the kit's cells (design review R4).
+    assert 240 <= -nwell.left <= 300 and 240 <= nwell.right - boundary.right <= 300
+    assert 1595 <= nwell.bottom <= 1750
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_every_port_labelled(tmp_path, name):
+    _, layout = build(tmp_path, name)
+    ports = open(f"{ROOT}/cells/{name}/{name}.spice").read().split(".subckt", 1)[1].split("\n", 1)[0].split()[1:]
+    texts = {s.text.string for s in layout.top_cell().shapes(layout.find_layer(*T.LAYERS["Metal1.text"])).each()}
+    assert set(ports) == texts
+
+
+def test_unknown_cell_fails(tmp_path):
+    result = subprocess.run([sys.executable, f"{ROOT}/cells/make_gds.py", "ep_nocell_1", str(tmp_path / "x.gds")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "no PCell" in result.stderr
+
+
+def test_off_site_width_refused():
+    layout = db.Layout()
+    from pcells.draw import flat_cell
+    _, d = flat_cell(layout, "t")
+    with pytest.raises(ValueError, match="whole number"):
+        d.row_frame(T.SITE_W * 3 + T.GRID)
+    with pytest.raises(ValueError, match="grid"):
+        d.box("Metal1", 0, 0, 101, 200)
