@@ -75,9 +75,14 @@ test: venv
 signoff: gds lef extract lib verilog
 	signoff run signoff/epiguard.toml
 
-# Both run even when the first fails, so that one CI run shows both verdicts.
-check: all
-	@rc=0; $(MAKE) test || rc=1; $(MAKE) signoff || rc=1; exit $$rc
+# Every stage runs even when one before it fails, so that one CI run shows both verdicts;
+# each stage's wall time is printed for doc/results.rst.
+STAGES := venv gds lef extract lib verilog table test signoff
+check:
+	@rc=0; for stage in $(STAGES); do \
+	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \
+	  printf 'make check: stage %-8s %6.1f s\n' $$stage $$(echo "$$(date +%s.%N) - $$t0" | bc); \
+	done; exit $$rc
 
 clean:
 	rm -rf build
