@@ -81,7 +81,7 @@ STAGES := venv gds lef extract lib verilog table test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \
 	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \
-	  printf 'make check: stage %-8s %6.1f s\n' $$stage $$(echo "$$(date +%s.%N) - $$t0" | bc); \
+	  awk -v s=$$stage -v t0=$$t0 -v t1=$$(date +%s.%N) 'BEGIN { printf "make check: stage %-8s %6.1f s\n", s, t1 - t0 }'; \
 	done; exit $$rc
 
 clean:

@@ -50,9 +50,11 @@ same change that lands it.
      - Not built yet. Waits for ep_tmr_dfrbp_1 and its characterisation.
    * - R8
      - Characterisation time budget
-     - The characteriser's scheme in characterize/: one transient per input slew drives
-       seven copies of the cell on the seven loads. The run time for all ten cells is
-       not measured yet; it waits for the cells.
+     - In part. The characteriser (characterize/) runs one transient per input slew;
+       each holds a copy of the cell for every input edge and side state on each of the
+       seven loads, so a corner of ep_maj3_1 is 7 transients and 1 DC run (doc/results.rst,
+       "Characterisation time": 30.7 to 32.2 s a corner at 2 jobs). The budget for all
+       the cells, and the 2 x 2 constraint tables, wait for the latches and flip-flops.
    * - R9
      - Bisection time budget
      - Not built yet. Waits for the study (10 ps step once convergence holds; each

@@ -67,3 +67,28 @@ ss      2         30.7 s     55.1 s
 A repeat of the tt run with --jobs 3 took 23.2 s and wrote a file identical to the first, as did
 the run with --jobs 2. About 3 s of each transient's 7 to 8 s is ngspice expanding the 84 to 96
 copies of the kit's transistor subcircuits.
+
+Stages of ``make check``
+------------------------
+
+Wall time of each stage of ``make check`` in a fresh clone, as ``bash .ci/run`` ran it with an
+empty HOME on this machine (8 cores; ``make`` takes its job count from ``nproc``), on 2026-12-22,
+at the commit that added this table's stage timer. The times are the lines ``make check: stage``
+that the Makefile prints. The venv line is .ci/run's own pip install.
+
+===========  =========  ==============================================================
+stage        wall time  what ran
+===========  =========  ==============================================================
+venv (pip)   25 s       a fresh venv and the pinned packages of requirements.txt
+gds          1.6 s      ``klayout -zz`` on the PCell of ep_maj3_1
+lef          0.2 s      ``python -m epiguard.lef``
+extract      0.7 s      ``signoff extract``
+lib          17.9 s     the characteriser at tt and ss, ep_maj3_1, 8 jobs
+verilog      0.5 s      ``python -m characterize verilog``
+table        0.1 s      ``python -m epiguard.area``
+test         35.9 s     pytest, 81 tests
+signoff      5.5 s      ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
+whole run    87 s       .ci/run from start to end
+===========  =========  ==============================================================
+
+The characterisation time per corner at 2 and 3 jobs is in "Characterisation time" above.

@@ -70,3 +70,18 @@ def test_off_site_width_refused():
         d.row_frame(T.SITE_W * 3 + T.GRID)
     with pytest.raises(ValueError, match="grid"):
         d.box("Metal1", 0, 0, 101, 200)
+
+
+def test_columns_pitches():
+    from pcells.draw import columns
+    got = columns(1000, "d0 c0 d1 c1 . c2 +135 d2")
+    assert got == {"d0": 1000, "c0": 1255, "d1": 1510, "c1": 1765, "c2": 2145, "d2": 2535}
+    # 255 nm is the least gate-to-contact pitch: 65 half gate + 110 Cnt.f + 80 half Cont.
+    assert T.GATE_TO_CONT == T.GATE_L // 2 + 110 + T.CONT // 2
+
+
+@pytest.mark.parametrize("plan", ["c0 c1", "d0 d1", "d0 . c0", "c0 d0 c0"])
+def test_columns_bad_plan(plan):
+    from pcells.draw import columns
+    with pytest.raises(ValueError):
+        columns(0, plan)

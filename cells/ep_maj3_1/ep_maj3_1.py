@@ -20,18 +20,16 @@ except ImportError:
     import klayout.db as pya
 
 from pcells import tech as T
-from pcells.draw import Drawer
+from pcells.draw import Drawer, columns
 
 NAME = "ep_maj3_1"
 WIDTH = 8 * T.SITE_W
 
-# Gate column centres (dbu) and the contacted diffusions between them.
-C0 = 575
-X = {
-    "d0": C0 - 255, "c0": C0, "d1": C0 + 255, "c1": C0 + 510, "d2": C0 + 765,
-    "c2": C0 + 1020, "d3": C0 + 1410, "c3": C0 + 1665, "c4": C0 + 2045,
-    "d5": C0 + 2300, "c5": C0 + 2555, "d6": C0 + 2945,
-}
+# Column centres (dbu): gates c0..c5 and contacted diffusions d0..d6, d4 being
+# uncontacted. XN's spine on d3 and X's on d6 stand 135 nm further from the gate before
+# them, so that the C pad and XN's tab keep M1.b from those spines.
+X = columns(320, "d0 c0 d1 c1 d2 c2 +135 d3 c3 . c4 d5 c5 +135 d6")
+C0 = X["c0"]
 ACT_L, ACT_R = C0 - 405, X["d6"] + 150
 # The inverter's strip steps out where its gate still has Act.c's 0.23 um of Activ.
 STEP = X["c5"] - 65 - 230

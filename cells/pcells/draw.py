@@ -95,3 +95,37 @@ class Drawer:
 def flat_cell(layout, name):
     cell = layout.create_cell(name)
     return cell, Drawer(layout, cell)
+
+
+def columns(start, plan):
+    """Centres (dbu) of the columns of a device strip, left to right.
+
+    `plan` names the columns in order: a gate or a contacted diffusion by its own name,
+    "." for an uncontacted diffusion between two gates, and "+N" for N dbu more before
+    the next column (room for a Metal1 pad beside a contact). Gates and contacts are
+    placed at the least pitch of the rules: T.GATE_TO_CONT between a gate and a
+    contacted diffusion, T.OPEN_GATE_PITCH across an uncontacted one. `start` is the
+    first column's centre; the names must say which are gates: they start with "c"."""
+    tokens = plan.split()
+    centres, x, last, extra, open_ = {}, start, None, 0, False
+    for token in tokens:
+        if token.startswith("+"):
+            extra += int(token[1:])
+            continue
+        if token == ".":
+            if last is None or not last.startswith("c"):
+                raise ValueError(f"'.' must follow a gate in {plan!r}")
+            open_ = True
+            continue
+        if last is not None:
+            gate_now, gate_before = token.startswith("c"), last.startswith("c")
+            if gate_now and gate_before and not open_:
+                raise ValueError(f"gates {last} and {token} need '.' or a diffusion between them in {plan!r}")
+            if not gate_now and not gate_before:
+                raise ValueError(f"diffusions {last} and {token} need a gate between them in {plan!r}")
+            x += (T.OPEN_GATE_PITCH if open_ else T.GATE_TO_CONT) + extra
+        if token in centres:
+            raise ValueError(f"column {token} twice in {plan!r}")
+        centres[token] = x
+        last, extra, open_ = token, 0, False
+    return centres

@@ -45,3 +45,7 @@ POLY_SPACE = 180         # (Gat.b)
 M1_W = 160               # (M1.a)
 M1_SPACE = 180           # (M1.b)
 M1_END = 50              # Metal1 past Cont on two opposite sides (M1.c1)
+
+# Derived pitches along a device strip, in dbu.
+GATE_TO_CONT = GATE_L // 2 + CONT_GATE + CONT // 2   # gate centre to a diffusion Cont centre: 255
+OPEN_GATE_PITCH = GATE_L + 250                       # two gates on an uncontacted diffusion (Gat.b1)
