@@ -71,24 +71,27 @@ copies of the kit's transistor subcircuits.
 Stages of ``make check``
 ------------------------
 
-Wall time of each stage of ``make check`` in a fresh clone, as ``bash .ci/run`` ran it with an
-empty HOME on this machine (8 cores; ``make`` takes its job count from ``nproc``), on 2026-12-22,
-at the commit that added this table's stage timer. The times are the lines ``make check: stage``
-that the Makefile prints. The venv line is .ci/run's own pip install.
+Wall time of each stage of ``make check`` in a fresh clone with the shared folder beside it, as
+``bash .ci/run`` ran it with an empty HOME and CI=true on this machine on 2026-12-22, at the commit
+"Device-strip column primitive; stage times and review rows in doc". The 2-core run was held to
+two cores with ``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from
+it); the 8-core run is the same script one commit earlier, in a clone without the shared folder
+(its lock check was not applicable). The times are the lines ``make check: stage`` that the
+Makefile prints; the venv line is .ci/run's own pip install.
 
-===========  =========  ==============================================================
-stage        wall time  what ran
-===========  =========  ==============================================================
-venv (pip)   25 s       a fresh venv and the pinned packages of requirements.txt
-gds          1.6 s      ``klayout -zz`` on the PCell of ep_maj3_1
-lef          0.2 s      ``python -m epiguard.lef``
-extract      0.7 s      ``signoff extract``
-lib          17.9 s     the characteriser at tt and ss, ep_maj3_1, 8 jobs
-verilog      0.5 s      ``python -m characterize verilog``
-table        0.1 s      ``python -m epiguard.area``
-test         35.9 s     pytest, 81 tests
-signoff      5.5 s      ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
-whole run    87 s       .ci/run from start to end
-===========  =========  ==============================================================
+===========  ===========  ===========  =========================================================
+stage        2 cores      8 cores      what ran
+===========  ===========  ===========  =========================================================
+venv (pip)   24 s         25 s         a fresh venv and the pinned packages of requirements.txt
+gds          1.6 s        1.6 s        ``klayout -zz`` on the PCell of ep_maj3_1
+lef          0.2 s        0.2 s        ``python -m epiguard.lef``
+extract      0.7 s        0.7 s        ``signoff extract``
+lib          60.7 s       17.9 s       the characteriser at tt and ss, ep_maj3_1
+verilog      0.5 s        0.5 s        ``python -m characterize verilog``
+table        0.2 s        0.1 s        ``python -m epiguard.area``
+test         41.7 s       35.9 s       pytest (86 tests; 81 in the 8-core run)
+signoff      14.1 s       5.5 s        ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
+whole run    143 s        87 s         .ci/run from start to end
+===========  ===========  ===========  =========================================================
 
 The characterisation time per corner at 2 and 3 jobs is in "Characterisation time" above.
