@@ -95,3 +95,16 @@ whole run    143 s        87 s         .ci/run from start to end
 ===========  ===========  ===========  =========================================================
 
 The characterisation time per corner at 2 and 3 jobs is in "Characterisation time" above.
+
+Pin access of ep_maj3_1 in a routed block (probe)
+-------------------------------------------------
+
+A probe on 2026-12-22, outside the repository and outside CI, placed and routed 24 instances of
+ep_maj3_1, each on its own three input ports and one output port, with OpenROAD-flow-scripts on the
+ihp-sg13g2 platform: the structural netlist through SYNTH_NETLIST_FILES, lef/ep_maj3_1.lef as
+ADDITIONAL_LEFS, lib/epiguard_tt.lib as ADDITIONAL_TYP_LIBS, a 160 x 160 um die with a 100 x 100 um
+core, ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk NUM_CORES=4 route``. It took 26 s.
+The detailed router reported 38, 4, 1 and 0 violations in its four iterations and no pin-access
+warning; all 24 instances were still ep_maj3_1 in 5_route.odb. The probe stopped at ``route``: the
+kit's DRC and LVS were not run on its GDS. The block of the plan (ep_cfgreg8), with its own
+configuration in block/, is not built yet and has its row in signoff/pending.

@@ -55,8 +55,8 @@ The PyPI packages, pinned, are in requirements.txt.
 | epiguard/ | the decks' package: for now the LEF writer and the per-cell table |
 | lef/, lib/, verilog/ | committed release views |
 | signoff/ | epiguard.toml, the locked epiguard.limits.toml, pending |
-| tests/ | pytest; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for deliberate-bug patches |
-| doc/ | design review table, results |
+| tests/ | pytest; tests/cases/ for inputs the project writes (tests/fixtures/ for files taken from elsewhere and tests/faults/ for deliberate-bug patches come with the parts that need them) |
+| doc/ | design_review.rst (what covers each finding of the design review), results.rst (measured figures, each with its run) |
 
 ## Cells
 
