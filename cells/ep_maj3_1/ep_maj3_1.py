@@ -29,10 +29,10 @@ WIDTH = 8 * T.SITE_W
 # uncontacted. XN's spine on d3 and X's on d6 stand 135 nm further from the gate before
 # them, so that the C pad and XN's tab keep M1.b from those spines.
 X = columns(320, "d0 c0 d1 c1 d2 c2 +135 d3 c3 . c4 d5 c5 +135 d6")
-C0 = X["c0"]
-ACT_L, ACT_R = C0 - 405, X["d6"] + 150
+ACT_L = X["d0"] - T.CONT // 2 - T.ACT_ENC_CONT
+ACT_R = X["d6"] + T.CONT // 2 + T.ACT_ENC_CONT
 # The inverter's strip steps out where its gate still has Act.c's 0.23 um of Activ.
-STEP = X["c5"] - 65 - 230
+STEP = X["c5"] - T.GATE_L // 2 - T.ACT_PAST_GATE
 
 # Strip edges (dbu): stage 1 and the inverter, NMOS and PMOS.
 N1 = (710, 1350)
@@ -75,7 +75,7 @@ def draw(layout, cell):
     pads = {}
     for net, col in (("A", "c0"), ("B", "c1"), ("C", "c2")):
         d.gate_tab(X[col], TAB_Y)
-        pads[net] = (X[col] - 130, PAD[0], X[col] + 130, PAD[1])
+        pads[net] = (X[col] - T.LANDING_HW, PAD[0], X[col] + T.LANDING_HW, PAD[1])
         d.box("Metal1", *pads[net])
     d.gate_tab(X["c5"], TAB_Y)
 
@@ -104,7 +104,7 @@ def draw(layout, cell):
     # XN: a spine from NMOS to PMOS drain and a wire to the inverter's gate tab.
     w = T.M1_W // 2
     d.box("Metal1", X["d3"] - w, xn_n[3], X["d3"] + w, xn_p[1])
-    d.box("Metal1", X["d3"] - w, TAB_Y, X["c5"] + 130, TAB_Y + T.CONT)
+    d.box("Metal1", X["d3"] - w, TAB_Y, X["c5"] + T.LANDING_HW, TAB_Y + T.CONT)
     # X: the output spine.
     x_spine = (X["d6"] - w, x_n[3], X["d6"] + w, x_p[1])
     d.box("Metal1", *x_spine)

@@ -46,7 +46,7 @@ class Drawer:
         """A column of Cont on a diffusion and the Metal1 bar that joins them."""
         for y0 in bottoms:
             self.cont(xc, y0)
-        h = T.CONT // 2 + T.M1_END
+        h = T.LANDING_HW
         self.box("Metal1", xc - h, min(bottoms), xc + h, max(bottoms) + T.CONT)
         return (xc - h, min(bottoms), xc + h, max(bottoms) + T.CONT)
 

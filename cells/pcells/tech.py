@@ -38,6 +38,7 @@ CONT_SPACE = 180         # (Cnt.b)
 ACT_ENC_CONT = 70        # (Cnt.c)
 POLY_ENC_CONT = 70       # (Cnt.d)
 CONT_GATE = 110          # Cont on Activ to GatPoly (Cnt.f)
+ACT_PAST_GATE = 230      # Activ past GatPoly, source or drain (Act.c)
 GATE_L = 130             # channel length (Gat.a)
 ENDCAP = 180             # GatPoly past Activ (Gat.c)
 POLY_ACT = 70            # GatPoly to Activ (Gat.d)
@@ -47,5 +48,6 @@ M1_SPACE = 180           # (M1.b)
 M1_END = 50              # Metal1 past Cont on two opposite sides (M1.c1)
 
 # Derived pitches along a device strip, in dbu.
+LANDING_HW = CONT // 2 + M1_END                      # half width of a Metal1 landing on a Cont
 GATE_TO_CONT = GATE_L // 2 + CONT_GATE + CONT // 2   # gate centre to a diffusion Cont centre: 255
 OPEN_GATE_PITCH = GATE_L + 250                       # two gates on an uncontacted diffusion (Gat.b1)
