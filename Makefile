@@ -1,20 +1,20 @@
-# epiguard_decks: builds the library from source into build/, in the order of the data
-# flow (gds, lef, extract, lib, verilog), and checks it.
-#   make          installs the venv if missing, builds every view, prints the cell table
-#   make check    pytest, then `signoff run signoff/epiguard.toml`; fails if either fails
-#   make release  copies the rebuilt views into lef/, lib/ and verilog/ for committing
+# epiguard library: every view of the built cells into build/, then pytest and signoff
 
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 export PDK := ihp-sg13g2
+# where the kit is installed; set it in the environment for another machine
 export PDK_ROOT ?= /opt/pdk
 
 VENV    := .venv
 PY      := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
-# Cells whose PCell exists; the library's other cells stand in signoff/pending.
-CELLS   := ep_maj3_1
+# built cells, from cells/library.toml
+CELLS   := $(shell python3 -m epiguard.library --built)
+ifeq ($(strip $(CELLS)),)
+$(error cannot read the built cells from cells/library.toml)
+endif
 CORNERS := tt ss
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -22,7 +22,7 @@ LEFS      := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
-PCELLS    := $(wildcard cells/pcells/*.py) cells/epiguard_lib.py cells/make_gds.py
+PCELLS    := $(wildcard cells/pcells/*.py) cells/epiguard_lib.py cells/make_gds.py cells/library.toml epiguard/kit.py epiguard/library.py
 
 .PHONY: all venv gds lef extract lib verilog table check test signoff release clean
 all: venv gds lef extract lib verilog table
@@ -39,7 +39,7 @@ build/gds/%.gds: cells/$$*/$$*.py $(PCELLS)
 	klayout -zz -r cells/make_gds.py -rd cell=$* -rd out=$@
 
 lef: $(LEFS)
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py | venv
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py epiguard/spice.py epiguard/kit.py | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard.lef --gds $< --cell $* --schematic cells/$*/$*.spice --out $@
 
@@ -48,9 +48,9 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/epiguard.to
 	signoff extract signoff/epiguard.toml $*
 
 lib: $(LIBS)
-# One library a corner, every built cell in it.
+# one library a corner
 define LIB_RULE
-build/lib/$(1)/epiguard_$(1).lib: $$(EXTRACTED) $$(GDS) $$(wildcard characterize/*.py) characterize/cells.toml signoff/epiguard.limits.toml | venv
+build/lib/$(1)/epiguard_$(1).lib: $$(EXTRACTED) $$(GDS) $$(wildcard characterize/*.py) epiguard/spice.py epiguard/gdsio.py epiguard/kit.py characterize/cells.toml signoff/epiguard.limits.toml | venv
 	$$(PY) -m characterize lib --corner $(1) --cells $$(CELLS) --netlists build/extracted --gds build/gds \
 	    --out $$@ --work build/char/$(1) --jobs $$(JOBS)
 endef
@@ -61,9 +61,9 @@ build/verilog/%.v: build/lib/tt/epiguard_tt.lib cells/$$*/$$*.v $(wildcard chara
 	$(PY) -m characterize verilog --lib $< --cells $* --src cells --out build/verilog
 
 table: $(GDS) | venv
-	@$(PY) -m epiguard.area --gds-dir build/gds --cells $(CELLS)
+	@$(PY) -m epiguard.area --gds-dir build/gds
 
-# Views that signoff reads are committed copies; [[rebuilt]] holds them equal to build/.
+# signoff's [[rebuilt]] holds the committed copies equal to build/
 release: lef lib verilog
 	cp $(LEFS) lef/
 	cp $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib) lib/
@@ -75,8 +75,7 @@ test: venv
 signoff: gds lef extract lib verilog
 	signoff run signoff/epiguard.toml
 
-# Every stage runs even when one before it fails, so that one CI run shows both verdicts;
-# each stage's wall time is printed for doc/results.rst.
+# Every stage runs even when one before it fails, so that one CI run shows both verdicts.
 STAGES := venv gds lef extract lib verilog table test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \

@@ -1,7 +1,7 @@
-"""The epiguard PCell library: registers every cell's PCell under the library name
-`epiguard` for the sg13g2 technology, as the kit's native PCell library does."""
+"""The epiguard PCell library: every built cell under the library name epiguard, for sg13g2."""
 
 import importlib
+import inspect
 import os
 import sys
 
@@ -11,24 +11,32 @@ except ImportError:
     import klayout.db as pya
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-if HERE not in sys.path:
-    sys.path.insert(0, HERE)
+for folder in (HERE, os.path.dirname(HERE)):
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
 
-# Cells whose PCell exists; the others of the library are listed in signoff/pending.
-CELLS = {"ep_maj3_1": "EpMaj3_1"}
+from epiguard import kit, library  # noqa: E402
+
+CELLS = library.built()
 
 
 def pcell_class(name):
-    module = importlib.import_module(f"{name}.{name}") if os.path.isdir(os.path.join(HERE, name)) else None
-    if module is None:
-        raise SystemExit(f"error: no PCell folder cells/{name}")
-    return getattr(module, CELLS[name])
+    """The one PCell declaration that cells/NAME/NAME.py defines."""
+    if not os.path.isfile(os.path.join(HERE, name, f"{name}.py")):
+        raise SystemExit(f"error: {name} is built in cells/library.toml but has no cells/{name}/{name}.py")
+    module = importlib.import_module(f"{name}.{name}")
+    found = [value for value in vars(module).values()
+             if inspect.isclass(value) and issubclass(value, pya.PCellDeclarationHelper)
+             and value is not pya.PCellDeclarationHelper and value.__module__ == module.__name__]
+    if len(found) != 1:
+        raise SystemExit(f"error: cells/{name}/{name}.py defines {len(found)} PCell classes, not one")
+    return found[0]
 
 
 class EpiguardLib(pya.Library):
     def __init__(self):
         self.description = "epiguard radiation-tolerant cells for IHP SG13G2"
-        self.technology = "sg13g2"
+        self.technology = kit.TECHNOLOGY
         for name in CELLS:
             self.layout().register_pcell(name, pcell_class(name)())
         self.register("epiguard")

@@ -1,7 +1,7 @@
-"""Writes build/gds/NAME.gds from the PCell of one cell: one flat top cell named NAME.
+"""Writes one cell's GDS from its PCell, as one flat top cell named after the cell.
 
     klayout -zz -r cells/make_gds.py -rd cell=NAME -rd out=build/gds/NAME.gds
-    python cells/make_gds.py NAME build/gds/NAME.gds      (PyPI klayout module)
+    python cells/make_gds.py NAME build/gds/NAME.gds
 """
 
 import os
@@ -14,6 +14,7 @@ except ImportError:
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import epiguard_lib  # noqa: E402
+from epiguard import kit  # noqa: E402
 
 
 def build(name, out):
@@ -21,9 +22,9 @@ def build(name, out):
         raise SystemExit(f"error: {name} has no PCell in the epiguard library (known: {', '.join(epiguard_lib.CELLS)})")
     epiguard_lib.EpiguardLib()
     layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    lib = pya.Library.library_by_name("epiguard", "sg13g2")
+    layout.dbu = kit.DBU_UM
+    layout.technology_name = kit.TECHNOLOGY
+    lib = pya.Library.library_by_name("epiguard", kit.TECHNOLOGY)
     variant = layout.add_pcell_variant(lib, lib.layout().pcell_id(name), {})
     top = layout.create_cell(name)
     top.insert(pya.CellInstArray(variant, pya.Trans()))
@@ -31,11 +32,13 @@ def build(name, out):
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
-    top.name = name  # the PCell variant held the name while it existed
+    # the variant held the name while it existed
+    top.name = name
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
-    options.gds2_write_timestamps = False  # the same source gives the same bytes
+    # no timestamps, so the same source gives the same bytes
+    options.gds2_write_timestamps = False
     layout.write(out, options)
     print(f"wrote {out}")
 

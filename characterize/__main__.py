@@ -1,11 +1,4 @@
-"""The characteriser's command line.
-
-    python -m characterize lib --corner tt --cells ep_maj3_1 --netlists build/extracted --gds build/gds \\
-        --out build/lib/tt/epiguard_tt.lib --work build/char/tt --jobs N
-    python -m characterize verilog --lib build/lib/tt/epiguard_tt.lib --cells ep_maj3_1 --src cells --out build/verilog
-    python -m characterize bench --netlists build/extracted --work build/bench
-
-Any input it cannot use ends it with a message on stderr and exit status 1."""
+"""The characteriser's command line: python -m characterize lib | verilog | bench."""
 
 import argparse
 import json
@@ -63,7 +56,7 @@ def write_verilog(args):
 
 def run_bench(args):
     if args.write_deck:
-        print(f"wrote {bench.write_deck(Path(args.deck))}")
+        print(f"wrote {bench.write_deck(Path(args.deck), args.limits)}")
         return
     if not args.netlists or not args.work:
         raise CharacteriseError("bench needs --netlists and --work (or --write-deck)")
@@ -71,30 +64,32 @@ def run_bench(args):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="python -m characterize", description=__doc__.split("\n")[0])
+    top = argparse.ArgumentParser(prog="python -m characterize",
+                                  description="Characterise epiguard cells with ngspice and write their Liberty and Verilog views.")
     commands = top.add_subparsers(dest="command", required=True)
     one = commands.add_parser("lib", help="characterise cells at a corner and write a whole Liberty library")
     one.add_argument("--corner", required=True, help="a [[corner]] name of the limits file")
-    one.add_argument("--cells", required=True, nargs="+")
+    one.add_argument("--cells", required=True, nargs="+", help="cells to characterise, each described in cells.toml")
     one.add_argument("--netlists", required=True, help="folder of CELL.spice, from signoff extract")
     one.add_argument("--gds", required=True, help="folder of CELL.gds, for the area")
     one.add_argument("--out", required=True, help="the Liberty file to write")
     one.add_argument("--work", required=True, help="folder for the runs")
     one.add_argument("--jobs", type=int, default=cores(), help="ngspice runs side by side (default: the cores there are)")
-    one.add_argument("--limits", default="signoff/epiguard.limits.toml")
-    one.add_argument("--descriptions", default=str(describe.DESCRIPTIONS))
+    one.add_argument("--limits", default="signoff/epiguard.limits.toml", help="the limits file that defines the corners")
+    one.add_argument("--descriptions", default=str(describe.DESCRIPTIONS), help="the cell descriptions (default: characterize/cells.toml)")
     one.add_argument("--library", help="the library's name (default epiguard_CORNER)")
     one.set_defaults(run=lib)
     two = commands.add_parser("verilog", help="write Verilog models with specify delays from a Liberty file")
-    two.add_argument("--lib", required=True)
-    two.add_argument("--cells", required=True, nargs="+")
+    two.add_argument("--lib", required=True, help="the Liberty file whose tables give the path delays")
+    two.add_argument("--cells", required=True, nargs="+", help="cells to write")
     two.add_argument("--src", required=True, help="folder of CELL/CELL.v")
-    two.add_argument("--out", required=True)
+    two.add_argument("--out", required=True, help="folder for CELL.v")
     two.set_defaults(run=write_verilog)
     three = commands.add_parser("bench", help="run the ep_maj3_1 against kit voter bench")
     three.add_argument("--netlists", help="folder of ep_maj3_1.spice")
     three.add_argument("--work", help="folder for the run")
-    three.add_argument("--deck", default=str(bench.DECK))
+    three.add_argument("--deck", default=str(bench.DECK), help="the bench deck (default: characterize/benches/maj3_vs_kit_voter.sp)")
+    three.add_argument("--limits", default=str(bench.LIMITS), help="the limits file that defines the tt corner")
     three.add_argument("--write-deck", action="store_true", help="write the deck afresh, and run nothing")
     three.set_defaults(run=run_bench)
     return top

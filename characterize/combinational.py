@@ -1,19 +1,4 @@
-"""Characterisation of a combinational cell at one corner.
-
-One transient per input slew of the grid. In it, each input edge that moves an output, from each
-input vector in which it does, has seven copies of the cell, one on each load of the grid, each
-copy with its own supply and input sources. Every copy starts at the DC operating point of its
-vector and makes its one edge at the table's slew, so the rises and falls of every input in every
-side state are all measured in that one run, side by side: delay, slew and the energy from the
-supply. Edges start from the DC point because signoff's arcs check starts its runs there; a walk
-from one side state to the next leaves floating inner nodes (in ep_maj3_1, the node between the
-series B and A NMOS) at other voltages, which moved a slew at ss by 7.7% and delays by up to 4%.
-Input edges that move no output have one copy on the lightest load; those copies and the
-lightest measured ones give each pin's charge over swing (from the transient at the first slew).
-One more run finds the leakage of every input vector at the DC operating point.
-
-For each arc and table point the slowest side state gives the delay; slews and energies are
-likewise the largest over the side states."""
+"""Characterisation of a combinational cell at one corner: one transient per input slew."""
 
 import concurrent.futures
 import dataclasses
@@ -100,7 +85,12 @@ def layout_copies(plan):
 
 
 def transient(cell, netlist, corner, plan, slew_s, folder, settle_s):
-    """Run one slew's transient; returns (time, {vector name: values})."""
+    """Run one slew's transient; returns (time, {vector name: values}).
+
+    Each edge has seven copies of the cell, one on each load, and every copy starts at the DC
+    point of its own vector. We do not walk from one side state to the next, because that leaves
+    floating inner nodes (in ep_maj3_1, between the series B and A NMOS) at other voltages, which
+    moved a slew at ss by 7.7% and delays by up to 4%, and signoff's arcs check starts at DC too."""
     first, end, ramp = timeline(slew_s, settle_s)
     placed = layout_copies(plan)
     folder = spice.prepare(folder)

@@ -1,14 +1,14 @@
-"""Corners and the kit, read from the locked limits file's [[corner]] tables
-(signoff/epiguard.limits.toml) by name, and where the kit's files are on this machine."""
+"""Corners by name from the limits file's [[corner]] tables, and the kit's ngspice set-up."""
 
 import dataclasses
-import os
 import tomllib
 from pathlib import Path
 
+from epiguard import kit
+
 from .errors import CharacteriseError
 
-KIT = "ihp-sg13g2"
+KIT = kit.NAME
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # The kit's own spelling of a corner's conditions: typ_1p20V_25C, slow_1p08V_125C.
 PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}
@@ -63,8 +63,11 @@ def read(limits, name):
 
 def kit_root():
     """$PDK_ROOT/ihp-sg13g2, which must hold the ngspice set-up and models."""
-    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
+    try:
+        root = kit.root()
+    except kit.KitError as error:
+        raise CharacteriseError(str(error)) from None
     for part in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/models/cornerMOSlv.lib"):
         if not (root / part).is_file():
-            raise CharacteriseError(f"the kit's {part} is not under {root}: set PDK_ROOT to the folder that holds {KIT}")
+            raise CharacteriseError(f"the kit's {part} is not under {root}")
     return root

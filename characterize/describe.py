@@ -1,7 +1,4 @@
-"""What a cell is, for the characteriser: its pins, kind, Liberty functions and state groups,
-read from characterize/cells.toml, and the side states that sensitise each input to each output.
-
-Functions are written in Liberty's syntax (! ' * & + | ^, juxtaposition for AND, 0 and 1)."""
+"""Cell descriptions for the characteriser (cells.toml) and the side states of each arc."""
 
 import dataclasses
 import itertools

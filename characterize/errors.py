@@ -1,5 +1,4 @@
-"""The one error the characteriser raises for anything it cannot do; the command line prints it
-and exits non-zero."""
+"""The one error of the characteriser, printed by its command line."""
 
 
 class CharacteriseError(Exception):

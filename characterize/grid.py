@@ -1,8 +1,4 @@
-"""The kit's table grids and measurement conventions, which our libraries keep.
-
-The index values are those of the kit's TIMING_DELAY_7x7ds1 and POWER_7x7ds1 templates in
-$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib, which its _1
-combinational cells use (tests/test_characterize.py reads the kit's file and compares)."""
+"""The kit's table grids and thresholds, which our libraries keep (sg13g2_stdcell_typ_1p20V_25C.lib)."""
 
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)

@@ -1,6 +1,4 @@
-"""Writes a whole Liberty library from characterisation results, in the kit's header style
-(units, thresholds, nom_ values, operating_conditions) and with its 7 x 7 templates.
-Nothing in the file depends on when or how fast it was made, so rebuilds compare equal."""
+"""Writes a whole Liberty library from characterisation results, in the kit's header style."""
 
 from . import grid
 

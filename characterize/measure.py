@@ -1,6 +1,4 @@
-"""Figures from sampled waveforms: threshold crossings, delay and slew of an edge, charge and
-energy over a window, and the pick of the slowest side state. Crossings are interpolated
-linearly between the simulator's time points, as signoff's arcs check reads its runs."""
+"""Figures from sampled waveforms: crossings, delay, slew, charge and the slowest side state."""
 
 import numpy as np
 

@@ -1,5 +1,4 @@
-"""ngspice runs: each deck in its own folder, with the kit's .spiceinit copied in at run time,
-single-threaded, and its log read for errors."""
+"""ngspice runs, each in its own folder with the kit's .spiceinit and one thread."""
 
 import os
 import re

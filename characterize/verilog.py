@@ -1,6 +1,4 @@
-"""Writes build/verilog/CELL.v: the functional model of cells/CELL/CELL.v with a specify block
-whose path delays are one entry of the Liberty tables, in the kit's form (sg13g2_stdcell.v:
-`timescale 1ns/10ps, `celldefine, no power pins)."""
+"""Writes build/verilog/CELL.v: the functional model with specify delays from the Liberty tables."""
 
 import re
 from pathlib import Path

@@ -1,1 +1,1 @@
-"""epiguard: the hardening and QA decks and the view writers of epiguard_decks, built on klayout.db (importable with the klayout module from PyPI)."""
+"""epiguard: the hardening and QA decks and the view writers of the epiguard library."""

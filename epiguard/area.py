@@ -1,16 +1,4 @@
-"""Per-cell size table of the epiguard library against the kit cells each cell replaces.
-
-Reads each cell's boundary (189/4) from build/gds/CELL.gds, counts the MOS devices
-(sg13_lv_nmos, sg13_lv_pmos) of the .subckt CELL in cells/CELL/CELL.spice, through any
-subcircuit that file defines, and takes each kit reference's area from the SIZE of its
-MACRO in the kit's sg13g2_stdcell.lef (LEF, not Liberty: the two differ for
-sg13g2_a22oi_1). Prints a fixed-width table; --json writes the same figures.
-
-    python -m epiguard.area --gds-dir build/gds --cells ep_maj3_1 [more] [--json FILE]
-
-Exit 0 when every cell is a whole number of 0.48 um sites wide and 3.78 um high; 1 when a
-cell is not (the fault is printed under the table); 2 when an input is missing or unreadable.
-"""
+"""Per-cell size table of the epiguard library against the kit cells each cell replaces."""
 
 import argparse
 import json
@@ -19,26 +7,10 @@ import re
 import sys
 from decimal import Decimal
 
-import klayout.db as db
+from epiguard import gdsio, kit, library, spice
 
-from epiguard import gdsio
-from epiguard.lef import LefError, MOS_MODELS, flat_devices, read_spice
-
-SITE_WIDTH_UM = Decimal("0.48")
-ROW_HEIGHT_UM = Decimal("3.78")
-BOUNDARY = (189, 4)
-KIT_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
-
-# The kit cells each epiguard cell replaces, as (count, kit cell). The voter is the smallest
-# majority voter of kit gates: sg13g2_nand2_1 on two Q plus sg13g2_a22oi_1 on the Q_N.
-VOTER = ((1, "sg13g2_nand2_1"), (1, "sg13g2_a22oi_1"))
-REFERENCES = {
-    "ep_maj3_1": VOTER,
-    "ep_dice_lat_1": ((1, "sg13g2_dlhq_1"),),
-    "ep_tmr_dfrbp_1": ((3, "sg13g2_dfrbp_1"),) + VOTER,
-    "ep_dice_dfrbp_1": ((1, "sg13g2_dfrbp_1"),),
-}
+SITE_WIDTH_UM = Decimal(kit.SITE_WIDTH) * Decimal(str(kit.DBU_UM))
+ROW_HEIGHT_UM = Decimal(kit.ROW_HEIGHT) * Decimal(str(kit.DBU_UM))
 
 
 class CannotRun(Exception):
@@ -64,10 +36,10 @@ def kit_sizes(path):
     return sizes
 
 
-def reference_of(cell, sizes, kit_lef):
+def reference_of(cell, references, sizes, kit_lef):
     """(text, area um2) of the kit cells that `cell` replaces, or (None, None)."""
-    parts = REFERENCES.get(cell)
-    if parts is None:
+    parts = references.get(cell)
+    if not parts:
         return None, None
     area = Decimal(0)
     names = []
@@ -81,34 +53,26 @@ def reference_of(cell, sizes, kit_lef):
 
 
 def boundary_um(gds, cell):
-    """(width, height) in um of the cell's boundary on 189/4."""
-    if not os.path.isfile(gds):
-        raise CannotRun(f"GDS {gds} of {cell} does not exist")
-    layout, _ = gdsio.read_cell(gds, cell, CannotRun)
-    index = layout.find_layer(*BOUNDARY)
-    boundary = db.Region() if index is None else db.Region(layout.cell(cell).begin_shapes_rec(index)).merged()
-    if boundary.is_empty():
-        raise CannotRun(f"GDS {gds}: {cell} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
-    if boundary.count() != 1 or not boundary.is_box():
-        raise CannotRun(f"GDS {gds}: the boundary of {cell} on {BOUNDARY[0]}/{BOUNDARY[1]} is not one rectangle")
+    """(width, height) in um of the cell's boundary."""
+    layout, top = gdsio.read_cell(gds, cell, CannotRun)
+    box = gdsio.boundary(layout, top, gds, CannotRun)
     dbu = Decimal(repr(layout.dbu))
-    box = boundary.bbox()
     return Decimal(box.width()) * dbu, Decimal(box.height()) * dbu
 
 
 def transistor_count(schematic, cell):
-    """Number of MOS devices of the kit (sg13_lv_nmos, sg13_lv_pmos, ...) in the cell's .subckt."""
+    """MOS devices of the kit in the cell's .subckt, through the file's own subcircuits."""
     try:
-        _, devices = flat_devices(read_spice(schematic), cell, schematic)
-    except LefError as err:
+        _, devices = spice.flat_devices(spice.read(schematic), cell)
+    except spice.SpiceError as err:
         raise CannotRun(str(err)) from None
-    return sum(1 for d in devices if d[0] in MOS_MODELS)
+    return sum(1 for device in devices if device[0] in spice.DEVICE_MODELS)
 
 
-def measure(cell, gds_dir, cells_dir, sizes, kit_lef):
+def measure(cell, gds_dir, cells_dir, references, sizes, kit_lef):
     width, height = boundary_um(os.path.join(gds_dir, f"{cell}.gds"), cell)
     transistors = transistor_count(os.path.join(cells_dir, cell, f"{cell}.spice"), cell)
-    ref_name, ref_area = reference_of(cell, sizes, kit_lef)
+    ref_name, ref_area = reference_of(cell, references, sizes, kit_lef)
     sites = width / SITE_WIDTH_UM
     area = width * height
     faults = []
@@ -195,15 +159,21 @@ def main(argv=None):
         prog="python -m epiguard.area",
         description="Size table of epiguard cells against the kit cells they replace.")
     parser.add_argument("--gds-dir", required=True, help="folder of CELL.gds files")
-    parser.add_argument("--cells", required=True, nargs="+", help="cells to measure")
+    parser.add_argument("--cells", nargs="+", help="cells to measure (default: the built cells of the library)")
     parser.add_argument("--cells-dir", default="cells", help="folder of CELL/CELL.spice (default: cells)")
-    parser.add_argument("--kit-lef", default=KIT_LEF, help=f"the kit's cell LEF (default: {KIT_LEF})")
+    parser.add_argument("--library", default=str(library.LIBRARY),
+                        help="the cell list that names each cell's kit reference (default: cells/library.toml)")
+    parser.add_argument("--kit-lef", help="the kit's cell LEF (default: sg13g2_stdcell.lef under $PDK_ROOT)")
     parser.add_argument("--json", metavar="FILE", help="also write the figures to FILE as JSON")
     args = parser.parse_args(argv)
     try:
-        sizes = kit_sizes(args.kit_lef)
-        rows = [measure(cell, args.gds_dir, args.cells_dir, sizes, args.kit_lef) for cell in args.cells]
-    except CannotRun as err:
+        cells = library.load(args.library)
+        kit_lef = args.kit_lef or str(kit.stdcell("lef", "sg13g2_stdcell.lef"))
+        sizes = kit_sizes(kit_lef)
+        references = {name: entry["replaces"] for name, entry in cells.items()}
+        names = args.cells or [name for name, entry in cells.items() if entry["built"]]
+        rows = [measure(cell, args.gds_dir, args.cells_dir, references, sizes, kit_lef) for cell in names]
+    except (CannotRun, library.LibraryError, kit.KitError) as err:
         print(f"epiguard.area: error: {err}", file=sys.stderr)
         return 2
     sys.stdout.write(table(rows))
@@ -215,7 +185,7 @@ def main(argv=None):
         if folder:
             os.makedirs(folder, exist_ok=True)
         with open(args.json, "w", encoding="utf-8") as handle:
-            json.dump(json_figures(rows, args.kit_lef), handle, indent=2, sort_keys=True)
+            json.dump(json_figures(rows, kit_lef), handle, indent=2, sort_keys=True)
             handle.write("\n")
     return 1 if faults else 0
 

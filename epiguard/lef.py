@@ -1,45 +1,15 @@
-"""LEF 5.8 abstract of one epiguard row cell, written from the cell's GDS and its schematic.
-
-Reads a flat GDS with klayout.db: the boundary 189/4 gives SIZE (origin at its lower
-left), Metal1..Metal5 (drawing /0 and pin /2, merged) give the shapes, and the labels on
-each metal's text layer (/25) name the nets. A pin is all metal connected to its labelled
-shape, through each layer and through Via1..Via4. Every other metal shape goes under OBS.
-The ports, their order and their directions come from the .subckt of the schematic:
-a port that reaches only gates is an INPUT, one that reaches only sources and drains is an
-OUTPUT, VDD and VSS are the rails. ANTENNAGATEAREA is the schematic's sum of W x L x m on
-the port's gates; ANTENNADIFFAREA is the GDS's Activ outside GatPoly that a Cont joins to
-the pin's Metal1, as the kit's LEF gives them. SITE CoreSite is not defined here: the kit
-defines it in sg13g2_stdcell.lef (not in sg13g2_tech.lef), which the flow reads first.
-
-    python -m epiguard.lef --gds build/gds/ep_maj3_1.gds --cell ep_maj3_1 \\
-        --schematic cells/ep_maj3_1/ep_maj3_1.spice --out build/lef/ep_maj3_1.lef
-
-Exit 0 when the LEF is written; 2 with a message on stderr when it cannot be.
-"""
+"""LEF 5.8 abstract of one row cell, from its flat GDS and the ports of its schematic."""
 
 import argparse
 import os
-import re
 import sys
 from decimal import Decimal
 
 import klayout.db as db
 
-from epiguard import gdsio
+from epiguard import gdsio, kit, spice
+from epiguard.kit import DRAWING, METALS, PIN, RAILS, TEXT, VIAS
 
-# Metal layers by the kit's names and GDS numbers; VIAS[i] joins METALS[i] and METALS[i + 1].
-METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67))
-VIAS = (("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66))
-DRAWING, PIN, LABEL = 0, 2, 25
-BOUNDARY = (189, 4)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-
-SITE = "CoreSite"
-RAIL_HALF_WIDTH_UM = Decimal("0.22")  # rails are 0.44 um wide, centred on y = 0 and y = height
-RAILS = {"VDD": "POWER", "VSS": "GROUND"}
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 
@@ -47,139 +17,11 @@ class LefError(Exception):
     """An input that the LEF cannot be written from; the message says which and why."""
 
 
-# ---------------------------------------------------------------- schematic
-
-_SUFFIXES = (("meg", 6), ("f", -15), ("p", -12), ("n", -9), ("u", -6), ("m", -3),
-             ("k", 3), ("g", 9), ("t", 12))
-
-
-def spice_value(text):
-    """A SPICE number with its scale suffix (0.64u, 130.00n, 1e-6) as a Decimal."""
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    value, suffix = Decimal(match.group(1)), match.group(2)
-    if not suffix:
-        return value
-    for name, exponent in _SUFFIXES:
-        if suffix.startswith(name):
-            return value.scaleb(exponent)
-    raise ValueError(f"not a SPICE number: {text!r}")
-
-
-class Subckt:
-    """One .subckt: its name, its ports in order and its element lines as token lists."""
-
-    def __init__(self, name, ports):
-        self.name = name
-        self.ports = ports
-        self.elements = []
-
-
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if lines:
-                lines[-1] += " " + stripped[1:]
-            continue
-        lines.append(stripped)
-    return lines
-
-
-def read_spice(path):
-    """Every .subckt of a SPICE or CDL file, keyed by its lower-case name."""
-    if not os.path.isfile(path):
-        raise LefError(f"schematic {path} does not exist")
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    subckts = {}
-    current = None
-    for line in _logical_lines(text):
-        line = re.sub(r"\s*=\s*", "=", line)
-        tokens = line.split()
-        head = tokens[0].lower()
-        if head == ".subckt":
-            if len(tokens) < 2:
-                raise LefError(f"{path}: .subckt line without a name: {line!r}")
-            ports = [t for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
-            current = Subckt(tokens[1], ports)
-            subckts[tokens[1].lower()] = current
-        elif head == ".ends":
-            current = None
-        elif current is not None and not head.startswith("."):
-            current.elements.append(tokens)
-    return subckts
-
-
-def _params(tokens):
-    params = {}
-    for token in tokens:
-        if "=" in token:
-            key, value = token.split("=", 1)
-            params[key.lower()] = value
-    return params
-
-
-def flat_devices(subckts, cell, path="schematic"):
-    """The MOS devices of `cell`, flattened through the subcircuits the file defines.
-
-    Each device is (model, drain, gate, source, bulk, w_um, l_um, m). Nets inside
-    instances get the instance path as a prefix; the cell's ports keep their names.
-    """
-    top = subckts.get(cell.lower())
-    if top is None:
-        raise LefError(f"{path} has no .subckt {cell}")
-    devices = []
-
-    def walk(sub, netmap, prefix, mult, depth):
-        if depth > 32:
-            raise LefError(f"{path}: subcircuits nest deeper than 32 levels below {cell}")
-        for tokens in sub.elements:
-            name = tokens[0]
-            kind = name[0].lower()
-            if kind not in "xm":
-                continue
-            positional = [t for t in tokens[1:] if "=" not in t]
-            params = _params(tokens[1:])
-            if not positional:
-                raise LefError(f"{path}: element {name} in {sub.name} has no nodes")
-            model = positional[-1]
-            nodes = positional[:-1]
-            mult_here = mult * spice_value(params.get("m", "1"))
-            if model.lower() in MOS_MODELS:
-                if len(nodes) != 4:
-                    raise LefError(f"{path}: device {name} in {sub.name} has {len(nodes)} nodes, "
-                                   f"a MOS needs 4 (d g s b)")
-                try:
-                    w_um = spice_value(params["w"]).scaleb(6)
-                    l_um = spice_value(params["l"]).scaleb(6)
-                except KeyError as missing:
-                    raise LefError(f"{path}: device {name} in {sub.name} has no {missing.args[0]}=") from None
-                except ValueError as bad:
-                    raise LefError(f"{path}: device {name} in {sub.name}: {bad}") from None
-                mapped = [netmap.get(n, prefix + n) for n in nodes]
-                devices.append((model.lower(), *mapped, w_um, l_um, mult_here))
-            elif kind == "x":
-                child = subckts.get(model.lower())
-                if child is None:
-                    raise LefError(f"{path}: instance {name} in {sub.name} is of {model}, which is neither "
-                                   f"a MOS ({', '.join(MOS_MODELS)}) nor a .subckt of the file")
-                if len(nodes) != len(child.ports):
-                    raise LefError(f"{path}: instance {name} in {sub.name} has {len(nodes)} nodes, "
-                                   f"{child.name} has {len(child.ports)} ports")
-                childmap = {port: netmap.get(node, prefix + node) for port, node in zip(child.ports, nodes)}
-                walk(child, childmap, f"{prefix}{name}/", mult_here, depth + 1)
-            else:
-                raise LefError(f"{path}: device {name} in {sub.name} has model {model}, not a MOS of the kit "
-                               f"({', '.join(MOS_MODELS)})")
-
-    walk(top, {port: port for port in top.ports}, "", Decimal(1), 0)
-    return top.ports, devices
+def schematic_devices(path, cell):
+    try:
+        return spice.flat_devices(spice.read(path), cell)
+    except spice.SpiceError as error:
+        raise LefError(str(error)) from None
 
 
 def port_directions(ports, devices, overrides, path="schematic"):
@@ -209,38 +51,16 @@ def port_directions(ports, devices, overrides, path="schematic"):
     return result
 
 
-# ---------------------------------------------------------------- layout
-
-def read_cell(gds, cell_name):
-    return gdsio.read_cell(gds, cell_name, LefError)
-
-
-def region(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
 def labels(layout, cell, layer):
     """(text, x, y) of each label on the layer's text datatype in the top cell, in dbu."""
-    index = layout.find_layer(layer, LABEL)
+    index = layout.find_layer(layer, TEXT)
     if index is None:
         return []
-    found = []
-    for shape in cell.shapes(index).each(db.Shapes.STexts):
-        text = shape.text
-        found.append((text.string, text.x, text.y))
-    return sorted(found)
+    return sorted((shape.text.string, shape.text.x, shape.text.y) for shape in cell.shapes(index).each(db.Shapes.STexts))
 
 
 def boundary_box(layout, cell, gds):
-    boundary = region(layout, cell, *BOUNDARY).merged()
-    if boundary.is_empty():
-        raise LefError(f"{gds}: cell {cell.name} has no boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
-    if boundary.count() != 1 or not boundary.is_box():
-        raise LefError(f"{gds}: the boundary of {cell.name} on {BOUNDARY[0]}/{BOUNDARY[1]} is not one rectangle")
-    box = boundary.bbox()
+    box = gdsio.boundary(layout, cell, gds, LefError)
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{gds}: the boundary of {cell.name} has its lower left at "
                        f"({box.left}, {box.bottom}) dbu, not at the origin")
@@ -277,8 +97,7 @@ class Abstract:
         self.gds = gds
         self.schematic = schematic
         overrides = dict(overrides or {})
-        subckts = read_spice(schematic)
-        self.ports, devices = flat_devices(subckts, cell_name, schematic)
+        self.ports, devices = schematic_devices(schematic, cell_name)
         unknown = sorted(set(overrides) - set(self.ports))
         if unknown:
             raise LefError(f"--direction names {', '.join(unknown)}, not a port of {cell_name} in {schematic}")
@@ -287,25 +106,25 @@ class Abstract:
         if missing_rails:
             raise LefError(f"{schematic}: {cell_name} has no port {' or '.join(missing_rails)}; a row cell needs both rails")
 
-        self.layout, self.cell = read_cell(gds, cell_name)
+        self.layout, self.cell = gdsio.read_cell(gds, cell_name, LefError)
         self.dbu = Decimal(repr(self.layout.dbu))
         self.box = boundary_box(self.layout, self.cell, gds)
         self._connect()
         self._check_rails()
 
-    # connectivity: merged polygons per metal, joined by vias
+    # merged polygons per metal, joined by vias
     def _connect(self):
         layout, cell = self.layout, self.cell
         self.polygons = []
         for _, number in METALS:
-            metal = (region(layout, cell, number, DRAWING) + region(layout, cell, number, PIN)).merged()
+            metal = (gdsio.region(layout, cell, number, DRAWING) + gdsio.region(layout, cell, number, PIN)).merged()
             self.polygons.append(sorted(metal.each(), key=_polygon_key))
         union = _Union()
         for i, polys in enumerate(self.polygons):
             for k in range(len(polys)):
                 union.find((i, k))
         for i, (_, number) in enumerate(VIAS):
-            for via in region(layout, cell, number, DRAWING).merged().each():
+            for via in gdsio.region(layout, cell, number, DRAWING).merged().each():
                 via_region = db.Region(via)
                 touched = [(j, k) for j in (i, i + 1) for k, p in enumerate(self.polygons[j])
                            if p.bbox().overlaps(via.bbox()) and not (db.Region(p) & via_region).is_empty()]
@@ -319,7 +138,7 @@ class Abstract:
                 point = db.Point(x, y)
                 hits = [k for k, p in enumerate(self.polygons[i]) if p.inside(point)]
                 if not hits:
-                    raise LefError(f"{self.gds}: label {text!r} on {metal_name} ({number}/{LABEL}) at "
+                    raise LefError(f"{self.gds}: label {text!r} on {metal_name} ({number}/{TEXT}) at "
                                    f"({self.um(x)}, {self.um(y)}) um lies on no {metal_name} shape")
                 names.setdefault(union.find((i, hits[0])), set()).add(text)
         port_set = set(self.ports)
@@ -337,7 +156,7 @@ class Abstract:
         unlabelled = [p for p in self.ports if not self.pin_roots[p]]
         if unlabelled:
             raise LefError(f"{self.gds}: port(s) {', '.join(unlabelled)} of {self.cell_name} have no label on "
-                           f"any metal text layer ({', '.join(f'{n}/{LABEL}' for _, n in METALS)})")
+                           f"any metal text layer ({', '.join(f'{n}/{TEXT}' for _, n in METALS)})")
 
     def shapes_of(self, roots):
         """Per metal index, the merged polygons whose component is in `roots`."""
@@ -353,7 +172,8 @@ class Abstract:
         return self.shapes_of(every - taken)
 
     def _check_rails(self):
-        half = int(RAIL_HALF_WIDTH_UM / self.dbu)
+        # the kit's rail width is in nm; this layout's database unit may differ
+        half = int(Decimal(kit.RAIL_WIDTH) * Decimal(str(kit.DBU_UM)) / 2 / self.dbu)
         for port, y in (("VSS", 0), ("VDD", self.box.top)):
             rail = db.Box(0, y - half, self.box.right, y + half)
             metal1 = db.Region()
@@ -361,7 +181,7 @@ class Abstract:
                 metal1.insert(polygon)
             if not (db.Region(rail) - metal1).is_empty():
                 raise LefError(f"{self.gds}: the Metal1 of {port} does not cover its rail "
-                               f"{self.rect_text(rail)} (0.44 um wide, across the cell, centred on "
+                               f"{self.rect_text(rail)} ({self.um(2 * half)} um wide, across the cell, centred on "
                                f"y = {self.um(y)} um)")
 
     def side_wires(self):
@@ -382,12 +202,12 @@ class Abstract:
         metal1 = db.Region()
         for polygon in self.pin_shapes(port)[0]:
             metal1.insert(polygon)
-        diffusion = (region(layout, cell, *ACTIV) - region(layout, cell, *GATPOLY)).merged()
-        contacts = region(layout, cell, *CONT).merged().overlapping(metal1)
+        diffusion = (gdsio.region(layout, cell, *kit.LAYERS["Activ"]) - gdsio.region(layout, cell, *kit.LAYERS["GatPoly"])).merged()
+        contacts = gdsio.region(layout, cell, *kit.LAYERS["Cont"]).merged().overlapping(metal1)
         joined = diffusion.overlapping(contacts)
         return Decimal(joined.area()) * self.dbu * self.dbu
 
-    # number formatting: exact decimals from integer dbu, trailing zeros dropped
+    # exact decimals from integer dbu
     def um(self, value):
         return _decimal_text(Decimal(value) * self.dbu)
 
@@ -432,7 +252,7 @@ class Abstract:
             f"  FOREIGN {name} 0 0 ;",
             f"  SIZE {self.um(self.box.right)} BY {self.um(self.box.top)} ;",
             "  SYMMETRY X Y ;",
-            f"  SITE {SITE} ;",
+            f"  SITE {kit.SITE} ;",
         ]
         for port in self.ports:
             direction, use, gate_area = self.directions[port]

@@ -1,9 +1,9 @@
-"""pytest set-up: the repository's root is importable (epiguard, characterize, cells)."""
+"""pytest set-up: the repository's root and cells/ are importable."""
 
-import os
 import sys
+from pathlib import Path
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-for path in (ROOT, os.path.join(ROOT, "cells")):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+ROOT = Path(__file__).resolve().parents[1]
+for path in (ROOT, ROOT / "cells"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))

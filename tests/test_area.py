@@ -11,7 +11,7 @@ import pytest
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)  # the package under test, whichever folder pytest starts in
 
-from epiguard import area  # noqa: E402
+from epiguard import area, kit  # noqa: E402
 
 
 def make_cell(root, cell, width_dbu, height_dbu=3780, devices=2, boundary=True):
@@ -128,7 +128,7 @@ def test_missing_gds_exits_2(tmp_path):
     proc = run_area(tmp_path, "ep_maj3_1", "ep_tmr_dfrbp_1")
     assert proc.returncode == 2
     assert "epiguard.area: error: GDS" in proc.stderr
-    assert "ep_tmr_dfrbp_1.gds of ep_tmr_dfrbp_1 does not exist" in proc.stderr
+    assert "ep_tmr_dfrbp_1.gds does not exist" in proc.stderr
     assert proc.stdout == ""
 
 
@@ -159,6 +159,6 @@ def test_kit_lef_without_the_reference_exits_2(tmp_path):
 
 
 def test_kit_sizes_read_the_kits_lef():
-    sizes = area.kit_sizes(area.KIT_LEF)
+    sizes = area.kit_sizes(kit.stdcell("lef", "sg13g2_stdcell.lef"))
     assert sizes["sg13g2_nand2_1"] == (area.Decimal("1.92"), area.Decimal("3.78"))
     assert "CatenaDesignType" not in sizes  # a PROPERTYDEFINITIONS line, no macro

@@ -1,5 +1,4 @@
-"""Tests of the PCells as drawn: the generator's output is reproducible, nSD is never
-drawn (design review R6), the cell fits the row template, and every port is labelled."""
+"""Tests of the PCells as drawn."""
 
 import subprocess
 import sys
@@ -8,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
-from pcells import tech as T
+from pcells import tech
 import epiguard_lib
 
 BUILT = sorted(epiguard_lib.CELLS)
@@ -36,13 +35,13 @@ def test_no_nsd_and_row_template(tmp_path, name):
     _, layout = build(tmp_path, name)
     assert [c.name for c in layout.each_cell()] == [name], "one flat top cell named after the cell"
     top = layout.top_cell()
-    nsd = layout.find_layer(*T.LAYERS["nSD"])
+    nsd = layout.find_layer(*tech.LAYERS["nSD"])
     assert nsd is None or top.shapes(nsd).is_empty(), "nSD drawn: the kit's LVS would drop those devices"
-    boundary = db.Region(top.shapes(layout.find_layer(*T.LAYERS["prBoundary"]))).bbox()
+    boundary = db.Region(top.shapes(layout.find_layer(*tech.LAYERS["prBoundary"]))).bbox()
     assert boundary.left == 0 and boundary.bottom == 0
-    assert boundary.height() == T.ROW_H
-    assert boundary.width() % T.SITE_W == 0
-    nwell = db.Region(top.shapes(layout.find_layer(*T.LAYERS["NWell"]))).bbox()
+    assert boundary.height() == tech.ROW_HEIGHT
+    assert boundary.width() % tech.SITE_WIDTH == 0
+    nwell = db.Region(top.shapes(layout.find_layer(*tech.LAYERS["NWell"]))).bbox()
     # Inside the ranges measured over the kit's cells (design review R4).
     assert 240 <= -nwell.left <= 300 and 240 <= nwell.right - boundary.right <= 300
     assert 1595 <= nwell.bottom <= 1750
@@ -52,7 +51,7 @@ def test_no_nsd_and_row_template(tmp_path, name):
 def test_every_port_labelled(tmp_path, name):
     _, layout = build(tmp_path, name)
     ports = open(f"{ROOT}/cells/{name}/{name}.spice").read().split(".subckt", 1)[1].split("\n", 1)[0].split()[1:]
-    texts = {s.text.string for s in layout.top_cell().shapes(layout.find_layer(*T.LAYERS["Metal1.text"])).each()}
+    texts = {s.text.string for s in layout.top_cell().shapes(layout.find_layer(*tech.LAYERS["Metal1.text"])).each()}
     assert set(ports) == texts
 
 
@@ -67,7 +66,7 @@ def test_off_site_width_refused():
     from pcells.draw import flat_cell
     _, d = flat_cell(layout, "t")
     with pytest.raises(ValueError, match="whole number"):
-        d.row_frame(T.SITE_W * 3 + T.GRID)
+        d.row_frame(tech.SITE_WIDTH * 3 + tech.GRID)
     with pytest.raises(ValueError, match="grid"):
         d.box("Metal1", 0, 0, 101, 200)
 
@@ -77,7 +76,7 @@ def test_columns_pitches():
     got = columns(1000, "d0 c0 d1 c1 . c2 +135 d2")
     assert got == {"d0": 1000, "c0": 1255, "d1": 1510, "c1": 1765, "c2": 2145, "d2": 2535}
     # 255 nm is the least gate-to-contact pitch: 65 half gate + 110 Cnt.f + 80 half Cont.
-    assert T.GATE_TO_CONT == T.GATE_L // 2 + 110 + T.CONT // 2
+    assert tech.GATE_TO_CONT == tech.GATE_LENGTH // 2 + 110 + tech.CONT // 2
 
 
 @pytest.mark.parametrize("plan", ["c0 c1", "d0 d1", "d0 . c0", "c0 d0 c0"])

@@ -16,11 +16,10 @@ import pytest
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)  # the package under test, whichever folder pytest starts in
 
-from epiguard import lef  # noqa: E402
+from epiguard import kit, lef  # noqa: E402
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell")
-TECH_LEF = os.path.join(KIT, "lef/sg13g2_tech.lef")
-KIT_LEF = os.path.join(KIT, "lef/sg13g2_stdcell.lef")
+TECH_LEF = str(kit.stdcell("lef", "sg13g2_tech.lef"))
+KIT_LEF = str(kit.stdcell("lef", "sg13g2_stdcell.lef"))
 
 CELL = "lef_fake_1"
 SCHEMATIC = """* lef_fake_1: buffer X = A, a test input of epiguard.lef.
@@ -281,7 +280,7 @@ X2 n X VDD VSS INV
 
 
 @pytest.mark.parametrize("line, message", [
-    ("XN9 X A VSS sg13_lv_nmos w=0.5u l=0.13u", "has 3 nodes, a MOS needs 4"),
+    ("XN9 X A VSS sg13_lv_nmos w=0.5u l=0.13u", "has 3 nodes; a MOS has 4"),
     ("XN9 X A VSS VSS sg13_lv_nmos l=0.13u", "has no w="),
     ("XN9 X A VSS VSS sg13_lv_nmos w=0.5q l=0.13u", "not a SPICE number: '0.5q'"),
     ("XU9 X A VDD VSS nokit_inv", "is of nokit_inv, which is neither a MOS"),
@@ -344,8 +343,8 @@ def test_kit_cells_give_the_kits_abstract(macro):
 
     sg13g2_sdfbbp_1 labels D on Metal2 (10/25); its kit LEF calls VDD and VSS INPUT.
     """
-    abstract = lef.Abstract(os.path.join(KIT, "gds/sg13g2_stdcell.gds"), macro,
-                            os.path.join(KIT, "spice/sg13g2_stdcell.spice"))
+    abstract = lef.Abstract(str(kit.stdcell("gds", "sg13g2_stdcell.gds")), macro,
+                            str(kit.stdcell("spice", "sg13g2_stdcell.spice")))
     ours, our_obs = kit_pins(abstract.lef_text(), macro)
     with open(KIT_LEF) as handle:
         theirs, their_obs = kit_pins(handle.read(), macro)

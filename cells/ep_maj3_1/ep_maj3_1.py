@@ -1,121 +1,113 @@
-"""ep_maj3_1: three-input majority, X = A.B + B.C + C.A, drive 1, as a KLayout PCell.
-
-Circuit (cells/ep_maj3_1/ep_maj3_1.spice): a mirror majority stage XN = !maj(A, B, C)
-and an output inverter. Both device strips share one diffusion each, in the gate order
-
-    NMOS  [m] A [VSS] B [m] C [XN] B [i] A [VSS] XN [X]
-    PMOS  [k] A [VDD] B [k] C [XN] B [j] A [VDD] XN [X]
-
-so that every input appears at most twice and the two A gates (columns 0 and 4) and the
-two B gates (columns 1 and 3) are each joined by a GatPoly strap, A's below the NMOS
-strip and B's above the PMOS strip. The band between the strips then carries only
-the input pads and XN's wire to the inverter, all on Metal1. The straps set the
-stage-1 widths (NMOS 0.64 um, PMOS 1.00 um); the inverter's strip steps out to
-0.76 um and 1.12 um, a little over sg13g2_inv_1.
-"""
+"""ep_maj3_1, the three-input majority gate of drive 1, as a KLayout PCell."""
 
 try:
     import pya
 except ImportError:
     import klayout.db as pya
 
-from pcells import tech as T
+from pcells import tech
 from pcells.draw import Drawer, columns
 
 NAME = "ep_maj3_1"
-WIDTH = 8 * T.SITE_W
+WIDTH = 8 * tech.SITE_WIDTH
 
-# Column centres (dbu): gates c0..c5 and contacted diffusions d0..d6, d4 being
-# uncontacted. XN's spine on d3 and X's on d6 stand 135 nm further from the gate before
-# them, so that the C pad and XN's tab keep M1.b from those spines.
-X = columns(320, "d0 c0 d1 c1 d2 c2 +135 d3 c3 . c4 d5 c5 +135 d6")
-ACT_L = X["d0"] - T.CONT // 2 - T.ACT_ENC_CONT
-ACT_R = X["d6"] + T.CONT // 2 + T.ACT_ENC_CONT
+# Gate order; each strip is one shared diffusion:
+#   NMOS  [m] A [VSS] B [m] C [XN] B [i] A [VSS] XN [X]
+#   PMOS  [k] A [VDD] B [k] C [XN] B [j] A [VDD] XN [X]
+# The spines of XN (d3) and X (d6) sit 135 nm further out, so that the C pad and XN's
+# tab keep M1.b from them.
+column = columns(320, "d0 c0 d1 c1 d2 c2 +135 d3 c3 . c4 d5 c5 +135 d6")
+ACTIV_LEFT = column["d0"] - tech.CONT // 2 - tech.ACTIV_ENCLOSES_CONT
+ACTIV_RIGHT = column["d6"] + tech.CONT // 2 + tech.ACTIV_ENCLOSES_CONT
 # The inverter's strip steps out where its gate still has Act.c's 0.23 um of Activ.
-STEP = X["c5"] - T.GATE_L // 2 - T.ACT_PAST_GATE
+STEP = column["c5"] - tech.GATE_LENGTH // 2 - tech.ACTIV_PAST_GATE
 
-# Strip edges (dbu): stage 1 and the inverter, NMOS and PMOS.
-N1 = (710, 1350)
-NI = (590, 1350)
-P1 = (2060, 3060)
-PI = (2060, 3180)
+# Strip edges
+NMOS_STAGE = (710, 1350)
+NMOS_INVERTER = (590, 1350)
+PMOS_STAGE = (2060, 3060)
+PMOS_INVERTER = (2060, 3180)
 A_STRAP = (220, 350)      # GatPoly joining the A gates, under the NMOS strip
 B_STRAP = (3430, 3560)    # GatPoly joining the B gates, over the PMOS strip
 TAB_Y = 1510              # bottom of each gate Cont in the middle band
 PAD = (1460, 1950)        # Metal1 input pads
 
-N_ROWS = (780, 1120)      # Cont bottoms on the stage-1 NMOS diffusions
-NI_ROWS = (660, 1000)     # on the inverter's output NMOS diffusion
-P_ROWS = (2130, 2470, 2810)
+# Cont bottoms
+NMOS_CONT_ROWS = (780, 1120)
+INVERTER_CONT_ROWS = (660, 1000)    # the inverter's NMOS output
+PMOS_CONT_ROWS = (2130, 2470, 2810)
 
 
 def draw(layout, cell):
     d = Drawer(layout, cell)
     d.row_frame(WIDTH)
 
-    # Diffusion strips, stepping out for the inverter in the VSS/VDD diffusion d5.
-    d.activ(ACT_L, N1[0], STEP, N1[1])
-    d.activ(STEP, NI[0], ACT_R, NI[1])
-    d.activ(ACT_L, P1[0], STEP, P1[1])
-    d.activ(STEP, PI[0], ACT_R, PI[1])
+    # Diffusion strips
+    d.activ(ACTIV_LEFT, NMOS_STAGE[0], STEP, NMOS_STAGE[1])
+    d.activ(STEP, NMOS_INVERTER[0], ACTIV_RIGHT, NMOS_INVERTER[1])
+    d.activ(ACTIV_LEFT, PMOS_STAGE[0], STEP, PMOS_STAGE[1])
+    d.activ(STEP, PMOS_INVERTER[0], ACTIV_RIGHT, PMOS_INVERTER[1])
 
-    # Gates: stage-1 columns reach past both strips by the endcap; A and B reach their straps.
-    lo, hi = N1[0] - T.ENDCAP, P1[1] + T.ENDCAP
-    d.gate(X["c0"], A_STRAP[0], hi)
-    d.gate(X["c1"], lo, B_STRAP[1])
-    d.gate(X["c2"], lo, hi)
-    d.gate(X["c3"], lo, B_STRAP[1])
-    d.gate(X["c4"], A_STRAP[0], hi)
-    d.gate(X["c5"], NI[0] - T.ENDCAP, PI[1] + T.ENDCAP)
-    h = T.GATE_L // 2
-    d.box("GatPoly", X["c0"] - h, A_STRAP[0], X["c4"] + h, A_STRAP[1])
-    d.box("GatPoly", X["c1"] - h, B_STRAP[0], X["c3"] + h, B_STRAP[1])
+    # Gates and the A and B straps
+    low, high = NMOS_STAGE[0] - tech.ENDCAP, PMOS_STAGE[1] + tech.ENDCAP
+    d.gate(column["c0"], A_STRAP[0], high)
+    d.gate(column["c1"], low, B_STRAP[1])
+    d.gate(column["c2"], low, high)
+    d.gate(column["c3"], low, B_STRAP[1])
+    d.gate(column["c4"], A_STRAP[0], high)
+    d.gate(column["c5"], NMOS_INVERTER[0] - tech.ENDCAP, PMOS_INVERTER[1] + tech.ENDCAP)
+    h = tech.GATE_LENGTH // 2
+    d.box("GatPoly", column["c0"] - h, A_STRAP[0], column["c4"] + h, A_STRAP[1])
+    d.box("GatPoly", column["c1"] - h, B_STRAP[0], column["c3"] + h, B_STRAP[1])
 
-    # Gate contacts: input pads for A, B and C; XN's tab on the inverter gate.
+    # Input pads and XN's tab
     pads = {}
-    for net, col in (("A", "c0"), ("B", "c1"), ("C", "c2")):
-        d.gate_tab(X[col], TAB_Y)
-        pads[net] = (X[col] - T.LANDING_HW, PAD[0], X[col] + T.LANDING_HW, PAD[1])
+    for net, gate in (("A", "c0"), ("B", "c1"), ("C", "c2")):
+        d.gate_tab(column[gate], TAB_Y)
+        pads[net] = (column[gate] - tech.LANDING_HALF_WIDTH, PAD[0], column[gate] + tech.LANDING_HALF_WIDTH, PAD[1])
         d.box("Metal1", *pads[net])
-    d.gate_tab(X["c5"], TAB_Y)
+    d.gate_tab(column["c5"], TAB_Y)
 
-    # NMOS diffusions.
-    m0 = d.diff_contacts(X["d0"], N_ROWS)
-    m2 = d.diff_contacts(X["d2"], N_ROWS)
-    d.box("Metal1", m0[0], N_ROWS[1], m2[2], N_ROWS[1] + T.CONT)            # node m
-    vss1 = d.diff_contacts(X["d1"], N_ROWS[:1])
-    d.box("Metal1", vss1[0], 0, vss1[2], vss1[3])                            # to the VSS rail
-    xn_n = d.diff_contacts(X["d3"], N_ROWS)
-    vss5 = d.diff_contacts(X["d5"], N_ROWS)
+    # NMOS diffusions
+    m0 = d.diff_contacts(column["d0"], NMOS_CONT_ROWS)
+    m2 = d.diff_contacts(column["d2"], NMOS_CONT_ROWS)
+    d.box("Metal1", m0[0], NMOS_CONT_ROWS[1], m2[2], NMOS_CONT_ROWS[1] + tech.CONT)    # node m
+    vss1 = d.diff_contacts(column["d1"], NMOS_CONT_ROWS[:1])
+    d.box("Metal1", vss1[0], 0, vss1[2], vss1[3])    # to VSS
+    xn_n = d.diff_contacts(column["d3"], NMOS_CONT_ROWS)
+    vss5 = d.diff_contacts(column["d5"], NMOS_CONT_ROWS)
     d.box("Metal1", vss5[0], 0, vss5[2], vss5[3])
-    x_n = d.diff_contacts(X["d6"], NI_ROWS)
+    x_n = d.diff_contacts(column["d6"], INVERTER_CONT_ROWS)
 
-    # PMOS diffusions.
-    k0 = d.diff_contacts(X["d0"], P_ROWS)
-    k2 = d.diff_contacts(X["d2"], P_ROWS)
-    d.box("Metal1", k0[0], P_ROWS[0], k2[2], P_ROWS[0] + T.CONT)             # node k
-    vdd1 = d.diff_contacts(X["d1"], P_ROWS[1:])
-    d.box("Metal1", vdd1[0], vdd1[1], vdd1[2], T.ROW_H)                      # to the VDD rail
-    xn_p = d.diff_contacts(X["d3"], P_ROWS)
-    vdd5 = d.diff_contacts(X["d5"], P_ROWS)
-    d.box("Metal1", vdd5[0], vdd5[1], vdd5[2], T.ROW_H)
-    x_p = d.diff_contacts(X["d6"], P_ROWS)
+    # PMOS diffusions
+    k0 = d.diff_contacts(column["d0"], PMOS_CONT_ROWS)
+    k2 = d.diff_contacts(column["d2"], PMOS_CONT_ROWS)
+    d.box("Metal1", k0[0], PMOS_CONT_ROWS[0], k2[2], PMOS_CONT_ROWS[0] + tech.CONT)    # node k
+    vdd1 = d.diff_contacts(column["d1"], PMOS_CONT_ROWS[1:])
+    d.box("Metal1", vdd1[0], vdd1[1], vdd1[2], tech.ROW_HEIGHT)    # to VDD
+    xn_p = d.diff_contacts(column["d3"], PMOS_CONT_ROWS)
+    vdd5 = d.diff_contacts(column["d5"], PMOS_CONT_ROWS)
+    d.box("Metal1", vdd5[0], vdd5[1], vdd5[2], tech.ROW_HEIGHT)
+    x_p = d.diff_contacts(column["d6"], PMOS_CONT_ROWS)
 
-    # XN: a spine from NMOS to PMOS drain and a wire to the inverter's gate tab.
-    w = T.M1_W // 2
-    d.box("Metal1", X["d3"] - w, xn_n[3], X["d3"] + w, xn_p[1])
-    d.box("Metal1", X["d3"] - w, TAB_Y, X["c5"] + T.LANDING_HW, TAB_Y + T.CONT)
-    # X: the output spine.
-    x_spine = (X["d6"] - w, x_n[3], X["d6"] + w, x_p[1])
+    # XN spine and its wire to the inverter
+    half = tech.METAL1_WIDTH // 2
+    d.box("Metal1", column["d3"] - half, xn_n[3], column["d3"] + half, xn_p[1])
+    d.box("Metal1", column["d3"] - half, TAB_Y, column["c5"] + tech.LANDING_HALF_WIDTH, TAB_Y + tech.CONT)
+
+    # output spine
+    x_spine = (column["d6"] - half, x_n[3], column["d6"] + half, x_p[1])
     d.box("Metal1", *x_spine)
 
+
+    # pins
     for net, box in pads.items():
         d.pin(net, [box], ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
-    d.pin("X", [x_n, x_spine, x_p], (X["d6"], (x_n[3] + x_p[1]) // 2))
+    d.pin("X", [x_n, x_spine, x_p], (column["d6"], (x_n[3] + x_p[1]) // 2))
 
 
 class EpMaj3_1(pya.PCellDeclarationHelper):
-    """The PCell: its geometry is fixed by the drive; it has no free parameter yet."""
+    """Fixed geometry; the cell has no parameter yet."""
 
     def __init__(self):
         super().__init__()

@@ -1,17 +1,19 @@
-# characterize/
+# characterize
 
-The ngspice characteriser of the epiguard cells and the Liberty and Verilog writers.
+The characteriser turns ngspice runs of our extracted cells into one Liberty library a
+corner, and writes Verilog models whose specify delays come from those libraries. It
+keeps the kit's 7 x 7 grids (input slew 0.0186 to 2.5074 ns) and thresholds (delay at
+50%, slew from 20% to 80%).
+
+We spend runs carefully. Each input slew is one transient, in which every input edge
+and side state has a copy of the cell on each of the seven loads. Every copy starts at
+the DC point of its own input vector, and each table entry is the slowest side state.
+Each ngspice run is single-threaded in its own folder under --work, and up to --jobs
+run side by side. Latches and flip-flops are not characterised yet, so `lib` refuses
+them with a message.
 
 | command | reads | writes |
 |---|---|---|
-| `python -m characterize lib --corner tt --cells ep_maj3_1 --netlists build/extracted --gds build/gds --out build/lib/tt/epiguard_tt.lib --work build/char/tt --jobs N` | build/extracted/CELL.spice (from `signoff extract`), the corner's process, voltage and temperature from signoff/epiguard.limits.toml, cells.toml, the boundary of build/gds/CELL.gds | a whole Liberty library of the corner |
-| `python -m characterize verilog --lib build/lib/tt/epiguard_tt.lib --cells ep_maj3_1 --src cells --out build/verilog` | the Liberty, cells/CELL/CELL.v | build/verilog/CELL.v with a specify block from the Liberty tables |
-| `python -m characterize bench --netlists build/extracted --work DIR` | benches/maj3_vs_kit_voter.sp, the kit's sg13g2_stdcell.spice | ep_maj3_1's delay against the kit-gate voter, printed |
-
-Grids are the kit's 7 x 7 (input slew 0.0186 to 2.5074 ns) with its thresholds (delay
-50%, slew 20% to 80%). Each transient is one input slew; it holds one copy of the cell
-for each input edge and side state on each of the seven loads, each copy starting
-from the DC point of its input vector, and each table entry is the slowest side state.
-Every run is single-threaded in its own folder under --work, up to --jobs side by side.
-Only combinational cells are characterised so far; `lib` refuses a latch or flip-flop
-with a message.
+| `python -m characterize lib --corner tt --cells ep_maj3_1 --netlists build/extracted --gds build/gds --out build/lib/tt/epiguard_tt.lib --work build/char/tt` | build/extracted/CELL.spice from `signoff extract`, the corner from signoff/epiguard.limits.toml, cells.toml, the boundary of build/gds/CELL.gds | a whole Liberty library of the corner |
+| `python -m characterize verilog --lib build/lib/tt/epiguard_tt.lib --cells ep_maj3_1 --src cells --out build/verilog` | the Liberty, cells/CELL/CELL.v | build/verilog/CELL.v |
+| `python -m characterize bench --netlists build/extracted --work build/bench` | benches/maj3_vs_kit_voter.sp and the kit's sg13g2_stdcell.spice | ep_maj3_1's delay against the kit-gate voter |
