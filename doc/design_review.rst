@@ -1,90 +1,212 @@
 Design review: what covers each finding
 =======================================
 
-This table lists the findings R1 to R17 of the design review of the architecture and
-names the test, run or file of this repository that covers each one now. At this stage
-the library skeleton and ep_maj3_1 are built, so most rows are not built yet; such a
-row names the part it waits for. The table is updated as each part lands, in the
-same change that lands it.
+The plan was reviewed before any work was filed, and again after the first cell landed.
+Each finding is a case in which the plan as written would have failed. The table gives
+the case in short, how bad it is, what the plan now does about it, and the test or run
+that covers it today. Most parts are not built yet, so most rows name the part that
+will cover them and the row of signoff/pending that keeps the item open. We update a
+row in the same change that lands its part.
+
+Severity is *high* when a cell that is not hardened, or a design that is wrong, would
+pass sign-off; *medium* when a check could not run or a budget would be blown; *low*
+when only the bookkeeping suffers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 24 70
+   :widths: 5 30 7 28 30
 
    * - id
-     - finding
+     - failing case
+     - severity
+     - fix
      - covered now by
    * - R1
-     - ep_tfilt_1 and other row cells removed or swapped by the flow
-     - Not built yet. Waits for the block (dont_touch on ep_* instances in a
-       PRE_GLOBAL_PLACE hook, and a test that every row cell is in 6_final.odb) and for
-       ep_tfilt_1.
+     - Timing-driven placement deletes ep_tfilt_1 (its function is X = A), and
+       repair_design may swap it for a kit buffer or ep_maj3_1 for ep_maj3_2, so a row
+       cell is missing from the block.
+     - high
+     - dont_touch on the ep_* instances in a PRE_GLOBAL_PLACE hook, and a test that every
+       row cell is in 6_final.odb.
+     - Not built yet. The block and ep_tfilt_1 stand in signoff/pending
+       (``epiguard:routed`` and the ep_tfilt_1 rows).
    * - R2
-     - Two spacing minima: interlocked pair and TMR copy
-     - Not built yet. Waits for the study (pair minimum with node 2 bisected under a full
-       strike on node 1; copy minimum from the weakest copy node at ss) and for
-       rules/sg13g2_hardening.toml.
+     - The pair minimum was set with equal charge on both nodes, and one minimum served
+       the TMR copies too, so both came out too small.
+     - high
+     - Two minima in rules/sg13g2_hardening.toml, the pair one with node 2 bisected under
+       a full strike on node 1, the copy one from a copy's weakest node at ss.
+     - Not built yet. Waits for the study (``epiguard:spec:dice_lat_pair``,
+       ``epiguard_decks:fault:pair_inside``).
    * - R3
-     - Area bar of ep_tmr_dfrbp_1
-     - The locked goal ``ep_tmr_dfrbp_1.area_um2`` max 175.99 um\ :sup:`2` in
-       signoff/epiguard.limits.toml. ``python -m epiguard.area`` takes the reference of
-       ep_tmr_dfrbp_1 from the kit's LEF as 3 x sg13g2_dfrbp_1 + sg13g2_nand2_1 +
-       sg13g2_a22oi_1, 175.9968 um\ :sup:`2` (tests/test_area.py). ep_tmr_dfrbp_1 itself,
-       which must fit in 96 sites, is not built yet.
+     - The smallest kit voter is sg13g2_nand2_1 plus sg13g2_a22oi_1 (18.14 um\ :sup:`2`),
+       so the bar is exactly 97 sites and a 97-site triple flop does not beat it.
+     - high
+     - The triple flop must fit in 96 sites. The locked goal is max 175.99 um\ :sup:`2`,
+       with areas from LEF and the boundary.
+     - The locked goal ``ep_tmr_dfrbp_1.area_um2`` in signoff/epiguard.limits.toml.
+       tests/test_area.py (test_references_from_kit_lef) takes the bar, 175.9968
+       um\ :sup:`2`, from the kit's LEF. The cell itself is pending
+       (``epiguard:goals:ep_tmr_dfrbp_1.area_um2``).
    * - R4
-     - NWell and pSD edges past the cell's sides
-     - Our PCells use the commonest kit values: NWell 0.24 um past each side, starting at
-       y = 1.75 um; pSD 0.07 um past each side. Not built yet: the template deck that
-       stores each edge's range over all kit cells and its tests one grid step outside
-       each end. Waits for the decks.
+     - The template table held fixed NWell and pSD edges that 16 kit cells do not meet,
+       so the template deck would fail on the kit's own cells.
+     - medium
+     - Each edge is stored as its range over all kit cells, with a test one grid step
+       outside each end.
+     - In part. tests/test_layout.py (test_no_nsd_and_row_template) holds our cells'
+       NWell inside the measured range. The template deck is not built yet.
    * - R5
-     - Tied clocks in layout and schematic
-     - Not built yet. Waits for the faults and the common-mode deck, and for
-       ep_tmr_dfrbp_1.
+     - tied_clocks planted in the layout only stops the cross-reference with an error,
+       which signoff counts as no catch.
+     - high
+     - Tie the clocks in layout and schematic, and accept an ambiguity that only swaps
+       whole copies.
+     - Not built yet (``epiguard_decks:fault:tied_clocks``).
    * - R6
-     - nSD never drawn
-     - tests/test_layout.py (test_no_nsd_and_row_template) asserts that no GDS the PCells write has a shape on nSD (7/0). The decks'
-       device derivation as the kit's LVS does it is not built yet; it waits for the decks.
+     - nSD drawn over NMOS makes the kit's LVS drop every NMOS.
+     - high
+     - nSD is never drawn. The decks derive devices as the kit's LVS does.
+     - tests/test_layout.py (test_no_nsd_and_row_template) finds no nSD shape in any
+       GDS the PCells write. tests/test_cdl.py runs the kit's KLayout LVS on
+       ep_maj3_1 against cdl/epiguard.cdl. The decks' own derivation is not built yet.
    * - R7
-     - One ff group per clock in the Liberty of ep_tmr_dfrbp_1
-     - Not built yet. Waits for ep_tmr_dfrbp_1 and its characterisation.
+     - With one ff group on CLK_A, clock-tree synthesis builds no tree on CLK_B and
+       CLK_C and OpenSTA never times D against them.
+     - medium
+     - Three ff groups in the triple flop's Liberty, one per clock.
+     - Not built yet (the ep_tmr_dfrbp_1 rows).
    * - R8
-     - Characterisation time budget
-     - In part. The characteriser (characterize/) runs one transient per input slew;
-       each holds a copy of the cell for every input edge and side state on each of the
-       seven loads, so a corner of ep_maj3_1 is 7 transients and 1 DC run (doc/results.rst,
-       "Characterisation time": 30.7 to 32.2 s a corner at 2 jobs). The budget for all
-       the cells, and the 2 x 2 constraint tables, wait for the latches and flip-flops.
+     - Characterising the triple flop point by point takes about 30 min on 2 cores.
+     - medium
+     - One transient per input slew drives seven copies on the seven loads, and the
+       constraint tables are 2 x 2.
+     - In part. The characteriser runs one transient per input slew
+       (doc/results.rst, "Characterisation time"). The constraint tables wait for the
+       latches and flip-flops.
    * - R9
-     - Bisection time budget
-     - Not built yet. Waits for the study (10 ps step once convergence holds; each
-       bisection starts from the bracket another corner or state found).
-   * - R10
-     - Time step chosen by convergence of the critical charge
+     - About 80 bisections at a 1 ps step take about 61 min on 2 cores.
+     - medium
+     - A 10 ps step once convergence holds, and each bisection starts from the bracket
+       another corner or state found.
      - Not built yet. Waits for the study.
+   * - R10
+     - A step chosen by the source integral (20 ps on dlhq_1) moves the critical charge
+       by 0.26 fC against a 0.1 fC resolution.
+     - medium
+     - The step is chosen by convergence of the critical charge itself. The integral
+       stays as an assertion in every run.
+     - Not built yet. The DICE core probe (doc/results.rst) asserts the integral in
+       every run.
    * - R11
-     - 96 sites against the copy spacing
-     - Not built yet. Waits for the study's copy minimum, for ep_tmr_dfrbp_1 and its
-       floorplan, and for the width-against-spacing report of the area table.
+     - 96 sites hold the triple flop only while the copy spacing stays under about
+       5 um, and nothing tied the two.
+     - high
+     - The area report gives width against copy spacing and the spacing at which the
+       cell stops fitting.
+     - Not built yet. Waits for the copy minimum and ep_tmr_dfrbp_1.
    * - R12
-     - A fault builds only its own cell and runs one deck
+     - A fault built with ``make`` cascades through extraction, characterisation and the
+       block, about 45 min a fault.
+     - medium
+     - Each fault rebuilds only its own cell's GDS and runs one deck.
      - Not built yet. Waits for the decks and the faults.
    * - R13
-     - Strike timing for master and slave nodes, copy read at its own latch
+     - Master nodes struck while the master is transparent, and a TMR copy read at the
+       voted Q, never upset, so they give no critical charge.
+     - high
+     - Master nodes struck with CLK high, slave nodes with CLK low, and each copy read at
+       its own latch output.
      - Not built yet. Waits for the study's SEU benches.
    * - R14
-     - pair_inside fault made by damaging the built GDS
-     - Not built yet. Waits for the decks, the faults and ``make spacing``.
+     - A fixed pair_inside patch goes stale when the minimum moves, can round away on the
+       grid, or can short the moved node.
+     - medium
+     - A script damages the built GDS to 1 dbu inside the committed minimum and asserts
+       that the cross-reference still completes.
+     - Not built yet (``epiguard_decks:fault:pair_inside``).
    * - R15
-     - Exit codes 0, 1, 2; labels on every metal's text layer
-     - In part. The LEF writer (epiguard/lef.py) reads labels on every metal's text
-       layer; tests/test_lef.py writes sg13g2_sdfbbp_1's abstract, whose D is labelled on
-       Metal2 (10/25). The decks' exit codes 0, 1 and 2 and their kit run are not built
-       yet; they wait for the decks.
+     - One exit code for findings and crashes hides a crash behind expected findings, and
+       sg13g2_sdfbbp_1 labels D on Metal2.
+     - medium
+     - Exits 0, 1 and 2, and labels read on every metal's text layer.
+     - In part. epiguard/lef.py reads labels on every metal's text layer, and
+       tests/test_lef.py writes sg13g2_sdfbbp_1's abstract with D on Metal2 (10/25). The
+       decks' exit codes are not built yet.
    * - R16
-     - Names as KLayout's SPICE reader maps them
-     - Not built yet. Waits for the decks (the group file of the common-mode deck).
+     - KLayout's SPICE reader upper-cases names and drops an instance's X, so group-file
+       names match nothing and an empty copy lets tied clocks pass.
+     - high
+     - Names are mapped as the reader maps them, and a name that matches nothing is an
+       error.
+     - Not built yet. Waits for the decks.
    * - R17
-     - One pending row per check of each unbuilt item
-     - signoff/pending holds one row for each check of each unbuilt item; the landing
-       that makes a check pass removes its row.
+     - A single wildcard row covers nothing in signoff's pending list.
+     - low
+     - One row for each check of each unbuilt item.
+     - signoff/pending, and tests/test_library.py (test_pending_rows_for_unbuilt_cells_only)
+       holds a row for every check of every unbuilt cell and none for a built one.
+   * - R18
+     - A strike midway between two nodes puts the charge of distance s/2 on each, more
+       than either minimum assumed, so one ion can flip both.
+     - high
+     - Both minima come from a sweep of the strike position between and beyond the two
+       nodes, each node getting the current for its own distance.
+     - Not built yet. The charge-collection model and the study are not written, so
+       nothing was simulated (``epiguard_decks:study:strike_position``).
+   * - R19
+     - CLK_A and CLK_B joined inside a triple flop, with CLK_C apart, reach two copies
+       only, and a deck that fails only nets reaching all three passes it.
+     - high
+     - Any net that reaches two or more copies fails unless it is a supply or a declared
+       input. A planted fault ties two of the three clocks.
+     - Not built yet (``epiguard_decks:fault:two_clocks``).
+   * - R20
+     - A DICE holding 0101 struck on n1 and n2 together settles at 1010, and only the
+       same-value pairs were listed, so adjacent nodes could sit at minimum spacing.
+     - high
+     - All six node pairs are bisected in both stored states, and every pair that upsets
+       is a [[pair]] spaced by the pair minimum.
+     - The case holds on a generic DICE core at tt (doc/results.rst, "Adjacent node
+       pairs of a DICE core"). ep_dice_lat_1 is not drawn yet
+       (``epiguard_decks:study:adjacent_pairs``).
+   * - R21
+     - The clock devices of two abutting copies are struck together, both slaves load,
+       and Q changes with no clock edge, while the copy check measured storage nodes
+       only.
+     - high
+     - A copy's sensitive nodes include its local clock and reset nodes, in the copy
+       check and in the study that sets the copy minimum.
+     - Not built yet (``epiguard_decks:spacing:copy_sensitive_nodes``).
+   * - R22
+     - The floorplan still put each copy's clock devices at its edges, which R21 rules
+       out.
+     - high
+     - Clock and reset devices stay inside each copy. Only input and output drivers sit at
+       the edges.
+     - Not built yet. Waits for ep_tmr_dfrbp_1.
+   * - R23
+     - A pair that upsets only with unequal charges leaves pair_qcrit_fc undefined, and a
+       sweep in one stored state sees one carrier type only.
+     - medium
+     - Pairs are marked interlocked (only they enter pair_qcrit_fc), every pair is
+       spaced, and a pair records the states in which it upsets.
+     - Not built yet. The DICE core probe shows why the states matter: each adjacent
+       pair upset in one stored state only.
+   * - R24
+     - A filter that rejects 400 ps pulses of one polarity and 280 ps of the other
+       passes the 300 ps row if only the larger is printed.
+     - high
+     - reject_ps is printed for each polarity and resting level, so the narrowest binds.
+     - Not built yet (``epiguard:spec:tfilt_reject``).
+   * - R25
+     - The study grew to about 270 bisections, which would take CI to 75 to 82 minutes.
+     - medium
+     - The full study runs outside CI with a committed csv, and CI reruns a fixed subset.
+     - Not built yet. The stage times of today's CI are in doc/results.rst.
+   * - R26
+     - No work item produced the copy minimum, the two clock faults or the triple flop's
+       SEU row.
+     - medium
+     - A work item after the triple flop owns them.
+     - No test. The items are on the project's issue list and in signoff/pending.

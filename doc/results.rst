@@ -17,9 +17,10 @@ moving input to X over those 12 edges. ep_maj3_1 is its extracted netlist; the k
 from libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice by ``.include``, through the kit's
 .spiceinit.
 
-Command (ep_maj3_1 as build/extracted/ep_maj3_1.spice held it on the day of the run)::
+Command, after ``make extract`` (ep_maj3_1 as build/extracted/ep_maj3_1.spice held it on the
+day of the run; the run wrote into a scratch folder, and this one writes into build/)::
 
-    .venv/bin/python -m characterize bench --netlists build/extracted --work /tmp/epiguard_char_dev/bench_ext
+    .venv/bin/python -m characterize bench --netlists build/extracted --work build/bench
 
 ====================  ===============  ===============  ==================================
 input slew (20-80%)   ep_maj3_1 worst  kit voter worst  worst edge
@@ -49,11 +50,11 @@ corner is 8 ngspice runs: one transient per input slew of the grid (7) and one D
 Each transient holds 84 copies of the cell (12 input edges, each from its own DC operating point,
 times 7 loads), and the first also 12 copies on the lightest load for pin capacitance.
 
-Command, with CORNER tt or ss and N the jobs (the outputs went to a scratch folder)::
+Command, with CORNER tt or ss and N the jobs. The timed runs wrote the same files into a
+scratch folder; this command writes them where ``make lib`` does::
 
     .venv/bin/python -m characterize lib --corner CORNER --cells ep_maj3_1 --netlists build/extracted \
-        --gds build/gds --out /tmp/epiguard_char_dev/timing/a/jN/lib/CORNER/epiguard_CORNER.lib \
-        --work /tmp/epiguard_char_dev/timing/a/jN/char/CORNER --jobs N
+        --gds build/gds --out build/lib/CORNER/epiguard_CORNER.lib --work build/char/CORNER --jobs N
 
 ======  ========  =========  ===========
 corner  --jobs N  wall time  CPU (user)
@@ -108,3 +109,45 @@ The detailed router reported 38, 4, 1 and 0 violations in its four iterations an
 warning; all 24 instances were still ep_maj3_1 in 5_route.odb. The probe stopped at ``route``: the
 kit's DRC and LVS were not run on its GDS. The block of the plan (ep_cfgreg8), with its own
 configuration in block/, is not built yet and has its row in signoff/pending.
+
+Adjacent node pairs of a DICE core
+----------------------------------
+
+The second review (R20 in doc/design_review.rst) asked whether two adjacent nodes of a
+DICE, struck together, can upset it. Our latch is not drawn yet, so we ran the case on a
+plain 8-transistor DICE storage core at tt. Node i has its PMOS gated by node i-1 and its
+NMOS by node i+1, with sg13_lv_nmos 0.50/0.13 um and sg13_lv_pmos 0.80/0.13 um and no added
+node capacitance. The strike is the current pulse of "Three design improvements for CMOS
+latches hardened against SEU", Section 3 (rise constant 10 ps, fall constant 200 ps from
+30 ps after the rise, charge I0 x 220 ps). It pulls each struck node away from the value
+it holds. Both nodes of a pair take the same charge, on a ladder of 1, 2, 5, 10, 20, 50,
+100, 200, 500 and 1000 fC, and the state is read 3 ns after the strike. The deck is
+seu/benches/dice_core_pairs.sp, run on 2026-12-22 in a folder holding the kit's .spiceinit
+with ``set num_threads=1``::
+
+    PDK=ihp-sg13g2 ngspice -b dice_core_pairs.sp
+
+It made 207 transients at a 1 ps step in about 60 s on one core. Least ladder charge on
+each node that upsets the core, and the state it settles in:
+
+==============================  ==================  ==================
+pair                            holding 0101        holding 1010
+==============================  ==================  ==================
+n1 + n2 (adjacent)              20 fC, to 1010      none to 1000 fC
+n2 + n3 (adjacent)              none to 1000 fC     20 fC, to 0101
+n3 + n4 (adjacent)              20 fC, to 1010      none to 1000 fC
+n4 + n1 (adjacent)              none to 1000 fC     20 fC, to 0101
+n1 + n3 (same value)            50 fC, to 1010      50 fC, to 0101
+n2 + n4 (same value)            50 fC, to 1010      50 fC, to 0101
+==============================  ==================  ==================
+
+No single node upset the core up to 1000 fC in either state, as a DICE should hold. A
+bisection of n1 + n2 holding 0101 put the threshold between 16.56 and 16.88 fC a node (5
+runs). The integral of the strike sources matched the charge within 8e-6 in every run.
+
+So the case holds. An adjacent pair upsets in the state in which each struck node's
+restoring transistor is gated by the other struck node, and there it needs less charge
+than the same-value pairs that the plan listed. Every pair must therefore be studied and
+spaced in both states, as R20 and R23 now require. These figures are for the generic core;
+ep_dice_lat_1's own are for its study.
+
