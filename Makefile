@@ -24,8 +24,8 @@ LIBS      := $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 PCELLS    := $(wildcard cells/pcells/*.py) cells/epiguard_lib.py cells/make_gds.py cells/library.toml epiguard/kit.py epiguard/library.py
 
-.PHONY: all venv gds lef extract lib verilog table check test signoff release clean
-all: venv gds lef extract lib verilog table
+.PHONY: all venv gds lef cdl extract lib verilog table check test signoff release clean
+all: venv gds lef cdl extract lib verilog table
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -42,6 +42,11 @@ lef: $(LEFS)
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py epiguard/spice.py epiguard/kit.py | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard.lef --gds $< --cell $* --schematic cells/$*/$*.spice --out $@
+
+# one CDL of every built cell, with M device lines, for the kit's KLayout LVS
+cdl: build/cdl/epiguard.cdl
+build/cdl/epiguard.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).spice) epiguard/cdl.py epiguard/spice.py epiguard/lef.py cells/library.toml | venv
+	$(PY) -m epiguard.cdl --out $@ --cells $(CELLS)
 
 extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/epiguard.toml
@@ -64,19 +69,21 @@ table: $(GDS) | venv
 	@$(PY) -m epiguard.area --gds-dir build/gds
 
 # signoff's [[rebuilt]] holds the committed copies equal to build/
-release: lef lib verilog
+release: lef cdl lib verilog
 	cp $(LEFS) lef/
+	mkdir -p cdl && cp build/cdl/epiguard.cdl cdl/
 	cp $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib) lib/
 	cp $(VERILOG) verilog/
 
-test: venv
+# the tests read the built GDS and the extracted netlists
+test: venv gds extract
 	$(PY) -m pytest -q tests
 
-signoff: gds lef extract lib verilog
+signoff: gds lef cdl extract lib verilog
 	signoff run signoff/epiguard.toml
 
 # Every stage runs even when one before it fails, so that one CI run shows both verdicts.
-STAGES := venv gds lef extract lib verilog table test signoff
+STAGES := venv gds lef cdl extract lib verilog table test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \
 	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \

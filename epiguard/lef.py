@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 from decimal import Decimal
 
 import klayout.db as db
@@ -318,11 +319,9 @@ def main(argv=None):
     for layer, box in abstract.side_wires():
         print(f"epiguard.lef: warning: {layer} of an inner net reaches the cell's side at "
               f"{abstract.rect_text(box)}", file=sys.stderr)
-    out_dir = os.path.dirname(args.out)
-    if out_dir:
-        os.makedirs(out_dir, exist_ok=True)
-    with open(args.out, "w", encoding="ascii") as handle:
-        handle.write(text)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text, encoding="ascii")
     return 0
 
 

@@ -1,8 +1,4 @@
-"""Tests of epiguard.lef on small GDS files made here with klayout.db, and on kit cells.
-
-The fake cell lef_fake_1 is 3 sites (1.44 um) by 3.78 um: rails VSS and VDD, an input A
-(gate only in the schematic), an output X (drain only) and an internal wire n, unlabelled.
-"""
+"""Tests of epiguard.lef on small GDS files made here, and on kit cells."""
 
 import os
 import re
@@ -32,7 +28,7 @@ XP1 X n VDD VDD sg13_lv_pmos
 .ends lef_fake_1
 """
 
-# Shapes in nm (dbu 0.001): layer -> list of boxes.
+# lef_fake_1, 3 sites by 3.78 um: rails, input A, output X and the unlabelled wire n, in nm
 W, H = 1440, 3780
 BASE = {
     (189, 4): [(0, 0, W, H)],
