@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 export PDK := ihp-sg13g2
-# where the kit is installed; set it in the environment for another machine
+# kit location
 export PDK_ROOT ?= /opt/pdk
 
 VENV    := .venv
@@ -43,7 +43,7 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py epiguard/sp
 	@mkdir -p $(@D)
 	$(PY) -m epiguard.lef --gds $< --cell $* --schematic cells/$*/$*.spice --out $@
 
-# one CDL of every built cell, with M device lines, for the kit's KLayout LVS
+# CDL for the kit's LVS
 cdl: build/cdl/epiguard.cdl
 build/cdl/epiguard.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).spice) epiguard/cdl.py epiguard/spice.py epiguard/lef.py cells/library.toml | venv
 	$(PY) -m epiguard.cdl --out $@ --cells $(CELLS)
@@ -68,14 +68,14 @@ build/verilog/%.v: build/lib/tt/epiguard_tt.lib cells/$$*/$$*.v $(wildcard chara
 table: $(GDS) | venv
 	@$(PY) -m epiguard.area --gds-dir build/gds
 
-# signoff's [[rebuilt]] holds the committed copies equal to build/
+# release views
 release: lef cdl lib verilog
 	cp $(LEFS) lef/
 	mkdir -p cdl && cp build/cdl/epiguard.cdl cdl/
 	cp $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib) lib/
 	cp $(VERILOG) verilog/
 
-# the tests read the built GDS and the extracted netlists
+# tests read GDS and netlists
 test: venv gds extract
 	$(PY) -m pytest -q tests
 

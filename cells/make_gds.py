@@ -37,7 +37,7 @@ def build(name, out):
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
-    # no timestamps, so the same source gives the same bytes
+    # reproducible bytes
     options.gds2_write_timestamps = False
     layout.write(out, options)
     print(f"wrote {out}")

@@ -31,7 +31,7 @@ def lib(args):
     corners.kit_root()
     cells = [describe.load(name, args.descriptions) for name in names(args.cells)]
     prepared = []
-    for cell in cells:  # every input is checked before the first run
+    for cell in cells:  # inputs first, then runs
         if cell.kind != "combinational":
             raise CharacteriseError(f"{cell.name} is a {cell.kind}: the characteriser builds only combinational cells so far")
         found = netlist.read(Path(args.netlists) / f"{cell.name}.spice", cell)

@@ -11,7 +11,7 @@ from . import grid, measure, spice
 from .errors import CharacteriseError
 
 SETUP_GAP_S = 2e-9  # signoff's least time for an edge to settle, which with the ramp sets its longest time step
-FIRST_S = 1e-9  # quiet time before the first edge
+FIRST_S = 1e-9  # lead time
 SETTLE_S = (10e-9, 20e-9, 40e-9)  # quiet time after a measured edge; each next one if the outputs have not settled
 SETTLED = 0.01  # an output within this share of the swing from its rail has settled
 # signoff's absolute current tolerance: a 2 fF load swung over vdd in 2 ns, over 1000.

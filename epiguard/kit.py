@@ -6,7 +6,7 @@ from pathlib import Path
 NAME = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
 
-# GDS layer numbers (libs.tech/klayout/tech/sg13g2.lyp)
+# layers, as sg13g2.lyp
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -25,7 +25,7 @@ VIAS = (("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66))
 DRAWING, PIN, TEXT = 0, 2, 25
 BOUNDARY = LAYERS["prBoundary"]
 
-# Row template, in database units of 1 nm
+# row template, dbu
 DBU_UM = 0.001
 GRID = 5
 SITE = "CoreSite"

@@ -113,7 +113,7 @@ class Abstract:
         self._connect()
         self._check_rails()
 
-    # merged polygons per metal, joined by vias
+    # metal nets
     def _connect(self):
         layout, cell = self.layout, self.cell
         self.polygons = []
@@ -133,7 +133,7 @@ class Abstract:
                     union.join(touched[0], node)
         self.union = union
 
-        names = {}  # component root -> set of label texts
+        names = {}  # root to label texts
         for i, (metal_name, number) in enumerate(METALS):
             for text, x, y in labels(layout, cell, number):
                 point = db.Point(x, y)

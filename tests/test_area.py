@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, REPO)  # the package under test, whichever folder pytest starts in
+sys.path.insert(0, REPO)  # package under test
 
 from epiguard import area, kit  # noqa: E402
 
@@ -84,7 +84,7 @@ def test_references_from_kit_lef(tmp_path):
     assert "sg13g2_dlhq_1" in row(proc.stdout, "ep_dice_lat_1")
     assert row(proc.stdout, "ep_dice_dfrbp_1").split()[-3:] == ["sg13g2_dfrbp_1", "52.6176", "1.034"]
     assert row(proc.stdout, "ep_tfilt_1").split()[-3:] == ["none", "-", "-"]
-    # the rows keep the order given
+    # order kept
     cells = [line.split()[0] for line in proc.stdout.splitlines()[2:]]
     assert cells == ["ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_tfilt_1"]
 

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, REPO)  # the package under test, whichever folder pytest starts in
+sys.path.insert(0, REPO)  # package under test
 
 from epiguard import cdl, kit  # noqa: E402
 

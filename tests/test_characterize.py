@@ -144,7 +144,7 @@ def test_area_from_boundary(tmp_path):
         layout.area_um2(tmp_path / "none.gds", "ep_maj3_1")
 
 
-# The command line refuses what it cannot use, before any run
+# refusals before any run
 
 @pytest.fixture
 def inputs(tmp_path):

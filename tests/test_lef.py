@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, REPO)  # the package under test, whichever folder pytest starts in
+sys.path.insert(0, REPO)  # package under test
 
 from epiguard import kit, lef  # noqa: E402
 
@@ -35,7 +35,7 @@ BASE = {
     (8, 0): [
         (0, -220, W, 220),        # VSS rail
         (0, 3560, W, 4000),       # VDD rail
-        (200, 220, 300, 600),     # VSS strap down from the rail
+        (200, 220, 300, 600),     # VSS strap
         (200, 1500, 500, 1900),   # A
         (600, 1000, 800, 2800),   # n, the internal wire
         (1160, 620, 1340, 3000),  # X

@@ -22,15 +22,15 @@ ACTIV_RIGHT = column["d6"] + tech.CONT // 2 + tech.ACTIV_ENCLOSES_CONT
 # The inverter's strip steps out where its gate still has Act.c's 0.23 um of Activ.
 STEP = column["c5"] - tech.GATE_LENGTH // 2 - tech.ACTIV_PAST_GATE
 
-# Strip edges
+# strip edges
 NMOS_STAGE = (710, 1350)
 NMOS_INVERTER = (590, 1350)
 PMOS_STAGE = (2060, 3060)
 PMOS_INVERTER = (2060, 3180)
-A_STRAP = (220, 350)      # GatPoly joining the A gates, under the NMOS strip
-B_STRAP = (3430, 3560)    # GatPoly joining the B gates, over the PMOS strip
-TAB_Y = 1510              # bottom of each gate Cont in the middle band
-PAD = (1460, 1950)        # Metal1 input pads
+A_STRAP = (220, 350)      # A gate strap
+B_STRAP = (3430, 3560)    # B gate strap
+TAB_Y = 1510              # gate Cont bottoms
+PAD = (1460, 1950)        # input pads
 
 # Cont bottoms
 NMOS_CONT_ROWS = (780, 1120)
@@ -42,13 +42,13 @@ def draw(layout, cell):
     d = Drawer(layout, cell)
     d.row_frame(WIDTH)
 
-    # Diffusion strips
+    # diffusion strips
     d.activ(ACTIV_LEFT, NMOS_STAGE[0], STEP, NMOS_STAGE[1])
     d.activ(STEP, NMOS_INVERTER[0], ACTIV_RIGHT, NMOS_INVERTER[1])
     d.activ(ACTIV_LEFT, PMOS_STAGE[0], STEP, PMOS_STAGE[1])
     d.activ(STEP, PMOS_INVERTER[0], ACTIV_RIGHT, PMOS_INVERTER[1])
 
-    # Gates and the A and B straps
+    # gates and straps
     low, high = NMOS_STAGE[0] - tech.ENDCAP, PMOS_STAGE[1] + tech.ENDCAP
     d.gate(column["c0"], A_STRAP[0], high)
     d.gate(column["c1"], low, B_STRAP[1])
@@ -60,7 +60,7 @@ def draw(layout, cell):
     d.box("GatPoly", column["c0"] - h, A_STRAP[0], column["c4"] + h, A_STRAP[1])
     d.box("GatPoly", column["c1"] - h, B_STRAP[0], column["c3"] + h, B_STRAP[1])
 
-    # Input pads and XN's tab
+    # input pads and XN tab
     pads = {}
     for net, gate in (("A", "c0"), ("B", "c1"), ("C", "c2")):
         d.gate_tab(column[gate], TAB_Y)
@@ -90,7 +90,7 @@ def draw(layout, cell):
     d.box("Metal1", vdd5[0], vdd5[1], vdd5[2], tech.ROW_HEIGHT)
     x_p = d.diff_contacts(column["d6"], PMOS_CONT_ROWS)
 
-    # XN spine and its wire to the inverter
+    # XN spine and wire
     half = tech.METAL1_WIDTH // 2
     d.box("Metal1", column["d3"] - half, xn_n[3], column["d3"] + half, xn_p[1])
     d.box("Metal1", column["d3"] - half, TAB_Y, column["c5"] + tech.LANDING_HALF_WIDTH, TAB_Y + tech.CONT)
