@@ -66,7 +66,7 @@ def transistor_count(schematic, cell):
         _, devices = spice.flat_devices(spice.read(schematic), cell)
     except spice.SpiceError as err:
         raise CannotRun(str(err)) from None
-    return sum(1 for device in devices if device[0] in spice.DEVICE_MODELS)
+    return len(devices)
 
 
 def measure(cell, gds_dir, cells_dir, references, sizes, kit_lef):
