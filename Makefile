@@ -23,9 +23,13 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 PCELLS    := $(wildcard cells/pcells/*.py) cells/epiguard_lib.py cells/make_gds.py cells/library.toml epiguard/kit.py epiguard/library.py
+DECKS     := $(CELLS:%=build/decks/%.json)
+DECK_SRC  := $(wildcard epiguard/*.py)
+# the spacing minima, once the study has written them
+RULES     := $(wildcard rules/sg13g2_hardening.toml)
 
-.PHONY: all venv gds lef cdl extract lib verilog table check test signoff release clean
-all: venv gds lef cdl extract lib verilog table
+.PHONY: all venv gds lef cdl extract lib verilog decks kit-decks table check test signoff release clean
+all: venv gds lef cdl extract lib verilog decks table
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -65,6 +69,25 @@ verilog: $(VERILOG)
 build/verilog/%.v: build/lib/tt/epiguard_tt.lib cells/$$*/$$*.v $(wildcard characterize/*.py) | venv
 	$(PY) -m characterize verilog --lib $< --cells $* --src cells --out build/verilog
 
+# hardening decks on our cells, then the kit run; each report is cross-checked with gdstk
+decks: $(DECKS) build/decks/kit/results.rst
+	@cat $(DECKS:.json=.txt)
+	@cat build/decks/kit/results.rst
+
+build/decks/%.json: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.groups.toml $(DECK_SRC) $(RULES) | venv
+	@mkdir -p $(@D)
+	$(PY) -m epiguard --path $< --topcell $* --schematic cells/$*/$*.spice --groups cells/$*/$*.groups.toml \
+	    $(RULES:%=--rules %) --run_dir build/decks > /dev/null
+	$(PY) -m epiguard.crosscheck $@ > build/decks/$*.crosscheck.txt
+
+build/decks/kit/results.rst: $(wildcard kit/*.groups.toml) $(DECK_SRC) | venv
+	@mkdir -p $(@D)
+	$(PY) -m epiguard.kitrun --run_dir $(@D) > /dev/null
+
+# the kit run's table into doc/results.rst
+kit-decks: build/decks/kit/results.rst
+	$(PY) -m epiguard.kitrun --run_dir build/decks/kit --doc doc/results.rst
+
 table: $(GDS) | venv
 	@$(PY) -m epiguard.area --gds-dir build/gds
 
@@ -83,7 +106,7 @@ signoff: gds lef cdl extract lib verilog
 	signoff run signoff/epiguard.toml
 
 # Every stage runs even when one before it fails, so that one CI run shows both verdicts.
-STAGES := venv gds lef cdl extract lib verilog table test signoff
+STAGES := venv gds lef cdl extract lib verilog decks table test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \
 	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \

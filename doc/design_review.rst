@@ -130,16 +130,26 @@ when only the bookkeeping suffers.
        sg13g2_sdfbbp_1 labels D on Metal2.
      - medium
      - Exits 0, 1 and 2, and labels read on every metal's text layer.
-     - In part. epiguard/lef.py reads labels on every metal's text layer, and
-       tests/test_lef.py writes sg13g2_sdfbbp_1's abstract with D on Metal2 (10/25). The
-       decks' exit codes are not built yet.
+     - The deck command exits 0, 1 or 2 (epiguard/__main__.py). tests/test_decks.py holds
+       a pair 1 dbu inside its minimum to exit 1 and ten inputs that cannot be run to exit
+       2, and the kit run (epiguard/kitrun.py) fails on an exit 2 and accepts findings.
+       Extraction reads labels on every metal's text layer, and
+       test_sdfbbp_1_cross_references_fully_with_d_on_metal2 pairs every net of
+       sg13g2_sdfbbp_1, D included. epiguard/lef.py reads the same layers
+       (tests/test_lef.py).
    * - R16
      - KLayout's SPICE reader upper-cases names and drops an instance's X, so group-file
        names match nothing and an empty copy lets tied clocks pass.
      - high
      - Names are mapped as the reader maps them, and a name that matches nothing is an
        error.
-     - Not built yet. Waits for the decks.
+     - epiguard/groups.py maps names as KLayout's SPICE reader spells them
+       (test_names_map_as_the_spice_reader_maps_them, and
+       test_hierarchical_schematic_flattens_with_reader_names on a three-copy schematic).
+       A node the schematic lacks exits 2, and a copy prefix that matches no device,
+       copies of unequal size and an undeclared input are errors
+       (test_copies_that_cannot_resolve). These copy cases run on a stand-in cross-reference;
+       no cell with copies is drawn yet.
    * - R17
      - A single wildcard row covers nothing in signoff's pending list.
      - low

@@ -1,0 +1,143 @@
+"""The kit run: the spacing deck on the kit's flip-flops and latches, cross-checked, as a results table."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from epiguard import __main__ as deck
+from epiguard import crosscheck
+from epiguard.kit import KitError, stdcell
+
+BEGIN = ".. kit-run begin"
+END = ".. kit-run end"
+RULE = "==================  ====================  ==========  ===============  ====="
+CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1",
+         "sg13g2_sdfrbp_1", "sg13g2_sdfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2", "sg13g2_dlhq_1",
+         "sg13g2_dlhr_1", "sg13g2_dlhrq_1", "sg13g2_dllr_1", "sg13g2_dllrq_1")
+
+
+class KitRunError(Exception):
+    pass
+
+
+def revision():
+    notes = stdcell("doc", "ReleaseNotes.txt")
+    found = re.search(r"Revision\s*:\s*(\S+)", notes.read_text()) if notes.is_file() else None
+    if not found:
+        raise KitRunError(f"no revision line in {notes}")
+    return found.group(1)
+
+
+def run_cell(cell, groups, run_dir):
+    """Deck and cross-check on one kit cell: (exit code, report, cross-check rows)."""
+    gds, cdl = stdcell("gds", "sg13g2_stdcell.gds"), stdcell("cdl", "sg13g2_stdcell.cdl")
+    code = deck.main(["--path", str(gds), "--topcell", cell, "--schematic", str(cdl),
+                      "--groups", str(groups), "--run_dir", str(run_dir)])
+    if code == 2:
+        raise KitRunError(f"the deck could not run on {cell}")
+    path = Path(run_dir) / f"{cell}.json"
+    report = json.loads(path.read_text())
+    rows = crosscheck.check(path)
+    return code, report, rows
+
+
+def _least(report, first_group, second_group, storage):
+    """Least distance in um between a node of one storage group and a node of the other."""
+    dbu = report["dbu_um"]
+    found = [pair["distance_dbu"] for pair in report["spacing"]["pairs"]
+             if (pair["nodes"][0] in storage[first_group] and pair["nodes"][1] in storage[second_group])
+             or (pair["nodes"][0] in storage[second_group] and pair["nodes"][1] in storage[first_group])]
+    if not found:
+        raise KitRunError(f"{report['cell']}: no pair measured between {first_group} and {second_group}")
+    return min(found) * dbu
+
+
+def section(results, kit_revision):
+    """The reStructuredText block between the markers."""
+    lines = [f"{BEGIN}: written by `make kit-decks` (python -m epiguard.kitrun); the block is rewritten whole",
+             "",
+             "Storage-node spacing of the kit's flip-flops and latches",
+             "--------------------------------------------------------",
+             "",
+             "The spacing deck ran on the kit's own cells, from sg13g2_stdcell.gds with sg13g2_stdcell.cdl as",
+             f"the schematic (sg13g2_stdcell {kit_revision}, klayout {db.__version__} from PyPI), and the group",
+             "files in kit/ naming each latch's two feedback nodes. Each figure is the least distance in um",
+             "between the drain diffusions of the named nodes. Nothing is judged, because these cells are",
+             "not hardened. Two nodes on either side of one transmission gate measure 0.13 um, the gate",
+             "length (net4 and net5 of the dfrbp cells). The gdstk column is the largest difference of the",
+             "independent gdstk computation from the deck over every pair of the cell, in dbu.",
+             "",
+             RULE,
+             "cell                latch or master loop  slave loop  master to slave  gdstk",
+             RULE]
+    for cell, report, storage, rows in results:
+        difference = max((abs(row.difference) for row in rows), default=0.0)
+        if "latch" in storage:
+            cells = [f"{_least(report, 'latch', 'latch', storage):.3f}", "-", "-"]
+        else:
+            cells = [f"{_least(report, 'master', 'master', storage):.3f}",
+                     f"{_least(report, 'slave', 'slave', storage):.3f}",
+                     f"{_least(report, 'master', 'slave', storage):.3f}"]
+        lines.append(f"{cell:18}  {cells[0]:20}  {cells[1]:10}  {cells[2]:15}  {difference:.1f}")
+    lines += [RULE, "", END]
+    return "\n".join(lines) + "\n"
+
+
+def update(doc, block):
+    """Replace the marked block of `doc`, or append it when the file has none."""
+    text = doc.read_text()
+    if BEGIN in text:
+        head, rest = text.split(BEGIN, 1)
+        if END not in rest:
+            raise KitRunError(f"{doc} has the kit-run begin marker and no end marker")
+        tail = rest.split(END, 1)[1].lstrip("\n")
+        text = head + block + ("\n" + tail if tail else "")
+    else:
+        text = text.rstrip("\n") + "\n\n" + block
+    doc.write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m epiguard.kitrun")
+    parser.add_argument("--kit-groups", default="kit", help="folder of the kit cells' group files")
+    parser.add_argument("--run_dir", default="build/decks/kit")
+    parser.add_argument("--doc", help="results page whose kit-run block is rewritten")
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(args.kit_groups)
+        files = {path.name.removesuffix(".groups.toml"): path for path in folder.glob("*.groups.toml")}
+        if sorted(files) != sorted(CELLS):
+            missing = sorted(set(CELLS) - set(files))
+            extra = sorted(set(files) - set(CELLS))
+            raise KitRunError(f"{folder} must hold one group file for each kit cell of the run; "
+                              f"missing {missing or 'none'}, not of the run {extra or 'none'}")
+        results, disagree = [], []
+        for cell in CELLS:
+            code, report, rows = run_cell(cell, files[cell], args.run_dir)
+            storage = deck.group_file.load(files[cell]).storage
+            results.append((cell, report, storage, rows))
+            disagree += [f"{cell} {'/'.join(row.nodes)}: deck {row.deck}, gdstk {row.gdstk}"
+                         for row in rows if not row.agree]
+        block = section(results, revision())
+    except (KitRunError, KitError, crosscheck.CrosscheckError) as err:
+        print(f"kitrun: {err}", file=sys.stderr)
+        return 2
+
+    Path(args.run_dir, "results.rst").write_text(block)
+    print(block, end="")
+    if args.doc:
+        update(Path(args.doc), block)
+    if disagree:
+        print("kitrun: the gdstk cross-check differs by more than 1 dbu on:\n  " + "\n  ".join(disagree),
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

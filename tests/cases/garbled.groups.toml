@@ -1,0 +1,3 @@
+kind = "dice"
+[[pair]
+nodes = ["a", "b"

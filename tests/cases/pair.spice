@@ -1,0 +1,5 @@
+* two NMOS whose drains are the nodes A and B, for the spacing deck tests
+.subckt pair G1 G2 VSS
+mn1 a G1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+mn2 b G2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends pair

@@ -1,0 +1,3 @@
+# a rules table without the pair minimum
+[spacing]
+copy_min_um = 1.0

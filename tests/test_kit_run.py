@@ -1,0 +1,57 @@
+"""The kit run: all fourteen kit cells through the deck and the gdstk cross-check, and its results block."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from epiguard import kitrun
+
+RESULTS = Path("doc/results.rst")
+
+
+def _block(text):
+    start = text.index(kitrun.BEGIN)
+    end = text.index(kitrun.END, start) + len(kitrun.END)
+    return text[start:end] + "\n"
+
+
+def test_kit_run_agrees_with_gdstk_and_with_the_committed_results(tmp_path, capsys):
+    assert kitrun.main(["--run_dir", str(tmp_path)]) == 0
+    fresh = (tmp_path / "results.rst").read_text()
+    assert _block(RESULTS.read_text()) == fresh, "doc/results.rst is stale: run `make kit-decks`"
+    for cell in kitrun.CELLS:
+        assert (tmp_path / f"{cell}.lyrdb").is_file()
+
+
+def test_a_missing_group_file_stops_the_run(tmp_path, capsys):
+    folder = tmp_path / "kit"
+    shutil.copytree("kit", folder)
+    (folder / "sg13g2_dlhq_1.groups.toml").unlink()
+    assert kitrun.main(["--kit-groups", str(folder), "--run_dir", str(tmp_path / "run")]) == 2
+    assert "missing ['sg13g2_dlhq_1']" in capsys.readouterr().err
+
+
+def test_a_node_the_cdl_lacks_stops_the_run(tmp_path, capsys):
+    folder = tmp_path / "kit"
+    shutil.copytree("kit", folder)
+    path = folder / "sg13g2_dlhq_1.groups.toml"
+    path.write_text(path.read_text().replace('"qint_b"', '"qint_c"'))
+    assert kitrun.main(["--kit-groups", str(folder), "--run_dir", str(tmp_path / "run")]) == 2
+    assert "could not run on sg13g2_dlhq_1" in capsys.readouterr().err
+
+
+def test_update_replaces_only_the_block(tmp_path):
+    doc = tmp_path / "results.rst"
+    doc.write_text(f"Results\n=======\n\n{kitrun.BEGIN}: old\n\nold table\n\n{kitrun.END}\n\nLater section\n")
+    kitrun.update(doc, f"{kitrun.BEGIN}: new\n\nnew table\n\n{kitrun.END}\n")
+    text = doc.read_text()
+    assert "new table" in text and "old table" not in text
+    assert text.endswith("\nLater section\n") and text.startswith("Results\n")
+
+
+def test_update_refuses_a_block_without_its_end(tmp_path):
+    doc = tmp_path / "results.rst"
+    doc.write_text(f"{kitrun.BEGIN}: old\n")
+    with pytest.raises(kitrun.KitRunError, match="no end marker"):
+        kitrun.update(doc, "x")

@@ -12,7 +12,10 @@ review of the plan, and what covers each of its findings, is in doc/design_revie
 
 | command | what it does |
 |---|---|
-| `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog) and prints the per-cell table (width, height, sites, area, transistors, kit reference) |
+| `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog), runs the hardening decks on them and on the kit's flip-flops and latches, and prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference) |
+| `make decks` | the spacing deck on every built cell and on fourteen kit cells, each report cross-checked with gdstk (build/decks/) |
+| `make kit-decks` | the kit run, with its table written into doc/results.rst |
+| `python -m epiguard --path GDS --topcell CELL --schematic SPICE --groups TOML [--rules TOML] --run_dir DIR` | the decks on one cell: CELL.lyrdb, CELL.json and CELL.txt; exit 0 clean, 1 findings, 2 could not run (doc/decks.rst) |
 | `make check` | `make`, then pytest (`tests/`), then `signoff run signoff/epiguard.toml`, and fails when either fails |
 | `make release` | copies the rebuilt LEF, CDL, Liberty and Verilog into lef/, cdl/, lib/ and verilog/ for committing |
 
@@ -86,15 +89,16 @@ The PyPI packages, pinned, are in requirements.txt.
 | folder | holds |
 |---|---|
 | cells/library.toml | every cell of the library, whether it is built, and the kit cells it replaces; the Makefile, the PCell library and the area table read the built cells from it |
-| cells/NAME/ | one cell: NAME.py (the PCell), NAME.spice (schematic), NAME.v (functional model), README.md |
+| cells/NAME/ | one cell: NAME.py (the PCell), NAME.spice (schematic), NAME.v (functional model), NAME.groups.toml (node groups for the decks), README.md |
 | cells/pcells/ | shared PCell parts: the row template and design rules, drawing primitives |
 | characterize/ | the ngspice characteriser, the Liberty and Verilog writers |
-| epiguard/ | the decks' package: the kit's layers and row (kit.py), the SPICE reader, the LEF and CDL writers, the per-cell table |
+| epiguard/ | the decks' package: the kit's layers and row (kit.py), extraction and name cross-reference (netlist.py), node groups, the spacing deck, its gdstk cross-check, the kit run, the SPICE reader, the LEF and CDL writers, the per-cell table |
+| kit/ | node-group files of the kit's flip-flops and latches, for the kit run |
 | seu/benches/ | charge-injection testbenches |
 | lef/, cdl/, lib/, verilog/ | committed release views |
 | signoff/ | epiguard.toml, the locked epiguard.limits.toml, pending |
-| tests/ | pytest; tests/cases/ for inputs we write |
-| doc/ | design_review.rst and results.rst |
+| tests/ | pytest; tests/cases/ for inputs we write, with draw_cases.py drawing the small layouts of the deck tests |
+| doc/ | decks.rst, design_review.rst and results.rst |
 
 ## Cells
 
