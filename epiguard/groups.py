@@ -58,9 +58,8 @@ class Groups:
             found += pair.nodes
         for nodes in self.storage.values():
             found += nodes
-        if self.copies:
-            for prefixes in (self.copies["a"], self.copies["b"], self.copies["c"]):
-                found += [prefix + node for prefix in prefixes[:1] for node in self.copies["nodes"]]
+        for nodes in copy_nodes(self).values():
+            found += nodes
         return list(dict.fromkeys(found))
 
 
@@ -188,20 +187,12 @@ def resolve(groups, extraction):
             raise DeckError(f"group file {path}: ring tap {ring['tap']} is not a net of the schematic")
 
     nets = {}
-    for node in _copy_nodes(groups) + groups.nodes():
+    for node in groups.nodes():
         mapped = schematic_name(node)
         if mapped not in schematic_nets:
             raise DeckError(f"group file {path}: node {node} is not a net of the schematic (read as {mapped})")
         nets[node] = extraction.nets[mapped]
     return nets
-
-
-def _copy_nodes(groups):
-    """Every copy's sensitive nodes, each prefix of each copy with each node."""
-    if not groups.copies:
-        return []
-    return [prefix + node for copy in ("a", "b", "c") for prefix in groups.copies[copy]
-            for node in groups.copies["nodes"]]
 
 
 def copy_nodes(groups):

@@ -33,7 +33,7 @@ def revision():
 
 
 def run_cell(cell, groups, run_dir):
-    """Deck and cross-check on one kit cell: (exit code, report, cross-check rows)."""
+    """Deck and cross-check on one kit cell: (report, cross-check rows)."""
     gds, cdl = stdcell("gds", "sg13g2_stdcell.gds"), stdcell("cdl", "sg13g2_stdcell.cdl")
     code = deck.main(["--path", str(gds), "--topcell", cell, "--schematic", str(cdl),
                       "--groups", str(groups), "--run_dir", str(run_dir)])
@@ -42,12 +42,12 @@ def run_cell(cell, groups, run_dir):
     path = Path(run_dir) / f"{cell}.json"
     report = json.loads(path.read_text())
     rows = crosscheck.check(path)
-    return code, report, rows
+    return report, rows
 
 
-def _least(report, first_group, second_group, storage):
+def _least(report, first_group, second_group):
     """Least distance in um between a node of one storage group and a node of the other."""
-    dbu = report["dbu_um"]
+    dbu, storage = report["dbu_um"], report["storage"]
     found = [pair["distance_dbu"] for pair in report["spacing"]["pairs"]
              if (pair["nodes"][0] in storage[first_group] and pair["nodes"][1] in storage[second_group])
              or (pair["nodes"][0] in storage[second_group] and pair["nodes"][1] in storage[first_group])]
@@ -74,14 +74,14 @@ def section(results, kit_revision):
              RULE,
              "cell                latch or master loop  slave loop  master to slave  gdstk",
              RULE]
-    for cell, report, storage, rows in results:
+    for cell, report, rows in results:
         difference = max((abs(row.difference) for row in rows), default=0.0)
-        if "latch" in storage:
-            cells = [f"{_least(report, 'latch', 'latch', storage):.3f}", "-", "-"]
+        if "latch" in report["storage"]:
+            cells = [f"{_least(report, 'latch', 'latch'):.3f}", "-", "-"]
         else:
-            cells = [f"{_least(report, 'master', 'master', storage):.3f}",
-                     f"{_least(report, 'slave', 'slave', storage):.3f}",
-                     f"{_least(report, 'master', 'slave', storage):.3f}"]
+            cells = [f"{_least(report, 'master', 'master'):.3f}",
+                     f"{_least(report, 'slave', 'slave'):.3f}",
+                     f"{_least(report, 'master', 'slave'):.3f}"]
         lines.append(f"{cell:18}  {cells[0]:20}  {cells[1]:10}  {cells[2]:15}  {difference:.1f}")
     lines += [RULE, "", END]
     return "\n".join(lines) + "\n"
@@ -118,9 +118,8 @@ def main(argv=None):
                               f"missing {missing or 'none'}, not of the run {extra or 'none'}")
         results, disagree = [], []
         for cell in CELLS:
-            code, report, rows = run_cell(cell, files[cell], args.run_dir)
-            storage = deck.group_file.load(files[cell]).storage
-            results.append((cell, report, storage, rows))
+            report, rows = run_cell(cell, files[cell], args.run_dir)
+            results.append((cell, report, rows))
             disagree += [f"{cell} {'/'.join(row.nodes)}: deck {row.deck}, gdstk {row.gdstk}"
                          for row in rows if not row.agree]
         block = section(results, revision())

@@ -49,6 +49,7 @@ def write(run_dir, gds, extraction, groups, diffusion, measures, notes):
         "dbu_um": dbu,
         "findings": findings,
         "notes": notes,
+        "storage": groups.storage,
         "spacing": {
             "nodes": {node: {"seeds": [list(point) for point in seeds(region)]} for node, region in diffusion.items()},
             "pairs": [{"kind": measure.kind, "nodes": list(measure.nodes), "distance_dbu": round(measure.distance, 3),
