@@ -74,10 +74,14 @@ decks: $(DECKS) build/decks/kit/results.rst
 	@cat $(DECKS:.json=.txt)
 	@cat build/decks/kit/results.rst
 
+# Until the study writes the minima, pairs are measured and printed but not judged
+# (signoff/pending: epiguard_decks:spacing:minimum).
+JUDGE := $(if $(RULES),--rules $(RULES),--unjudged "rules/sg13g2_hardening.toml is not written yet")
+
 build/decks/%.json: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.groups.toml $(DECK_SRC) $(RULES) | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard --path $< --topcell $* --schematic cells/$*/$*.spice --groups cells/$*/$*.groups.toml \
-	    $(RULES:%=--rules %) --run_dir build/decks > /dev/null
+	    $(JUDGE) --run_dir build/decks > /dev/null
 	$(PY) -m epiguard.crosscheck $@ > build/decks/$*.crosscheck.txt
 
 build/decks/kit/results.rst: $(wildcard kit/*.groups.toml) $(DECK_SRC) | venv

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, combinational, corners, describe, layout, liberty, netlist, verilog
+from . import bench, combinational, corners, describe, latch, layout, liberty, netlist, verilog
 from .errors import CharacteriseError
 
 
@@ -32,14 +32,17 @@ def lib(args):
     cells = [describe.load(name, args.descriptions) for name in names(args.cells)]
     prepared = []
     for cell in cells:  # inputs first, then runs
-        if cell.kind != "combinational":
-            raise CharacteriseError(f"{cell.name} is a {cell.kind}: the characteriser builds only combinational cells so far")
+        if cell.kind == "flip_flop":
+            raise CharacteriseError(f"{cell.name} is a flip_flop: the characteriser builds only combinational cells and latches so far")
+        if cell.kind == "latch":
+            latch.roles(cell)
         found = netlist.read(Path(args.netlists) / f"{cell.name}.spice", cell)
         area = layout.area_um2(Path(args.gds) / f"{cell.name}.gds", cell.name)
         prepared.append((cell, found, area))
     work, results = Path(args.work), []
     for cell, found, area in prepared:
-        result = combinational.characterise(cell, found, corner, area, work, args.jobs)
+        builder = latch if cell.kind == "latch" else combinational
+        result = builder.characterise(cell, found, corner, area, work, args.jobs)
         (work / cell.name / "measured.json").write_text(json.dumps(result.measured, indent=1, sort_keys=True) + "\n")
         results.append(result)
     library = args.library or f"epiguard_{corner.name}"

@@ -213,6 +213,7 @@ class Arc:
     tables: dict  # {"cell_rise" ...: 7 x 7 array in seconds, "rise_power" ...: in joules}
     chosen: dict  # {"cell_rise" ...: 7 x 7 list of the side state that the entry is from}
     states: list  # the side states' texts
+    timing_type: str = "combinational"
 
 
 @dataclasses.dataclass
@@ -225,6 +226,9 @@ class Result:
     capacitance: dict  # {pin: (capacitance, rise_capacitance, fall_capacitance)} in farads
     leakage: dict  # {when: watts}
     measured: dict  # every side state's values, for the work folder's record
+    constraints: list = dataclasses.field(default_factory=list)  # latch.Constraint
+    passive: dict = dataclasses.field(default_factory=dict)  # {input: (when, {"rise_power" ...: joules per slew})}
+    clock: str = ""  # the input that Liberty marks as a clock
 
 
 def assemble(cell, per_slew, loads_f, vdd):

@@ -1,6 +1,8 @@
 """Writes a whole Liberty library from characterisation results, in the kit's header style."""
 
-from . import grid
+import numpy as np
+
+from . import grid, latch
 
 HEADER = """\
 /*
@@ -23,7 +25,7 @@ HEADER = """\
  mean over the input's edges on the lightest load at the first slew (rise_ and fall_capacitance
  by the input's edge). Leakage is the supply's power at the DC operating point of each input
  vector; cell_leakage_power is their mean. Area is the bounding box of the layout's boundary
- layer 189/4.
+ layer 189/4.{latches}
 
  Side states measured for each arc:
 {states}
@@ -45,11 +47,63 @@ def index_lines(pad):
     return [f'{pad}index_1 ("{row(grid.SLEWS_NS, 1)}");', f'{pad}index_2 ("{row(grid.LOADS_PF, 1)}");']
 
 
+LATCHES = """
+
+ Latches. Every copy starts at the DC point with the enable high and D at the stored level, and
+ quick edges ({prelude:g} ps slew) take it to the state of its edge: the enable falls at {close:g} ns
+ and D moves at {data:g} ns; the measured edge begins at {lead:g} ns. D to Q is measured while the
+ enable is high, and enable to Q on the enable rising with D unlike Q. Leakage states are reached
+ the same way, and ngspice's operating point starts from the nodes that the walk left.
+ Setup and hold of D are against the enable falling, and min_pulse_width is the enable's high
+ pulse, on the lightest load and between 50% crossings. Each entry is a bisection that keeps its
+ passing end, to {resolution:g} ps or {share:g}% of the longer input ramp. Setup and pulse width are the
+ least lead or width after which Q lies within {stored:g}% of the new D's rail {check:g} ns after the last
+ edge. Hold is the least lag after which Q keeps the old level in the same way and never goes
+ {glitch:g}% of the swing towards the other. Constraint tables are 2 x 2 (D slew by enable slew), and
+ min_pulse_width is the larger of writing 1 and 0. The internal_power of D (when the enable is
+ low) and of the enable (when Q equals D) is the supply's energy for an edge that leaves Q alone,
+ the larger over the stored level."""
+
+
 def table(kind, template, values, scale, pad):
     lines = [f"{pad}{kind} ({template}) {{", *index_lines(pad + "  "), f"{pad}  values ( \\"]
     rows = [f'{pad}    "{row(line, scale)}"' for line in values]
     lines += [text + (", \\" if at < len(rows) - 1 else " \\") for at, text in enumerate(rows)]
     return lines + [f"{pad}  );", f"{pad}}}"]
+
+
+def constraint_table(kind, values, pad):
+    """A 2 x 2 table (D slew by enable slew), or one row by the enable's slew alone, in ns."""
+    values = np.atleast_2d(values)
+    axes = 2 if values.shape[0] > 1 else 1
+    template = grid.CONSTRAINT_TEMPLATE if axes == 2 else grid.PULSE_TEMPLATE
+    indices = [f'{pad}  index_{at} ("{row(grid.CONSTRAINT_SLEWS_NS, 1)}");' for at in range(1, axes + 1)]
+    rows = [f'{pad}    "{row(line, 1e-9)}"' for line in values]
+    lines = [f"{pad}{kind} ({template}) {{", *indices, f"{pad}  values ( \\"]
+    lines += [text + (", \\" if at < len(rows) - 1 else " \\") for at, text in enumerate(rows)]
+    return lines + [f"{pad}  );", f"{pad}}}"]
+
+
+def passive_table(kind, values, pad):
+    return [f"{pad}{kind} ({grid.PASSIVE_TEMPLATE}) {{", f'{pad}  index_1 ("{row(grid.SLEWS_NS, 1)}");', f"{pad}  values ( \\",
+            f'{pad}    "{row(values, 1e-12)}" \\', f"{pad}  );", f"{pad}}}"]
+
+
+def input_lines(result, pin):
+    """What an input pin of a latch adds: its constraints and the energy of its edges that leave Q alone."""
+    lines = []
+    for limit in (limit for limit in result.constraints if limit.pin == pin):
+        lines += ["      timing () {", f'        related_pin : "{limit.related}";', f"        timing_type : {limit.timing_type};"]
+        for kind, values in limit.tables.items():
+            lines += constraint_table(kind, values, "        ")
+        lines.append("      }")
+    if pin in result.passive:
+        when, tables = result.passive[pin]
+        lines += ["      internal_power () {", f'        when : "{when}";']
+        for kind, values in tables.items():
+            lines += passive_table(kind, values, "        ")
+        lines.append("      }")
+    return lines
 
 
 def cell_lines(result):
@@ -66,7 +120,7 @@ def cell_lines(result):
         arcs = [arc for arc in result.arcs if arc.output == output]
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
-                      "        timing_type : combinational;"]
+                      f"        timing_type : {arc.timing_type};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table(kind, grid.DELAY_TEMPLATE, arc.tables[kind], 1e-9, "        ")
             lines.append("      }")
@@ -79,9 +133,12 @@ def cell_lines(result):
         lines.append("    }")
     for pin in cell.inputs:
         both, rise, fall = result.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", '      direction : "input";', f"      max_transition : {number(grid.SLEWS_NS[-1])};",
+        lines += [f"    pin ({pin}) {{", *["      clock : true;"] * (pin == result.clock), '      direction : "input";',
+                  f"      max_transition : {number(grid.SLEWS_NS[-1])};",
                   f"      capacitance : {number(both / 1e-12)};", f"      rise_capacitance : {number(rise / 1e-12)};",
-                  f"      fall_capacitance : {number(fall / 1e-12)};", "    }"]
+                  f"      fall_capacitance : {number(fall / 1e-12)};", *input_lines(result, pin), "    }"]
+    for state in cell.states if cell.kind == "latch" else ():
+        lines += [f"    latch ({', '.join(state['names'])}) {{", f'      enable : "{state["enable"]}";', f'      data_in : "{state["data_in"]}";', "    }"]
     return lines + ["  }"]
 
 
@@ -94,10 +151,13 @@ def write(path, library, results, netlists):
                         ("slew_lower_threshold_pct", grid.SLEW_LOWER_PCT), ("slew_upper_threshold_pct", grid.SLEW_UPPER_PCT)):
         thresholds += [f"  {name}_fall : {value:g};", f"  {name}_rise : {value:g};"]
     states = "\n".join(f" {result.cell.name} {arc.pin} to {arc.output}: {'; '.join(arc.states)}" for result in results for arc in result.arcs)
+    latches = LATCHES.format(prelude=latch.PRELUDE_SLEW_S * 1e12, close=latch.CLOSE_S * 1e9, data=latch.DATA_S * 1e9, lead=latch.LEAD_S * 1e9,
+                             resolution=latch.RESOLUTION_S * 1e12, share=latch.RESOLUTION_SHARE * 100, stored=latch.STORED * 100, check=latch.CHECK_S * 1e9,
+                             glitch=latch.GLITCH * 100) if any(result.cell.kind == "latch" for result in results) else ""
     lines = [HEADER.format(library=library, cells=", ".join(result.cell.name for result in results), conditions=conditions,
                            process=corner.process, vdd=corner.vdd, temp=corner.temp, corner=corner.name, netlists=netlists,
                            models=corner.models, span=(grid.SLEW_UPPER_PCT - grid.SLEW_LOWER_PCT) / 100 / grid.SLEW_DERATE, lower=grid.SLEW_LOWER_PCT, upper=grid.SLEW_UPPER_PCT, derate=grid.SLEW_DERATE,
-                           input_pct=grid.INPUT_PCT, output_pct=grid.OUTPUT_PCT, states=states).rstrip("\n")]
+                           input_pct=grid.INPUT_PCT, output_pct=grid.OUTPUT_PCT, states=states, latches=latches).rstrip("\n")]
     lines += [f"library ({library}) {{",
               f'  comment : "epiguard_decks radiation-tolerant cells for ihp-sg13g2, {conditions}";',
               "  delay_model : table_lookup;",
@@ -140,6 +200,14 @@ def write(path, library, results, netlists):
               "    variable_2 : total_output_net_capacitance;",
               *index_lines("    "),
               "  }"]
+    slews = f'("{row(grid.CONSTRAINT_SLEWS_NS, 1)}")'
+    if any(result.constraints for result in results):
+        lines += [f"  lu_table_template ({grid.CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 {slews};", f"    index_2 {slews};", "  }",
+                  f"  lu_table_template ({grid.PULSE_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;", f"    index_1 {slews};", "  }"]
+    if any(result.passive for result in results):
+        lines += [f"  power_lut_template ({grid.PASSIVE_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+                  f'    index_1 ("{row(grid.SLEWS_NS, 1)}");', "  }"]
     for result in results:
         lines += cell_lines(result)
     lines.append("}")

@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from .errors import CharacteriseError
@@ -35,17 +36,46 @@ def numbers(attribute):
     return [float(word) for text in strings(attribute) for word in re.split(r"[,\s]+", str(text).strip('"')) if word]
 
 
-def paths(library, cell_name):
-    """[(input, output, rise delay ns, fall delay ns, slew ns, load pF)] at ENTRY of each timing arc."""
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def cell_group(library, cell_name):
     cells = [group for group in library.get_groups("cell") if name_of(group) == cell_name]
     if not cells:
         raise CharacteriseError(f"the Liberty file has no cell {cell_name}")
+    return cells[0]
+
+
+def stored_from(cell, cell_name):
+    """The pin that a latch or flip-flop stores, for the data side of an edge path."""
+    for group in cell.get_groups("latch") + cell.get_groups("ff"):
+        data = str(group.get("data_in") or group.get("next_state") or "").strip('"')
+        if re.fullmatch(r"\w+", data):
+            return data
+    raise CharacteriseError(f"{cell_name}: an edge arc needs a latch or ff whose data_in or next_state is one pin")
+
+
+def timing_type(timing):
+    return str(timing.get("timing_type") or "combinational").strip('"')
+
+
+def paths(library, cell_name):
+    """[(input, output, rise delay ns, fall delay ns, slew ns, load pF, edge, data)] at ENTRY of each
+    delay arc; edge and data are empty but for an edge arc such as GATE rising to Q."""
+    cell = cell_group(library, cell_name)
     found = []
-    for pin in cells[0].get_groups("pin"):
+    for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             if timing.get("when") is not None:
                 raise CharacteriseError(f"{cell_name}: the arc {related} to {name_of(pin)} has a when, which the writer does not map yet")
+            arc_type = timing_type(timing)
+            if arc_type.startswith(("setup_", "hold_")) or arc_type == "min_pulse_width":
+                continue
+            if arc_type not in ("combinational", "rising_edge", "falling_edge"):
+                raise CharacteriseError(f"{cell_name}: the arc {related} to {name_of(pin)} is {arc_type}, which the writer does not map yet")
+            edge = EDGES[arc_type.removesuffix("_edge")] if arc_type != "combinational" else ""
+            data = stored_from(cell, cell_name) if edge else ""
             delays = []
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.get_groups(kind)
@@ -54,10 +84,52 @@ def paths(library, cell_name):
                 values = tables[0].get_array("values")
                 slews, loads = numbers(tables[0]["index_1"]), numbers(tables[0]["index_2"])
                 delays.append(float(values[ENTRY]))
-            found.append((related, name_of(pin), delays[0], delays[1], slews[ENTRY[0]], loads[ENTRY[1]]))
+            found.append((related, name_of(pin), delays[0], delays[1], slews[ENTRY[0]], loads[ENTRY[1]], edge, data))
     if not found:
         raise CharacteriseError(f"the Liberty file's {cell_name} has no timing arc")
     return found
+
+
+def at_slew(table, slew):
+    """A constraint table at this slew on each of its axes."""
+    values = np.array(table.get_array("values"), float).reshape(-1)
+    first = numbers(table["index_1"])
+    second = numbers(table["index_2"]) if table.get("index_2") is not None else [first[0]]
+    if values.size != len(first) * len(second):
+        raise CharacteriseError(f"a {table.group_name} table has {values.size} values for its index")
+    values = values.reshape(len(first), len(second))
+    rows = [np.interp(slew, second, line) if len(second) > 1 else line[0] for line in values]
+    return float(np.interp(slew, first, rows))
+
+
+def checks(library, cell_name, slew):
+    """$setuphold and $width lines of the cell's constraints, each table at slew on every axis."""
+    cell = cell_group(library, cell_name)
+    pairs, widths = {}, []
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind, related = timing_type(timing), str(timing["related_pin"]).strip('"')
+            if not (kind.startswith(("setup_", "hold_")) or kind == "min_pulse_width"):
+                continue
+            if timing.get("when") is not None:
+                raise CharacteriseError(f"{cell_name}: the {kind} of {name_of(pin)} has a when, which the writer does not map yet")
+            for edge in ("rise", "fall"):
+                tables = timing.get_groups(f"{edge}_constraint")
+                if not tables:
+                    continue
+                value = at_slew(tables[0], slew)
+                if kind == "min_pulse_width":
+                    widths.append(f"    $width ({'posedge' if edge == 'rise' else 'negedge'} {name_of(pin)}, {value:.3f});")
+                    continue
+                check, clock_edge = kind.split("_")
+                key = (EDGES[clock_edge], related, "posedge" if edge == "rise" else "negedge", name_of(pin))
+                pairs.setdefault(key, {})[check] = value
+    lines = []
+    for (clock_edge, clock, data_edge, data), limits in pairs.items():
+        if set(limits) != {"setup", "hold"}:
+            raise CharacteriseError(f"{cell_name}: {data} against {clock_edge} {clock} has a {', '.join(limits)} table but not both")
+        lines.append(f"    $setuphold ({clock_edge} {clock}, {data_edge} {data}, {limits['setup']:.3f}, {limits['hold']:.3f});")
+    return lines + widths
 
 
 def model(source, cell_name):
@@ -80,14 +152,20 @@ def write(library_path, cell_name, source, out):
     about, module = model(source, cell_name)
     arcs = paths(library, cell_name)
     slew, load = arcs[0][4], arcs[0][5]
+    limits = checks(library, cell_name, slew)
     lines = [f"// {about}" if about else f"// {cell_name}",
              f"// Generated by `python -m characterize verilog` from {Path(source).as_posix()} and the Liberty file",
              f"// {Path(library_path).as_posix()} (library {name_of(library)}). Do not edit: rebuild it.",
              f"// Each path delay is (cell_rise, cell_fall) of its arc, in ns, at the table entry index_1 = {slew:g} ns",
-             f"// input slew and index_2 = {load:g} pF load (row {ENTRY[0] + 1}, column {ENTRY[1] + 1}).",
-             TIMESCALE, "`celldefine"]
-    specify = ["", "  specify"] + [f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});" for related, output, rise, fall, _, _ in arcs]
-    specify += ["  endspecify"]
+             f"// input slew and index_2 = {load:g} pF load (row {ENTRY[0] + 1}, column {ENTRY[1] + 1})."]
+    if limits:
+        lines.append(f"// Setup, hold and pulse width are their tables at a slew of {slew:g} ns on both pins, in ns.")
+    lines += [TIMESCALE, "`celldefine"]
+    specify = ["", "  specify"]
+    for related, output, rise, fall, _, _, edge, data in arcs:
+        target = f"({output} : {data})" if edge else output
+        specify.append(f"    ({edge + ' ' if edge else ''}{related} => {target}) = ({rise:.3f}, {fall:.3f});")
+    specify += limits + ["  endspecify"]
     body = module.split("\n")
     end = max(at for at, line in enumerate(body) if re.match(r"\s*endmodule\b", line))
     lines += body[:end] + specify + body[end:] + ["`endcelldefine", ""]

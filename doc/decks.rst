@@ -111,6 +111,20 @@ finding, and a spacing equal to it passes. rules/sg13g2_hardening.toml is writte
 critical-charge study, which has not run yet, so no cell of ours is judged so far. The tests use
 rules files in tests/cases/.
 
+Until the rules file exists, ``make decks`` runs the deck with ``--unjudged REASON`` instead of
+``--rules``. Every pair is then measured and printed with the verdict ``report``, and the reason
+goes into the report's notes. The open item stands in signoff/pending
+(``epiguard_decks:spacing:minimum``). Without either option a cell with pairs or copies exits 2,
+and the two options together exit 2 as well. ep_dice_lat_1 prints, for example::
+
+    spacing deck on ep_dice_lat_1 (dice)
+      kind     node             node                   um   min um  verdict
+      pair     Q1               Q3                  3.860        -  report
+      pair     Q2               Q4                  3.679        -  report
+      pair     Q1               Q2                  1.590        -  report
+      ...
+      note: unjudged: rules/sg13g2_hardening.toml is not written yet
+
 The gdstk cross-check
 ---------------------
 

@@ -178,8 +178,11 @@ when only the bookkeeping suffers.
      - All six node pairs are bisected in both stored states, and every pair that upsets
        is a [[pair]] spaced by the pair minimum.
      - The case holds on a generic DICE core at tt (doc/results.rst, "Adjacent node
-       pairs of a DICE core"). ep_dice_lat_1 is not drawn yet
-       (``epiguard_decks:study:adjacent_pairs``).
+       pairs of a DICE core") and on ep_dice_lat_1's schematic at tt and ss, where every
+       pair upsets at 100 fC a node in some state. All six are [[pair]] entries of its
+       group file, and tests/test_seu_bench.py fails when the bench and the file disagree.
+       The bisection in both states and the minimum that spaces the pairs are not built
+       yet (``epiguard_decks:study:adjacent_pairs``).
    * - R21
      - The clock devices of two abutting copies are struck together, both slaves load,
        and Q changes with no clock edge, while the copy check measured storage nodes
@@ -201,8 +204,10 @@ when only the bookkeeping suffers.
      - medium
      - Pairs are marked interlocked (only they enter pair_qcrit_fc), every pair is
        spaced, and a pair records the states in which it upsets.
-     - Not built yet. The DICE core probe shows why the states matter: each adjacent
-       pair upset in one stored state only.
+     - The group file of ep_dice_lat_1 marks Q1+Q3 and Q2+Q4 interlocked and records
+       the states of every pair, which the quick bench found (each adjacent pair upsets in
+       one stored state only); tests/test_seu_bench.py checks both against the bench. The
+       figure pair_qcrit_fc and the sweep in each state wait for the study.
    * - R24
      - A filter that rejects 400 ps pulses of one polarity and 280 ps of the other
        passes the 300 ps row if only the larger is printed.

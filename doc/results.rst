@@ -110,6 +110,81 @@ warning; all 24 instances were still ep_maj3_1 in 5_route.odb. The probe stopped
 kit's DRC and LVS were not run on its GDS. The block of the plan (ep_cfgreg8), with its own
 configuration in block/, is not built yet and has its row in signoff/pending.
 
+ep_dice_lat_1: node pairs, spacings and area
+--------------------------------------------
+
+The NDICE latch upsets when both nodes of any of its six node pairs are struck (the quick strike
+bench in doc/cells.rst, on the schematic at tt and ss, 100 fC a node). All six are therefore
+[[pair]] entries of cells/ep_dice_lat_1/ep_dice_lat_1.groups.toml, and the layout keeps the four
+storage nodes in four separate drain columns spread along the cell. The spacing deck measured
+them on build/gds/ep_dice_lat_1.gds, and the gdstk cross-check gave the same figure to 0.0 dbu
+for every pair. Command, run on 2026-12-22 on the working tree of this change (``make decks``
+prints the same table in every CI run)::
+
+    make decks
+
+========  ==================  ==========================  ==============
+pair      kind                upsets while holding        spacing (um)
+========  ==================  ==========================  ==============
+Q1 + Q3   same value          D = 0 and D = 1             3.860
+Q2 + Q4   same value          D = 0 and D = 1             3.679
+Q1 + Q2   adjacent            D = 1 (0101)                1.590
+Q3 + Q4   adjacent            D = 1 (0101)                1.590
+Q2 + Q3   adjacent            D = 0 (1010)                1.590
+Q1 + Q4   ends of the cell    D = 0 (1010)                5.830
+========  ==================  ==========================  ==============
+
+No minimum judges these yet. The pair minimum comes from the critical-charge study, and until
+then ``make decks`` runs with ``--unjudged``. For comparison, the two feedback nodes of
+sg13g2_dlhq_1 are 0.795 um apart (the kit run below).
+
+By ``make table`` on the same tree, ep_dice_lat_1 is 23 sites, 11.04 x 3.78 um = 41.73 um², with 22
+transistors. That is 1.353 times sg13g2_dlhq_1 (30.84 um² by the kit's LEF), inside the goal of
+1.4 times. Three gaps of 0.44 um spread the four nodes apart and cost 2 sites: the densest
+placement of the same floorplan fits 21 sites, with the adjacent pairs 1.15 um apart.
+
+ep_dice_lat_1 timing against sg13g2_dlhq_1
+------------------------------------------
+
+Our figures are from lib/epiguard_tt.lib and lib/epiguard_ss.lib, which ``make lib`` wrote on
+2026-12-22 from build/extracted/ep_dice_lat_1.spice (``signoff extract``) and which signoff's arcs
+check re-simulated within 0.4%. The kit's are from its Liberty files of the same corners
+(typ_1p20V_25C and slow_1p08V_125C). Delays are at an input slew of 0.0966 ns and a load of
+0.0234 pF, constraints at the tables' first point (both slews 0.0186 ns).
+
+===========================  ==================  ==================  ==================  ==================
+figure                       ep_dice_lat_1 tt    sg13g2_dlhq_1 tt    ep_dice_lat_1 ss    sg13g2_dlhq_1 ss
+===========================  ==================  ==================  ==================  ==================
+D to Q, rise / fall          267.7 / 284.3 ps    276.8 / 246.2 ps    416.1 / 433.3 ps    417.1 / 373.1 ps
+GATE to Q, rise / fall       232.8 / 276.9 ps    250.9 / 251.6 ps    360.0 / 421.4 ps    377.3 / 384.5 ps
+setup, D rise / fall         124.9 / 120.5 ps    102.7 / 46.5 ps     203.9 / 191.8 ps    158.9 / 75.8 ps
+hold, D rise / fall          -118.7 / -110.7 ps  -95.4 / -36.7 ps    -194.0 / -173.4 ps  -146.7 / -61.1 ps
+GATE pulse width             115.6 ps            79.8 ps             184.6 ps            121.5 ps
+===========================  ==================  ==================  ==================  ==================
+
+The latch is about as fast as the kit's on its rising edges and up to 60 ps slower on falling
+ones, because Q1 is written through a transmission gate and then drives three gates and the
+output inverter. The hardening shows most in setup: the written nodes must also turn Q2 and Q4
+over before GATE falls. Our constraint tables are 2 x 2 on the slews 0.0186 and 0.51636 ns, where
+the kit's are 4 x 4; past 0.52 ns ours are extrapolated (characterize/README.md says how).
+
+The characteriser's tests compare the D to Q figures with a separate hand-written deck,
+tests/cases/char_lat_point.sp, which measures the same arc at one grid point on the extracted
+netlist and must agree within 3%. Characterising the latch took 65 s at tt and 63 s at ss with
+``--jobs 2`` on this machine, while other jobs shared it.
+
+Routing probe
+~~~~~~~~~~~~~
+
+ep_dice_lat_1 runs Q1, Q4 and DN on Metal2, which its LEF lists as OBS, so we checked that a
+router still reaches its pins. A probe on 2026-12-22, outside the repository and outside CI,
+placed and routed 16 instances with their own D and Q ports and one GATE port, with
+OpenROAD-flow-scripts on the ihp-sg13g2 platform (a structural netlist through
+SYNTH_NETLIST_FILES, lef/ep_dice_lat_1.lef as ADDITIONAL_LEFS, lib/epiguard_tt.lib as
+ADDITIONAL_TYP_LIBS, a 160 x 160 um die with a 100 x 100 um core, ``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=config.mk NUM_CORES=2 route``). It took 45 s. The detailed router's iterations
+ended with 33, 6, 7 and 0 violations. The kit's DRC and LVS were not run on the result.
+
 Adjacent node pairs of a DICE core
 ----------------------------------
 

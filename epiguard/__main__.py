@@ -18,6 +18,10 @@ def _rules(path):
 
 
 def run(args):
+    if args.unjudged is not None and args.rules:
+        raise DeckError("--unjudged and --rules exclude each other")
+    if args.unjudged is not None and not args.unjudged.strip():
+        raise DeckError("--unjudged needs the reason why no minimum applies")
     groups = group_file.load(args.groups)
     rules = _rules(args.rules)
     if not Path(args.schematic).is_file():
@@ -25,9 +29,11 @@ def run(args):
     extraction = netlist.extract(args.path, args.topcell)
     netlist.cross_reference(extraction, args.schematic)
     nets = group_file.resolve(groups, extraction)
-    diffusion, measures = spacing.run(extraction, groups, nets, rules)
+    diffusion, measures = spacing.run(extraction, groups, nets, rules, judged=args.unjudged is None)
     notes = []
-    if rules is None:
+    if args.unjudged is not None:
+        notes.append(f"unjudged: {args.unjudged.strip()}")
+    elif rules is None:
         notes.append("no rules file: spacings are reported, not judged")
     text = report.write(args.run_dir, args.path, extraction, groups, diffusion, measures, notes)
     print(text, end="")
@@ -41,6 +47,8 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, help="SPICE or CDL netlist holding the cell")
     parser.add_argument("--groups", required=True, help="node-group TOML file")
     parser.add_argument("--rules", help="rules TOML with the spacing minima (rules/sg13g2_hardening.toml)")
+    parser.add_argument("--unjudged", metavar="REASON",
+                        help="measure node pairs and copies against no minimum, for the reason given (no rules file yet)")
     parser.add_argument("--run_dir", default=".", help="folder for CELL.lyrdb, CELL.json and CELL.txt")
     args = parser.parse_args(argv)
     try:

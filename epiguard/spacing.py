@@ -83,8 +83,9 @@ def minimum_dbu(rules, key, dbu):
     return round(value / dbu)
 
 
-def run(extraction, groups, nets, rules):
-    """Every measured pair of the cell, and the diffusion of each node named."""
+def run(extraction, groups, nets, rules, judged=True):
+    """Every measured pair of the cell, and the diffusion of each node named; with judged
+    false, pairs and copies are measured against no minimum."""
     dbu = extraction.layout.dbu
     diffusion = {}
     for node, net in nets.items():
@@ -95,13 +96,13 @@ def run(extraction, groups, nets, rules):
 
     measures = []
     if groups.pairs:
-        pair_min = minimum_dbu(rules, "pair_min_um", dbu)
+        pair_min = minimum_dbu(rules, "pair_min_um", dbu) if judged else None
         for pair in groups.pairs:
             distance, segment = least_distance(diffusion[pair.nodes[0]], diffusion[pair.nodes[1]])
             measures.append(Measure("pair", *pair.nodes, distance, segment, pair_min))
     copies = copy_nodes(groups)
     if copies:
-        copy_min = minimum_dbu(rules, "copy_min_um", dbu)
+        copy_min = minimum_dbu(rules, "copy_min_um", dbu) if judged else None
         for copy_a, copy_b in combinations(sorted(copies), 2):
             for first in copies[copy_a]:
                 for second in copies[copy_b]:

@@ -1,4 +1,4 @@
-"""Tests of epiguard.cdl, and the kit's own KLayout LVS of ep_maj3_1 against the CDL it writes."""
+"""Tests of epiguard.cdl, and the kit's own KLayout LVS of the built cells against the CDL it writes."""
 
 import os
 import re
@@ -116,24 +116,25 @@ def test_bad_schematic_exits_2(tmp_path, name, text, message):
     assert not out.exists()
 
 
-def kit_lvs(tmp_path, netlist):
-    """Run the kit's run_lvs.py on ep_maj3_1's GDS; (log text, schematic devices, match).
+def kit_lvs(tmp_path, netlist, cell=CELL):
+    """Run the kit's run_lvs.py on a built cell's GDS; (log text, schematic devices, match).
 
     run_lvs.py exits 0 whether or not the netlists match, so we read its log line and the
     cross-reference in its .lvsdb."""
-    assert os.path.isfile(GDS), f"{GDS} is missing: run `make gds` first"
+    gds = os.path.join(REPO, "build", "gds", f"{cell}.gds")
+    assert os.path.isfile(gds), f"{gds} is missing: run `make gds` first"
     assert shutil.which("klayout"), "run_lvs.py runs the klayout binary, which is not on PATH"
     run_lvs = kit.root() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
     run_dir = tmp_path / "lvs"
-    proc = subprocess.run([sys.executable, str(run_lvs), f"--layout={GDS}", f"--netlist={netlist}",
-                           f"--topcell={CELL}", "--run_mode=flat", f"--run_dir={run_dir}"],
+    proc = subprocess.run([sys.executable, str(run_lvs), f"--layout={gds}", f"--netlist={netlist}",
+                           f"--topcell={cell}", "--run_mode=flat", f"--run_dir={run_dir}"],
                           cwd=tmp_path, capture_output=True, text=True, timeout=600)
     assert proc.returncode == 0, proc.stdout[-4000:] + proc.stderr[-4000:]
-    log = (run_dir / f"{CELL}.log").read_text()
+    log = (run_dir / f"{cell}.log").read_text()
     lvs = db.LayoutVsSchematic()
-    lvs.read(str(run_dir / f"{CELL}.lvsdb"))
+    lvs.read(str(run_dir / f"{cell}.lvsdb"))
     pairs = list(lvs.xref().each_circuit_pair())
-    assert len(pairs) == 1 and pairs[0].first().name == CELL, log[-4000:]
+    assert len(pairs) == 1 and pairs[0].first().name == cell, log[-4000:]
     schematic = pairs[0].second()
     devices = len(list(schematic.each_device())) if schematic else 0
     return log, devices, pairs[0].status() == db.NetlistCrossReference.Match
@@ -143,6 +144,14 @@ def test_kit_lvs_matches_the_gds(maj3_cdl, tmp_path):
     log, devices, match = kit_lvs(tmp_path, maj3_cdl)
     assert MATCH in log and NO_MATCH not in log, log[-4000:]
     assert match and devices == 12
+
+
+def test_kit_lvs_matches_the_latch(tmp_path):
+    netlist = tmp_path / "latch.cdl"
+    assert cdl.main(["--out", str(netlist), "--cells", "ep_dice_lat_1"]) == 0
+    log, devices, match = kit_lvs(tmp_path, netlist, "ep_dice_lat_1")
+    assert MATCH in log and NO_MATCH not in log, log[-4000:]
+    assert match and devices == 22
 
 
 def test_kit_lvs_finds_a_wrong_width(maj3_cdl, tmp_path):

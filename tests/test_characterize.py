@@ -13,12 +13,12 @@ from liberty.parser import parse_liberty
 
 from characterize import corners, describe, grid, layout, measure, netlist, verilog
 from characterize.errors import CharacteriseError
+from conftest import extracted_copy
 from epiguard import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 KIT_LIB = kit.stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-EXTRACTED = ROOT / "build" / "extracted" / "ep_maj3_1.spice"
 SCHEMATIC = ROOT / "cells" / "ep_maj3_1" / "ep_maj3_1.spice"
 JOBS = str(len(os.sched_getaffinity(0)))
 
@@ -40,13 +40,7 @@ def boundary_gds(folder, width=4.8, height=3.78):
 
 
 def netlist_folder(folder):
-    """A folder holding the extracted ep_maj3_1.spice, which `make extract` writes."""
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED.relative_to(ROOT)} is missing: the characteriser is tested on the extracted netlist, "
-                    f"so run `make extract` (or `make`) before pytest")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(EXTRACTED, folder / "ep_maj3_1.spice")
-    return folder, EXTRACTED
+    return folder, extracted_copy("ep_maj3_1", folder)
 
 
 # The pieces

@@ -18,11 +18,13 @@ sys.path.insert(0, str(CASES))
 import draw_cases  # noqa: E402
 
 
-def run_deck(tmp_path, gds, cell, schematic, group_file, rules=None):
+def run_deck(tmp_path, gds, cell, schematic, group_file, rules=None, unjudged=None):
     argv = ["--path", str(gds), "--topcell", cell, "--schematic", str(schematic),
             "--groups", str(group_file), "--run_dir", str(tmp_path / "run")]
     if rules:
         argv += ["--rules", str(rules)]
+    if unjudged is not None:
+        argv += ["--unjudged", unjudged]
     code = deck.main(argv)
     report = tmp_path / "run" / f"{cell}.json"
     return code, json.loads(report.read_text()) if code != 2 else None
@@ -127,6 +129,26 @@ def test_seeds_lie_inside_an_l():
 def test_cannot_run_exits_2(tmp_path, capsys, group_file, schematic, rules, message):
     code, _ = run_deck(tmp_path, pair_case(tmp_path, 1000), "pair", CASES / schematic, CASES / group_file,
                        CASES / rules if rules else None)
+    assert code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_unjudged_pair_is_measured_and_reported(tmp_path):
+    code, report = run_deck(tmp_path, pair_case(tmp_path, 999), "pair", CASES / "pair.spice",
+                            CASES / "pair.groups.toml", unjudged="no minimum yet")
+    assert code == 0
+    (measure,) = report["spacing"]["pairs"]
+    assert (measure["distance_dbu"], measure["minimum_dbu"], measure["verdict"]) == (999, None, "report")
+    assert "unjudged: no minimum yet" in report["notes"]
+
+
+@pytest.mark.parametrize("rules, reason, message", [
+    ("rules_1um.toml", "no minimum yet", "--unjudged and --rules exclude each other"),
+    (None, " ", "--unjudged needs the reason"),
+])
+def test_unjudged_misuse_exits_2(tmp_path, capsys, rules, reason, message):
+    code, _ = run_deck(tmp_path, pair_case(tmp_path, 1000), "pair", CASES / "pair.spice", CASES / "pair.groups.toml",
+                       CASES / rules if rules else None, unjudged=reason)
     assert code == 2
     assert message in capsys.readouterr().err
 

@@ -15,7 +15,7 @@ review of the plan, and what covers each of its findings, is in doc/design_revie
 | `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog), runs the hardening decks on them and on the kit's flip-flops and latches, and prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference) |
 | `make decks` | the spacing deck on every built cell and on fourteen kit cells, each report cross-checked with gdstk (build/decks/) |
 | `make kit-decks` | the kit run, with its table written into doc/results.rst |
-| `python -m epiguard --path GDS --topcell CELL --schematic SPICE --groups TOML [--rules TOML] --run_dir DIR` | the decks on one cell: CELL.lyrdb, CELL.json and CELL.txt; exit 0 clean, 1 findings, 2 could not run (doc/decks.rst) |
+| `python -m epiguard --path GDS --topcell CELL --schematic SPICE --groups TOML [--rules TOML \| --unjudged REASON] --run_dir DIR` | the decks on one cell: CELL.lyrdb, CELL.json and CELL.txt; exit 0 clean, 1 findings, 2 could not run (doc/decks.rst) |
 | `make check` | `make`, then pytest (`tests/`), then `signoff run signoff/epiguard.toml`, and fails when either fails |
 | `make release` | copies the rebuilt LEF, CDL, Liberty and Verilog into lef/, cdl/, lib/ and verilog/ for committing |
 
@@ -94,15 +94,16 @@ The PyPI packages, pinned, are in requirements.txt.
 | characterize/ | the ngspice characteriser, the Liberty and Verilog writers |
 | epiguard/ | the decks' package: the kit's layers and row (kit.py), extraction and name cross-reference (netlist.py), node groups, the spacing deck, its gdstk cross-check, the kit run, the SPICE reader, the LEF and CDL writers, the per-cell table |
 | kit/ | node-group files of the kit's flip-flops and latches, for the kit run |
-| seu/benches/ | charge-injection testbenches |
+| seu/benches/ | charge-injection testbenches: the quick strike bench of ep_dice_lat_1 at tt and ss (run by tests/test_seu_bench.py) and the generic DICE core |
 | lef/, cdl/, lib/, verilog/ | committed release views |
 | signoff/ | epiguard.toml, the locked epiguard.limits.toml, pending |
 | tests/ | pytest; tests/cases/ for inputs we write, with draw_cases.py drawing the small layouts of the deck tests |
-| doc/ | decks.rst, design_review.rst and results.rst |
+| doc/ | cells.rst (where each circuit comes from), decks.rst, design_review.rst and results.rst |
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
+| ep_dice_lat_1 | transparent-high D latch with an NDICE core, in place of sg13g2_dlhq_1 | built |
 | ep_maj3_1 | X = A.B + B.C + C.A, drive 1 | built |
-| ep_dice_lat_1, ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tfilt_1, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the latches, voter, filter and flip-flops of the plan | not built yet; each has its rows in signoff/pending |
+| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tfilt_1, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the latches, voter, filter and flip-flops of the plan | not built yet; each has its rows in signoff/pending |

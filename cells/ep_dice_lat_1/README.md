@@ -1,0 +1,42 @@
+# ep_dice_lat_1
+
+A transparent-high D latch of drive 1 whose state is held in the four interlocked nodes
+of an NDICE core, so that a charge collected on any one storage node does not change
+what it holds. It stands in for sg13g2_dlhq_1 and has the same pins.
+
+| pin | direction | function |
+|---|---|---|
+| D | input | data, passed to Q while GATE is high |
+| GATE | input | enable, active high; the latch holds while GATE is low |
+| Q | output | the stored value |
+| VDD, VSS | supply | rails of the row |
+
+## Circuit
+
+ep_dice_lat_1.spice has 22 transistors, all sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um.
+doc/cells.rst gives the sentence of the hardened-latch paper that each device comes from.
+
+| stage | devices | W (um) |
+|---|---|---|
+| input driver, DN = !D | XP1, XN1 | NMOS 0.53, PMOS 0.89 |
+| clock inverter, GN = !GATE | XPC, XNC | NMOS 0.53, PMOS 0.89 |
+| transmission gates DN to Q1 and Q3 | XN51/XP51, XN61/XP61 | NMOS 0.53, PMOS 0.89 |
+| clocked drivers of Q1 and Q3 | XP11/XP12/XN12/XN11, XP21/XP22/XN22/XN21 | NMOS 0.53, PMOS 0.89 |
+| drivers of Q2 and Q4 | XP31/XN31, XP41/XN41 | NMOS 0.53, PMOS 0.89 |
+| output inverter, Q = !Q1 | XPO, XNO | NMOS 0.74, PMOS 1.12 |
+
+While GATE is high the two transmission gates write DN into Q1 and Q3, and the clocked
+drivers of those nodes are off, so nothing fights the write. Q2 and Q4 follow through
+their own drivers. When GATE falls the transmission gates open and the four nodes hold
+each other as a DICE: Q1 = Q3 = !D and Q2 = Q4 = D.
+
+## Layout
+
+The cell is 23 sites wide (41.73 um², 1.35 times sg13g2_dlhq_1). From left to right it
+holds the input inverter, the clock inverter, the Q1 block, Q2, the Q3 block, Q4 and the
+output inverter. Each storage node has one drain column. Its PMOS sits left of the column
+and its NMOS right of it, so each interlock wire runs in the band between the strips to
+a neighbouring node without crossing another node's column. GATE is a GatPoly strap
+under the NMOS strip and GN one over the PMOS strip. Q1 and Q4, which also reach the far
+end of the cell, and DN run on Metal2, which the LEF lists as OBS. The pins are on
+Metal1. The spacing deck's figures for the six node pairs are in doc/results.rst.
