@@ -74,28 +74,29 @@ Stages of ``make check``
 
 Wall time of each stage of ``make check`` in a fresh clone with the shared folder beside it, as
 ``bash .ci/run`` ran it with an empty HOME and CI=true on this machine on 2026-12-22, at the commit
-"Device-strip column primitive; stage times and review rows in doc". The 2-core run was held to
-two cores with ``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from
-it); the 8-core run is the same script one commit earlier, in a clone without the shared folder
-(its lock check was not applicable). The times are the lines ``make check: stage`` that the
-Makefile prints; the venv line is .ci/run's own pip install.
+"ep_dice_lat_1: NDICE latch from schematic to sign-off ...", held to two cores with
+``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from it). The times
+are the lines ``make check: stage`` that the Makefile prints; the venv line is .ci/run's own pip
+install.
 
-===========  ===========  ===========  =========================================================
-stage        2 cores      8 cores      what ran
-===========  ===========  ===========  =========================================================
-venv (pip)   24 s         25 s         a fresh venv and the pinned packages of requirements.txt
-gds          1.6 s        1.6 s        ``klayout -zz`` on the PCell of ep_maj3_1
-lef          0.2 s        0.2 s        ``python -m epiguard.lef``
-extract      0.7 s        0.7 s        ``signoff extract``
-lib          60.7 s       17.9 s       the characteriser at tt and ss, ep_maj3_1
-verilog      0.5 s        0.5 s        ``python -m characterize verilog``
-table        0.2 s        0.1 s        ``python -m epiguard.area``
-test         41.7 s       35.9 s       pytest (86 tests; 81 in the 8-core run)
-signoff      14.1 s       5.5 s        ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
-whole run    143 s        87 s         .ci/run from start to end
-===========  ===========  ===========  =========================================================
+===========  ===========  =========================================================
+stage        2 cores      what ran
+===========  ===========  =========================================================
+venv (pip)   25 s         a fresh venv and the pinned packages of requirements.txt
+gds          3.6 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
+lef          0.4 s        ``python -m epiguard.lef``
+cdl          0.2 s        ``python -m epiguard.cdl``
+extract      1.6 s        ``signoff extract``
+lib          184.7 s      the characteriser at tt and ss, both cells
+verilog      1.3 s        ``python -m characterize verilog``
+decks        2.2 s        the spacing deck on both cells and the kit run, with gdstk
+table        0.3 s        ``python -m epiguard.area``
+test         165.8 s      pytest (321 tests)
+signoff      19.1 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
+whole run    404 s        ``make check``; .ci/run took 6 min 44 s in all
+===========  ===========  =========================================================
 
-The characterisation time per corner at 2 and 3 jobs is in "Characterisation time" above.
+The characterisation time of ep_maj3_1 alone, per corner at 2 and 3 jobs, is in "Characterisation time" above.
 
 Pin access of ep_maj3_1 in a routed block (probe)
 -------------------------------------------------
