@@ -101,11 +101,6 @@ X = layout_columns()
 class Cell:
     def __init__(self, layout, cell):
         self.d = Drawer(layout, cell)
-        self.index = self.d.index
-        self.cell = cell
-        for name in ("Via1", "Metal2"):
-            if name not in self.index:
-                raise ValueError(f"{name} is not among the kit layers")
 
     # shapes
     def box(self, layer, x0, y0, x1, y1):
@@ -184,17 +179,17 @@ def written_block(c, block, p_tab_level):
     n_fb_tab = c.tab(n_fb, LOWER)
 
     c.to_vdd(c.contacts(vdd, P_CONTS))
-    dn_bottom = c.contacts(dn_n, N_CONTS)
+    c.contacts(dn_n, N_CONTS)
     node_top = c.contacts(q, P_CONTS)
     node_bottom = c.contacts(q, N_CONTS)
     c.spine(q, node_bottom[3], node_top[1])
-    dn_top = c.contacts(dn_p, P_CONTS)
+    c.contacts(dn_p, P_CONTS)
     c.to_vss(c.contacts(supply, N_CONTS))
     c.to_vdd(c.contacts(supply, P_CONTS))
 
     c.via(dn_n, DN_LOW, pad=(dn_n - 145, 560, dn_n + 145, N_CONTS[0] + tech.CONT))
     c.via(dn_p, DN_HIGH)
-    return {"p_fb_tab": p_fb_tab, "n_fb_tab": n_fb_tab, "dn_bottom": dn_bottom, "dn_top": dn_top}
+    return {"p_fb_tab": p_fb_tab, "n_fb_tab": n_fb_tab}
 
 
 def plain_node(c, node):
@@ -238,7 +233,7 @@ def draw(layout, cell):
     c.activ(X["s0"], X["gn"], NMOS)
     c.gate(X["g_gate"], GATE_STRAP[0], P_END)
     gate_pad = c.tab(X["g_gate"], LOWER, shift=-85)
-    gn_top = c.contacts(X["gn"], P_CONTS)
+    c.contacts(X["gn"], P_CONTS)
     gn_bottom = c.contacts(X["gn"], N_CONTS)
     c.spine(X["gn"], gn_bottom[3], GN_TAB + tech.CONT)
     c.tab(X["gn"], GN_TAB)
