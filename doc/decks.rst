@@ -8,40 +8,55 @@ common-mode, template and area decks will share its extraction and its command l
 Running a deck
 --------------
 
-The command line has the shape of the kit's run_drc.py::
+The command line has the shape of the kit's run_drc.py. This is the command that ``make decks``
+runs on ep_dice_lat_1::
 
     python -m epiguard --path build/gds/ep_dice_lat_1.gds --topcell ep_dice_lat_1 \
         --schematic cells/ep_dice_lat_1/ep_dice_lat_1.spice \
         --groups cells/ep_dice_lat_1/ep_dice_lat_1.groups.toml \
-        --rules rules/sg13g2_hardening.toml --run_dir build/decks
+        --unjudged "rules/sg13g2_hardening.toml is not written yet" --run_dir build/decks
 
-It writes three files into the run folder:
+The spacing minima will be in rules/sg13g2_hardening.toml, which the critical-charge study has not
+written yet. Once it exists, ``--rules rules/sg13g2_hardening.toml`` takes the place of
+``--unjudged`` and its reason, and ``make decks`` passes it by itself.
+
+The command writes three files into the run folder:
 
 ===============  ==============================================================================
 file             contents
 ===============  ==============================================================================
 CELL.lyrdb       a marker database; open it over the layout in KLayout's marker browser. Each
                  measured pair is one item holding the measured segment, both nodes' drain
-                 diffusions and a line with the figure and verdict.
-CELL.json        every node with one seed point inside each of its diffusion pieces, and every
-                 measured pair with its distance, segment, minimum and verdict (dbu)
+                 diffusions and a line with the figure and the verdict, or the reason why it
+                 was not judged.
+CELL.json        every node with one seed point inside each of its diffusion pieces, every
+                 measured pair with its distance, segment, minimum and verdict (dbu), the exit
+                 status, and what was left unjudged and why
 CELL.txt         the short table that the command also prints
 ===============  ==============================================================================
 
-The exit code is what the kit run and ``make`` act on:
+The exit status is what the kit run and ``make`` act on. It is the first of these that applies:
 
-====  ==========================================================
+====  =================================================================================
 exit  meaning
-====  ==========================================================
-0     every deck ran and found nothing
+====  =================================================================================
+2     a deck could not run, and the message says why
 1     a deck found a violation (a pair closer than its minimum)
-2     a deck could not run; the message says why
-====  ==========================================================
+3     something was measured with no minimum to judge it
+0     everything measured was judged, and nothing was found
+====  =================================================================================
 
-A deck that cannot run never reports a pass. A missing or unreadable GDS, a top cell that is not
-in it, a schematic that is missing or cannot be read, a group file that does not parse or names
-a node the schematic lacks, a node with no drain diffusion, a cross-reference that leaves a
-schematic net unpaired, and a rules file without a minimum that a deck needs all exit 2.
+The order keeps a finding from hiding behind an unjudged spacing, and it keeps a script from
+taking an unjudged cell for a clean one. The status is also written into CELL.json (``status``),
+next to ``unjudged``, which lists each kind of measure left without a minimum, how many there are
+and why. The same reasons are the notes of CELL.txt and the description of CELL.lyrdb.
+
+A deck that cannot run never reports a pass. These all exit 2: a missing or unreadable GDS, a
+top cell that is not in it, a schematic that is missing or cannot be read, a group file that does
+not parse or names a node the schematic lacks, a node with no drain diffusion, a cross-reference
+that leaves a schematic net or device unpaired, a rules file that is missing or does not parse,
+a minimum that is not a positive number of um (or is below one database unit), and
+``--unjudged`` with an empty reason.
 
 Extraction
 ----------
@@ -59,10 +74,19 @@ The schematic is read with KLayout's SPICE reader. A small reader delegate turns
 devices, and a hierarchical schematic is flattened. KLayout's NetlistComparer then pairs the
 schematic's nets with the layout's. We use the pairing only to find the layout net of each node
 that the group file names. It is not an LVS result, and signoff's LVS stays the judge of that.
-Two outcomes stop the deck. A schematic net without a layout partner is named in the error.
-A net that the comparer could pair only by symmetry is refused too, because every net paired
-after such a guess inherits it. Labelling a net that tells the halves apart removes the
+Two outcomes stop the deck. A schematic net or device without a layout partner is named in the
+error. A net that the comparer could pair only by symmetry is refused too, because every net
+paired after such a guess inherits it. Labelling a net that tells the halves apart removes the
 ambiguity.
+
+The comparer also compares each device's W and L, and it leaves a device of the wrong size
+unpaired along with its nets. Where that happens, the deck compares the netlists once more with
+W and L ignored, and if that pairs everything, the error names each device whose size differs.
+A gate drawn 10 nm too long in the pair case of tests/test_decks.py reads::
+
+    device N2 is W 0.5 L 0.14 um in the layout at (2.100, 0.250) um and W 0.5 L 0.13 um in the schematic
+
+The position is the centre of the device's gate in the layout.
 
 Names follow the reader's spelling. It upper-cases names, drops a subcircuit instance's
 leading X and a device's element letter, and joins levels with a dot after flattening:
@@ -109,13 +133,25 @@ database units, computed edge against edge. Every ``[[pair]]`` is judged against
 sensitive node of another copy against ``spacing.copy_min_um``. A spacing below its minimum is a
 finding, and a spacing equal to it passes. rules/sg13g2_hardening.toml is written by the
 critical-charge study, which has not run yet, so no cell of ours is judged so far. The tests use
-rules files in tests/cases/.
+rules files in tests/cases/ and files they write with a minimum 1 dbu either side of a measured
+spacing.
 
-Until the rules file exists, ``make decks`` runs the deck with ``--unjudged REASON`` instead of
-``--rules``. Every pair is then measured and printed with the verdict ``report``, and the reason
-goes into the report's notes. The open item stands in signoff/pending
-(``epiguard_decks:spacing:minimum``). Without either option a cell with pairs or copies exits 2,
-and the two options together exit 2 as well. ep_dice_lat_1 prints, for example::
+The rules file holds one table::
+
+    [spacing]
+    pair_min_um = 1.0
+    copy_min_um = 1.0
+
+Each minimum judges what it applies to, and a spacing whose minimum is missing is measured and
+printed with the verdict ``report``. That happens when no rules file is given, and when the file
+leaves out a minimum that the cell needs (copy_min_um for a cell with copies, say). Such a cell
+exits 3, or 1 if a judged spacing fails. ``--unjudged REASON`` gives the reason that the notes
+print for those spacings, and it can go with ``--rules``. The storage spacings of a reference
+cell have no minimum at all, so a kit cell exits 3 as well.
+
+Until the rules file exists, ``make decks`` runs the deck with ``--unjudged REASON`` and accepts
+exit 3 from our cells. The open item stands in signoff/pending
+(``epiguard_decks:spacing:minimum``). ep_dice_lat_1 prints::
 
     spacing deck on ep_dice_lat_1 (dice)
       kind     node             node                   um   min um  verdict
@@ -123,7 +159,8 @@ and the two options together exit 2 as well. ep_dice_lat_1 prints, for example::
       pair     Q2               Q4                  3.679        -  report
       pair     Q1               Q2                  1.590        -  report
       ...
-      note: unjudged: rules/sg13g2_hardening.toml is not written yet
+      note: 6 pair spacings unjudged: rules/sg13g2_hardening.toml is not written yet
+      0 findings, 6 unjudged, status 3
 
 The gdstk cross-check
 ---------------------
@@ -141,6 +178,8 @@ The kit run
 ``make decks`` also runs the spacing deck on fourteen of the kit's flip-flops and latches, with
 the kit's CDL as the schematic and the group files in kit/. Each file names the two feedback
 nodes of every latch of its cell, and tests/test_kit_groups.py holds that each named pair does
-form a feedback loop in the CDL. The findings are reported, not judged, because these cells are
-not hardened. A cell on which the deck exits 2 fails the run. ``make kit-decks`` writes the
+form a feedback loop in the CDL. The spacings are reported, not judged, because these cells are
+not hardened. The run accepts exit 0, 1 and 3 from each cell, and any other status (2 above all)
+fails it. It also fails when a cell's CELL.json holds another status than the deck returned,
+which would mean a report left over from an earlier run. ``make kit-decks`` writes the
 table into doc/results.rst, and a test fails when the committed table differs from a fresh run.

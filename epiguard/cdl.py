@@ -74,6 +74,8 @@ def cell_blocks(cells_dir, name):
         raise CdlError(f"cell {name} has no schematic {path}")
     try:
         netlist = spice.read(path)
+
+        # the cell, then subcircuits below
         order, todo = [], [netlist.subckt(name)]
         while todo:
             sub = todo.pop(0)
@@ -81,6 +83,8 @@ def cell_blocks(cells_dir, name):
                 order.append(sub)
                 todo += [netlist.subckts[e.positional[-1].lower()] for e in sub.elements
                          if e.letter == "x" and e.positional and e.positional[-1].lower() in netlist.subckts]
+
+        # one block per subcircuit
         blocks = []
         for sub in order:
             body = [element_line(netlist, sub, element, path) for element in sub.elements]

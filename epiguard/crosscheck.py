@@ -37,12 +37,14 @@ def _merge(polygons):
 
 def diffusion(cell, seeds):
     """Vertex arrays (dbu) of the source/drain pieces of a flattened cell that contain the seeds."""
+    # NMOS and PMOS pieces
     pieces = gdstk.boolean(_layer(cell, "Activ"), _layer(cell, "GatPoly"), "not")
     psd = _merge(_layer(cell, "pSD"))
     nwell = _merge(_layer(cell, "NWell"))
     nmos = gdstk.boolean(gdstk.boolean(pieces, psd, "not"), nwell, "not")
     pmos = gdstk.boolean(gdstk.boolean(pieces, psd, "and"), nwell, "and")
 
+    # pieces that hold a seed
     found = []
     for seed in seeds:
         point = (float(seed[0]), float(seed[1]))
@@ -106,6 +108,7 @@ def _crossing(a, b):
 
 
 def _pair_distance(a, b):
+    # overlap or crossing
     inner = _inside(a, b)
     if inner.any():
         point = a[inner.argmax()]
@@ -118,6 +121,7 @@ def _pair_distance(a, b):
     if point is not None:
         return 0.0, point, point
 
+    # nearest vertex to edge
     from_a, on_b = _nearest_on_edges(a, b)
     from_b, on_a = _nearest_on_edges(b, a)
     if from_a.min() <= from_b.min():
@@ -160,7 +164,7 @@ def _load(report_path):
 def _flat_cell(gds, cell_name):
     if not os.path.isfile(gds):
         raise CrosscheckError(f"GDS {gds} does not exist")
-    # With unit=1e-9 gdstk hands back coordinates in dbu, exactly.
+    # We read with unit=1e-9 so that gdstk hands back coordinates in dbu, exactly.
     library = gdstk.read_gds(gds, unit=1e-9)
     for cell in library.cells:
         if cell.name == cell_name:

@@ -102,6 +102,7 @@ def load(path):
         raise DeckError(f"group file {path}: kind must be one of {', '.join(KINDS)}, not {kind!r}")
     groups = Groups(path, kind)
 
+    # pairs
     for number, pair in enumerate(data.get("pair", []), 1):
         where = f"pair {number}"
         _keys(pair, _PAIR_KEYS, where, path)
@@ -118,6 +119,7 @@ def load(path):
             raise DeckError(f"group file {path}: {where} is not interlocked and names no state in which it upsets")
         groups.pairs.append(Pair(nodes, interlocked, states))
 
+    # copies
     if "copies" in data:
         copies = data["copies"]
         _keys(copies, _COPY_KEYS, "[copies]", path)
@@ -128,6 +130,7 @@ def load(path):
         _strings(copies.get("inputs", []), "[copies] inputs", path, allow_empty=True)
         groups.copies = {key: copies.get(key, []) for key in _COPY_KEYS}
 
+    # guard rings
     for number, ring in enumerate(data.get("ring", []), 1):
         _keys(ring, _RING_KEYS, f"ring {number}", path)
         _strings(ring.get("devices"), f"ring {number} devices", path)
@@ -135,6 +138,7 @@ def load(path):
             raise DeckError(f"group file {path}: ring {number} has no tap net")
         groups.rings.append(ring)
 
+    # storage groups
     if "storage" in data:
         _keys(data["storage"], set(data["storage"]), "[storage]", path)
         for name, nodes in data["storage"].items():
@@ -161,6 +165,7 @@ def resolve(groups, extraction):
     schematic_nets = set(extraction.nets)
     schematic_devices = set(extraction.devices)
 
+    # copies and their inputs
     if groups.copies:
         counts = {}
         for copy in ("a", "b", "c"):
@@ -178,6 +183,7 @@ def resolve(groups, extraction):
             if schematic_name(node) not in schematic_nets:
                 raise DeckError(f"group file {path}: input {node} is not a net of the schematic")
 
+    # ring devices and taps
     for ring in groups.rings:
         for device in ring["devices"]:
             if device_name(device) not in schematic_devices:
@@ -186,6 +192,7 @@ def resolve(groups, extraction):
         if schematic_name(ring["tap"]) not in schematic_nets:
             raise DeckError(f"group file {path}: ring tap {ring['tap']} is not a net of the schematic")
 
+    # nodes
     nets = {}
     for node in groups.nodes():
         mapped = schematic_name(node)

@@ -21,7 +21,7 @@ LAYERS = {
     "NWell": (31, 0),
     "prBoundary": (189, 4),
 }
-# VIAS[i] joins METALS[i] and METALS[i + 1]
+# metals and the vias between them
 METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67))
 VIAS = (("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66))
 DRAWING, PIN, TEXT = 0, 2, 25

@@ -20,6 +20,10 @@ CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2
          "sg13g2_dlhr_1", "sg13g2_dlhrq_1", "sg13g2_dllr_1", "sg13g2_dllrq_1")
 
 
+# The kit cells are not hardened, so findings and unjudged spacings still count as a run.
+ACCEPTED = (deck.CLEAN, deck.FINDINGS, deck.UNJUDGED)
+
+
 class KitRunError(Exception):
     pass
 
@@ -37,10 +41,13 @@ def run_cell(cell, groups, run_dir):
     gds, cdl = stdcell("gds", "sg13g2_stdcell.gds"), stdcell("cdl", "sg13g2_stdcell.cdl")
     code = deck.main(["--path", str(gds), "--topcell", cell, "--schematic", str(cdl),
                       "--groups", str(groups), "--run_dir", str(run_dir)])
-    if code == 2:
-        raise KitRunError(f"the deck could not run on {cell}")
+    if code not in ACCEPTED:
+        raise KitRunError(f"the deck could not run on {cell} (exit {code})")
     path = Path(run_dir) / f"{cell}.json"
     report = json.loads(path.read_text())
+    # We compare the status because a report left over from an earlier run would carry another.
+    if report.get("status") != code:
+        raise KitRunError(f"{path} holds status {report.get('status')}, and the deck exited {code}")
     rows = crosscheck.check(path)
     return report, rows
 
@@ -109,6 +116,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        # one group file per cell
         folder = Path(args.kit_groups)
         files = {path.name.removesuffix(".groups.toml"): path for path in folder.glob("*.groups.toml")}
         if sorted(files) != sorted(CELLS):
@@ -116,6 +124,8 @@ def main(argv=None):
             extra = sorted(set(files) - set(CELLS))
             raise KitRunError(f"{folder} must hold one group file for each kit cell of the run; "
                               f"missing {missing or 'none'}, not of the run {extra or 'none'}")
+
+        # deck and cross-check per cell
         results, disagree = [], []
         for cell in CELLS:
             report, rows = run_cell(cell, files[cell], args.run_dir)

@@ -120,6 +120,8 @@ class Abstract:
         for _, number in METALS:
             metal = (gdsio.region(layout, cell, number, DRAWING) + gdsio.region(layout, cell, number, PIN)).merged()
             self.polygons.append(sorted(metal.each(), key=_polygon_key))
+
+        # join metals through vias
         union = _Union()
         for i, polys in enumerate(self.polygons):
             for k in range(len(polys)):
@@ -133,6 +135,7 @@ class Abstract:
                     union.join(touched[0], node)
         self.union = union
 
+        # labels onto nets
         names = {}  # root to label texts
         for i, (metal_name, number) in enumerate(METALS):
             for text, x, y in labels(layout, cell, number):
@@ -142,6 +145,8 @@ class Abstract:
                     raise LefError(f"{self.gds}: label {text!r} on {metal_name} ({number}/{TEXT}) at "
                                    f"({self.um(x)}, {self.um(y)}) um lies on no {metal_name} shape")
                 names.setdefault(union.find((i, hits[0])), set()).add(text)
+
+        # one port per net
         port_set = set(self.ports)
         self.pin_roots = {port: set() for port in self.ports}
         for root, texts in sorted(names.items()):
@@ -173,7 +178,7 @@ class Abstract:
         return self.shapes_of(every - taken)
 
     def _check_rails(self):
-        # the kit's rail width is in nm; this layout's database unit may differ
+        # We convert through um because the kit's rail width is in nm and this layout's dbu may differ.
         half = int(Decimal(kit.RAIL_WIDTH) * Decimal(str(kit.DBU_UM)) / 2 / self.dbu)
         for port, y in (("VSS", 0), ("VDD", self.box.top)):
             rail = db.Box(0, y - half, self.box.right, y + half)

@@ -6,9 +6,12 @@ from epiguard.kit import LAYERS, METALS, TEXT, VIAS
 from epiguard.gdsio import read_cell
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-# layers the kit's LVS excludes devices under, besides nSD
+# device exclusion layers besides nSD
 THICK_OXIDE = (44, 0)
 PWELL_BLOCK = (46, 21)
+_FAILED = (db.NetlistCrossReference.NoMatch, db.NetlistCrossReference.Mismatch)
+# well below 1 dbu, so only float noise between the two netlists passes
+SIZE_TOLERANCE_UM = 1e-6
 
 
 class DeckError(Exception):
@@ -95,6 +98,7 @@ def _layer(layout, spec):
 def extract(gds, topcell):
     """LayoutToNetlist on one cell of a GDS, flattened, with devices and connectivity as the kit's LVS."""
     layout, cell = read_cell(gds, topcell, DeckError)
+    # chip extent, for pwell
     chip = layout.layer()
     cell.shapes(chip).insert(cell.bbox().enlarged(1000))
 
@@ -105,6 +109,7 @@ def extract(gds, topcell):
     def drawn(name, spec):
         return lvs.make_layer(_layer(layout, spec), name)
 
+    # drawn layers
     activ = drawn("activ", LAYERS["Activ"])
     gatpoly = drawn("gatpoly", LAYERS["GatPoly"])
     cont = drawn("cont", LAYERS["Cont"])
@@ -118,7 +123,7 @@ def extract(gds, topcell):
     vias = [drawn(name.lower(), (layer, 0)) for name, layer in VIAS]
     texts = [lvs.make_text_layer(_layer(layout, (layer, TEXT)), f"{name.lower()}_text") for name, layer in METALS]
 
-    # derivations, after the kit's general and MOS derivations
+    # derivations as in the kit's LVS
     nactiv = activ - (psd + nsd)
     pactiv = activ & psd
     pwell = area - block - nwell
@@ -142,7 +147,7 @@ def extract(gds, topcell):
         lvs.extract_devices(db.DeviceExtractorMOS4Transistor(model),
                             {"SD": sd, "G": gates, "P": gatpoly, "W": well})
 
-    # connectivity; Python's connect(a, b) does not join the shapes of one layer, so each is declared
+    # We connect each layer to itself first, because connect(a, b) does not join the shapes of one layer.
     conductors = [pwell, nwell, ntap, ptap, gatpoly, nsd_fet, psd_fet, cont, nsd_abutt, psd_abutt] + metals + vias
     for region in conductors:
         lvs.connect(region)
@@ -159,6 +164,8 @@ def extract(gds, topcell):
     lvs.connect(psd_abutt, ntap)
     for metal, text in zip(metals, texts):
         lvs.connect(metal, text)
+
+    # netlist
     lvs.extract_netlist()
     extracted = lvs.netlist()
     extracted.combine_devices()
@@ -174,33 +181,83 @@ def cross_reference(extraction, schematic_path):
     lvs.reference = read_schematic(schematic_path, top)
     lvs.compare(db.NetlistComparer())
     xref = lvs.xref()
+    circuit = _top_pair(xref, top)
 
-    circuits = [pair for pair in xref.each_circuit_pair()
-                if pair.first() is not None and pair.first().name == top]
-    if not circuits or circuits[0].second() is None:
-        raise DeckError(f"the schematic's {top} could not be paired with the layout's")
-    circuit = circuits[0]
-
+    # nets, then devices
     unpaired, ambiguous = [], []
     for pair in xref.each_net_pair(circuit):
         layout_net, schematic_net = pair.first(), pair.second()
         if schematic_net is None:
             continue
-        if layout_net is None or pair.status() in (db.NetlistCrossReference.NoMatch,
-                                                    db.NetlistCrossReference.Mismatch):
+        if layout_net is None or pair.status() in _FAILED:
             unpaired.append(schematic_net.name or schematic_net.expanded_name())
             continue
         if pair.status() == db.NetlistCrossReference.MatchWithWarning:
             ambiguous.append(schematic_net.name)
         extraction.nets[schematic_net.name] = layout_net
-    if unpaired:
-        raise DeckError(f"the cross-reference with {schematic_path} is incomplete; "
-                        f"schematic nets without a layout net: {', '.join(sorted(unpaired))}")
-    # A symmetric layout is paired by a guess, and nets paired after the guess inherit it.
+    lone = [pair for pair in xref.each_device_pair(circuit)
+            if pair.first() is None or pair.second() is None or pair.status() in _FAILED]
+    if unpaired or lone:
+        problems = _size_differences(lvs, top)
+        if unpaired:
+            problems.append(f"schematic nets without a layout net: {', '.join(sorted(unpaired))}")
+        elif not problems:
+            problems.append(f"devices without a twin: {', '.join(sorted(_device_text(pair) for pair in lone))}")
+        raise DeckError(f"the cross-reference with {schematic_path} is incomplete; {'; '.join(problems)}")
+
+    # We refuse pairs made by symmetry: the comparer guessed them, and later pairs inherit the guess.
     if ambiguous:
         raise DeckError(f"the cross-reference with {schematic_path} paired {', '.join(sorted(ambiguous))} "
                         f"by symmetry only; label the nets that tell the halves apart")
     for pair in xref.each_device_pair(circuit):
-        if pair.first() is not None and pair.second() is not None:
-            extraction.devices[pair.second().name] = pair.first()
+        extraction.devices[pair.second().name] = pair.first()
     return extraction
+
+
+def _top_pair(xref, top):
+    circuits = [pair for pair in xref.each_circuit_pair()
+                if pair.first() is not None and pair.first().name == top]
+    if not circuits or circuits[0].second() is None:
+        raise DeckError(f"the schematic's {top} could not be paired with the layout's")
+    return circuits[0]
+
+
+def _where(device):
+    spot = device.trans.disp
+    return f"({spot.x:.3f}, {spot.y:.3f}) um"
+
+
+def _size(device):
+    return f"W {device.parameter('W'):.4g} L {device.parameter('L'):.4g} um"
+
+
+def _device_text(pair):
+    layout, schematic = pair.first(), pair.second()
+    if layout is None:
+        return f"{schematic.name} (schematic)"
+    return f"{layout.expanded_name()} at {_where(layout)} (layout)"
+
+
+def _size_differences(lvs, top):
+    """Each device whose W or L alone keeps the cross-reference from completing, with both sizes.
+
+    The comparer leaves a device of the wrong size unpaired, and its nets with it, so we
+    compare once more with W and L ignored. Only where that pairs every net and device
+    without a guess are the pairs of unequal size named."""
+    for netlist in (lvs.netlist(), lvs.reference):
+        for device_class in netlist.each_device_class():
+            device_class.equal_parameters = (db.EqualDeviceParameters.ignore(device_class.parameter_id("W"))
+                                             + db.EqualDeviceParameters.ignore(device_class.parameter_id("L")))
+    lvs.compare(db.NetlistComparer())
+    xref = lvs.xref()
+    circuit = _top_pair(xref, top)
+    pairs = list(xref.each_net_pair(circuit)) + list(xref.each_device_pair(circuit))
+    if any(pair.status() != db.NetlistCrossReference.Match for pair in pairs):
+        return []
+    found = []
+    for pair in xref.each_device_pair(circuit):
+        layout, schematic = pair.first(), pair.second()
+        if any(abs(layout.parameter(name) - schematic.parameter(name)) > SIZE_TOLERANCE_UM for name in ("W", "L")):
+            found.append(f"device {schematic.name} is {_size(layout)} in the layout at {_where(layout)} "
+                         f"and {_size(schematic)} in the schematic")
+    return sorted(found)

@@ -13,18 +13,26 @@ def _um(value, dbu):
     return round(value * dbu, 4)
 
 
-def write(run_dir, gds, extraction, groups, diffusion, measures, notes):
+def notes_of(unjudged):
+    return [f"{entry['count']} {entry['kind']} spacing{'s' if entry['count'] != 1 else ''} unjudged: {entry['reason']}"
+            for entry in unjudged]
+
+
+def write(run_dir, gds, extraction, groups, diffusion, measures, unjudged, status):
     """Write the three files; returns the text table."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cell = extraction.cell.name
     dbu = extraction.layout.dbu
     findings = sum(measure.verdict == "fail" for measure in measures)
+    notes = notes_of(unjudged)
 
     # marker database
     database = rdb.ReportDatabase(f"epiguard decks on {cell}")
     database.top_cell_name = cell
     database.original_file = str(gds)
+    database.generator = "python -m epiguard"
+    database.description = "; ".join([f"status {status}"] + notes)
     marker_cell = database.create_cell(cell)
     category = database.create_category("spacing")
     category.description = "least distance between the drain diffusions of two storage nodes"
@@ -40,14 +48,16 @@ def write(run_dir, gds, extraction, groups, diffusion, measures, notes):
         item.add_value(_line(measure, dbu))
     database.save(str(run_dir / f"{cell}.lyrdb"))
 
-    # JSON for the cross-check and the kit run
+    # JSON report
     report = {
         "cell": cell,
         "gds": str(gds),
         "groups": str(groups.path),
         "kind": groups.kind,
         "dbu_um": dbu,
+        "status": status,
         "findings": findings,
+        "unjudged": unjudged,
         "notes": notes,
         "storage": groups.storage,
         "spacing": {
@@ -59,17 +69,21 @@ def write(run_dir, gds, extraction, groups, diffusion, measures, notes):
     }
     (run_dir / f"{cell}.json").write_text(json.dumps(report, indent=1) + "\n")
 
-    text = table(cell, groups.kind, measures, dbu, notes)
+    # text table
+    text = table(cell, groups.kind, measures, dbu, notes, status)
     (run_dir / f"{cell}.txt").write_text(text)
     return text
 
 
 def _line(measure, dbu):
-    minimum = "" if measure.minimum is None else f", minimum {_um(measure.minimum, dbu)} um"
-    return f"{measure.nodes[0]} to {measure.nodes[1]}: {_um(measure.distance, dbu)} um{minimum}, {measure.verdict}"
+    if measure.minimum is None:
+        judged = f"unjudged, {measure.reason}"
+    else:
+        judged = f"minimum {_um(measure.minimum, dbu)} um, {measure.verdict}"
+    return f"{measure.nodes[0]} to {measure.nodes[1]}: {_um(measure.distance, dbu)} um, {judged}"
 
 
-def table(cell, kind, measures, dbu, notes):
+def table(cell, kind, measures, dbu, notes, status):
     lines = [f"spacing deck on {cell} ({kind})"]
     if not measures:
         lines.append("  no storage nodes: nothing to measure")
@@ -82,5 +96,6 @@ def table(cell, kind, measures, dbu, notes):
     for note in notes:
         lines.append(f"  note: {note}")
     failed = sum(measure.verdict == "fail" for measure in measures)
-    lines.append(f"  {failed} finding{'s' if failed != 1 else ''}")
+    left = sum(measure.minimum is None for measure in measures)
+    lines.append(f"  {failed} finding{'s' if failed != 1 else ''}, {left} unjudged, status {status}")
     return "\n".join(lines) + "\n"

@@ -5,19 +5,23 @@ from itertools import combinations
 
 import klayout.db as db
 
-from epiguard.groups import copy_nodes
+from epiguard.groups import copy_nodes, read_toml
 from epiguard.netlist import DeckError
+
+# rules-file key of each judged kind
+MINIMA = {"pair": "pair_min_um", "copy": "copy_min_um"}
 
 
 class Measure:
     """One measured pair: both nodes, the least distance in dbu, and where it was taken."""
 
-    def __init__(self, kind, first, second, distance, segment, minimum):
+    def __init__(self, kind, first, second, distance, segment, minimum, reason=None):
         self.kind = kind
         self.nodes = (first, second)
         self.distance = distance
         self.segment = segment
         self.minimum = minimum
+        self.reason = reason
 
     @property
     def verdict(self):
@@ -73,19 +77,50 @@ def seeds(region):
     return found
 
 
-def minimum_dbu(rules, key, dbu):
-    """A minimum of the rules table in dbu; DeckError when the deck needs it and it is not there."""
+def read_rules(path):
+    """The spacing minima (um) of a rules file, keyed as written; DeckError when the file is garbled.
+
+    A minimum the file leaves out is not an error here: what it would judge is reported as unjudged."""
+    data = read_toml(path, "rules file")
+    table = data.get("spacing", {})
+    if not isinstance(table, dict):
+        raise DeckError(f"rules file {path}: spacing must be a table")
+    unknown = sorted(set(table) - set(MINIMA.values()))
+    if unknown:
+        raise DeckError(f"rules file {path}: unknown key {', '.join(unknown)} in [spacing]")
+    for key, value in table.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise DeckError(f"rules file {path}: spacing.{key} must be a positive number of um, not {value!r}")
+    return {"path": str(path), "minima": dict(table)}
+
+
+def minimum_dbu(rules, kind, dbu):
+    """The minimum for one kind of measure in dbu, or None when the rules file has none."""
+    if rules is None or MINIMA.get(kind) not in rules["minima"]:
+        return None
+    key = MINIMA[kind]
+    minimum = round(rules["minima"][key] / dbu)
+    if minimum < 1:
+        raise DeckError(f"rules file {rules['path']}: spacing.{key} is below one database unit ({dbu} um)")
+    return minimum
+
+
+def why_unjudged(kind, rules, reason):
+    """The note for a measure without a minimum; `reason` is the one given with --unjudged."""
+    if kind == "storage":
+        return "storage spacings of a reference cell are reported, not judged"
     if rules is None:
-        raise DeckError(f"the spacing deck needs {key} and no rules file was given")
-    value = rules.get("spacing", {}).get(key)
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-        raise DeckError(f"rules file {rules.get('_path', '')} has no positive spacing.{key} (um)")
-    return round(value / dbu)
+        return reason or "no rules file was given"
+    missing = f"rules file {rules['path']} has no spacing.{MINIMA[kind]}"
+    return f"{reason} ({missing})" if reason else missing
 
 
-def run(extraction, groups, nets, rules, judged=True):
-    """Every measured pair of the cell, and the diffusion of each node named; with judged
-    false, pairs and copies are measured against no minimum."""
+def run(extraction, groups, nets, rules, reason=None):
+    """Every measured pair of the cell, and the diffusion of each node named.
+
+    A pair or copy is judged against its minimum where `rules` holds one, and carries the
+    reason why not where it does not."""
+    # node diffusions
     dbu = extraction.layout.dbu
     diffusion = {}
     for node, net in nets.items():
@@ -94,22 +129,36 @@ def run(extraction, groups, nets, rules, judged=True):
             raise DeckError(f"node {node} has no drain diffusion: no transistor source or drain is on its net")
         diffusion[node] = region
 
-    measures = []
-    if groups.pairs:
-        pair_min = minimum_dbu(rules, "pair_min_um", dbu) if judged else None
-        for pair in groups.pairs:
-            distance, segment = least_distance(diffusion[pair.nodes[0]], diffusion[pair.nodes[1]])
-            measures.append(Measure("pair", *pair.nodes, distance, segment, pair_min))
+    # pairs, copies, storage
+    found = []
+    for pair in groups.pairs:
+        found.append(("pair", *pair.nodes))
     copies = copy_nodes(groups)
-    if copies:
-        copy_min = minimum_dbu(rules, "copy_min_um", dbu) if judged else None
-        for copy_a, copy_b in combinations(sorted(copies), 2):
-            for first in copies[copy_a]:
-                for second in copies[copy_b]:
-                    distance, segment = least_distance(diffusion[first], diffusion[second])
-                    measures.append(Measure("copy", first, second, distance, segment, copy_min))
+    for copy_a, copy_b in combinations(sorted(copies), 2):
+        for first in copies[copy_a]:
+            for second in copies[copy_b]:
+                found.append(("copy", first, second))
     storage = [node for nodes in groups.storage.values() for node in nodes]
     for first, second in combinations(storage, 2):
+        found.append(("storage", first, second))
+
+    # distances against minima
+    minima = {kind: minimum_dbu(rules, kind, dbu) for kind in MINIMA}
+    measures = []
+    for kind, first, second in found:
         distance, segment = least_distance(diffusion[first], diffusion[second])
-        measures.append(Measure("storage", first, second, distance, segment, None))
+        minimum = minima.get(kind)
+        measures.append(Measure(kind, first, second, distance, segment, minimum,
+                                None if minimum is not None else why_unjudged(kind, rules, reason)))
     return diffusion, measures
+
+
+def unjudged(measures):
+    """[{kind, count, reason}] of the measures left without a minimum, in the order measured."""
+    summary = {}
+    for measure in measures:
+        if measure.minimum is None:
+            entry = summary.setdefault((measure.kind, measure.reason),
+                                       {"kind": measure.kind, "count": 0, "reason": measure.reason})
+            entry["count"] += 1
+    return list(summary.values())

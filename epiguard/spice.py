@@ -6,11 +6,11 @@ from pathlib import Path
 
 from epiguard.kit import MOS_MODELS
 
-# Models of the kit that a flattened cell may hold, the high-voltage ones for the kit's own cells
+# kit MOS models, lv and hv
 DEVICE_MODELS = MOS_MODELS + ("sg13_hv_nmos", "sg13_hv_pmos")
 
 _SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15, "a": -18}
-# a unit may follow the scale (10kohm, 1.5pF); other letters are refused as a slip
+# A unit may follow the scale (10kohm, 1.5pF); we refuse any other letter as a slip.
 _NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(ohms?|[fhvas])?", re.I)
 
 # ngspice ends a line at ';', and at '$' or '//' where a blank comes before it, so a

@@ -34,7 +34,7 @@ def pair_case(tmp_path, gap):
     return draw_cases.pair(tmp_path / f"pair_{gap}.gds", gap)
 
 
-# limits: 1 dbu either side of a 1 um pair minimum
+# pair minimum, 1 dbu either side
 @pytest.mark.parametrize("gap, code, verdict", [(999, 1, "fail"), (1000, 0, "pass"), (1001, 0, "pass")])
 def test_pair_minimum_edges(tmp_path, gap, code, verdict):
     found, report = run_deck(tmp_path, pair_case(tmp_path, gap), "pair", CASES / "pair.spice",
@@ -85,7 +85,7 @@ def test_l_shaped_drain_against_a_hand_figure(tmp_path):
     assert all(row.agree for row in rows)
 
 
-# least distance, pieces and arguments in both orders
+# least distance, both orders
 def _region(*boxes):
     region = db.Region()
     for box in boxes:
@@ -122,8 +122,8 @@ def test_seeds_lie_inside_an_l():
     ("missing_node.groups.toml", "pair.spice", "rules_1um.toml", "node z is not a net of the schematic"),
     ("garbled.groups.toml", "pair.spice", "rules_1um.toml", "does not parse"),
     ("pair.groups.toml", "pair_extra.spice", "rules_1um.toml", "cross-reference with"),
-    ("pair.groups.toml", "pair.spice", "rules_no_pair.toml", "no positive spacing.pair_min_um"),
-    ("pair.groups.toml", "pair.spice", None, "needs pair_min_um and no rules file"),
+    ("pair.groups.toml", "pair.spice", "rules_garbled.toml", "rules file"),
+    ("pair.groups.toml", "pair.spice", "no_such.toml", "rules file"),
     ("pair.groups.toml", "no_such.spice", "rules_1um.toml", "does not exist"),
 ])
 def test_cannot_run_exits_2(tmp_path, capsys, group_file, schematic, rules, message):
@@ -133,31 +133,155 @@ def test_cannot_run_exits_2(tmp_path, capsys, group_file, schematic, rules, mess
     assert message in capsys.readouterr().err
 
 
+# garbled rules files
+@pytest.mark.parametrize("text, message", [
+    ("[spacing]\npair_min_um = 0.0\n", "must be a positive number"),
+    ("[spacing]\npair_min_um = -1.0\n", "must be a positive number"),
+    ('[spacing]\npair_min_um = "1.0"\n', "must be a positive number"),
+    ("[spacing]\npair_min_um = true\n", "must be a positive number"),
+    ("[spacing]\npair_min_um = nan\n", "must be a positive number"),
+    ("[spacing]\ncopy_min_um = inf\n", "must be a positive number"),
+    ("[spacing]\npair_min_um = 0.0004\n", "below one database unit"),
+    ("[spacing]\npair_min = 1.0\n", "unknown key pair_min in [spacing]"),
+    ("spacing = 1.0\n", "spacing must be a table"),
+])
+def test_garbled_rules_exit_2(tmp_path, capsys, text, message):
+    rules = tmp_path / "rules.toml"
+    rules.write_text(text)
+    code, _ = run_deck(tmp_path, pair_case(tmp_path, 1000), "pair", CASES / "pair.spice", CASES / "pair.groups.toml",
+                       rules)
+    assert code == 2
+    assert message in capsys.readouterr().err
+
+
+# unjudged spacings, exit 3
 def test_unjudged_pair_is_measured_and_reported(tmp_path):
     code, report = run_deck(tmp_path, pair_case(tmp_path, 999), "pair", CASES / "pair.spice",
                             CASES / "pair.groups.toml", unjudged="no minimum yet")
-    assert code == 0
+    assert code == 3 and report["status"] == 3
     (measure,) = report["spacing"]["pairs"]
     assert (measure["distance_dbu"], measure["minimum_dbu"], measure["verdict"]) == (999, None, "report")
-    assert "unjudged: no minimum yet" in report["notes"]
+    assert report["unjudged"] == [{"kind": "pair", "count": 1, "reason": "no minimum yet"}]
+    assert report["notes"] == ["1 pair spacing unjudged: no minimum yet"]
+    assert "note: 1 pair spacing unjudged: no minimum yet" in (tmp_path / "run" / "pair.txt").read_text()
 
 
-@pytest.mark.parametrize("rules, reason, message", [
-    ("rules_1um.toml", "no minimum yet", "--unjudged and --rules exclude each other"),
-    (None, " ", "--unjudged needs the reason"),
-])
-def test_unjudged_misuse_exits_2(tmp_path, capsys, rules, reason, message):
+def test_no_rules_file_and_no_reason_exits_3(tmp_path):
+    code, report = run_deck(tmp_path, pair_case(tmp_path, 999), "pair", CASES / "pair.spice",
+                            CASES / "pair.groups.toml")
+    assert code == 3 and report["status"] == 3
+    assert report["notes"] == ["1 pair spacing unjudged: no rules file was given"]
+
+
+def test_rules_without_the_pair_minimum_leave_the_pair_unjudged(tmp_path):
+    code, report = run_deck(tmp_path, pair_case(tmp_path, 999), "pair", CASES / "pair.spice",
+                            CASES / "pair.groups.toml", CASES / "rules_no_pair.toml")
+    assert code == 3
+    assert report["notes"] == [f"1 pair spacing unjudged: rules file {CASES / 'rules_no_pair.toml'} "
+                               f"has no spacing.pair_min_um"]
+
+
+def test_marker_database_states_what_is_unjudged(tmp_path):
+    import klayout.rdb as rdb
+    run_deck(tmp_path, pair_case(tmp_path, 999), "pair", CASES / "pair.spice", CASES / "pair.groups.toml",
+             unjudged="no minimum yet")
+    database = rdb.ReportDatabase("")
+    database.load(str(tmp_path / "run" / "pair.lyrdb"))
+    assert database.description == "status 3; 1 pair spacing unjudged: no minimum yet"
+    texts = [value.string() for value in next(database.each_item()).each_value() if value.is_string()]
+    assert texts == ["a to b: 0.999 um, unjudged, no minimum yet"]
+
+
+@pytest.mark.parametrize("reason", ["", " "])
+def test_unjudged_needs_a_reason(tmp_path, capsys, reason):
     code, _ = run_deck(tmp_path, pair_case(tmp_path, 1000), "pair", CASES / "pair.spice", CASES / "pair.groups.toml",
-                       CASES / rules if rules else None, unjudged=reason)
+                       unjudged=reason)
     assert code == 2
-    assert message in capsys.readouterr().err
+    assert "--unjudged needs the reason" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("gap, code", [(999, 1), (1000, 0)])
+def test_unjudged_with_rules_that_hold_every_minimum(tmp_path, gap, code):
+    found, report = run_deck(tmp_path, pair_case(tmp_path, gap), "pair", CASES / "pair.spice",
+                             CASES / "pair.groups.toml", CASES / "rules_1um.toml", unjudged="no minimum yet")
+    assert found == code
+    assert report["unjudged"] == [] and report["notes"] == []
+
+
+# copies without their minimum
+def tmr_case(tmp_path, gap, rules, unjudged=None):
+    gds = draw_cases.copies(tmp_path / f"tmr_{gap}.gds", gap)
+    return run_deck(tmp_path, gds, "tmr", CASES / "tmr.spice", CASES / "tmr.groups.toml", rules, unjudged)
+
+
+def test_copies_without_their_minimum_exit_3(tmp_path):
+    code, report = tmr_case(tmp_path, 1000, CASES / "rules_pair_only.toml")
+    assert code == 3
+    verdicts = [(pair["kind"], pair["verdict"]) for pair in report["spacing"]["pairs"]]
+    assert verdicts == [("pair", "pass"), ("copy", "report"), ("copy", "report"), ("copy", "report")]
+    assert report["unjudged"] == [{"kind": "copy", "count": 3, "reason": f"rules file {CASES / 'rules_pair_only.toml'} "
+                                                                          f"has no spacing.copy_min_um"}]
+    assert all(row.agree for row in crosscheck.check(tmp_path / "run" / "tmr.json"))
+
+
+def test_a_finding_outranks_unjudged_copies(tmp_path):
+    code, report = tmr_case(tmp_path, 999, CASES / "rules_pair_only.toml")
+    assert code == 1 and report["status"] == 1
+    assert report["findings"] == 1
+    assert [entry["kind"] for entry in report["unjudged"]] == ["copy"]
+
+
+def test_unjudged_reason_goes_with_the_minimum_the_rules_lack(tmp_path):
+    code, report = tmr_case(tmp_path, 1000, CASES / "rules_pair_only.toml", unjudged="no copy minimum yet")
+    assert code == 3
+    assert report["notes"] == [f"3 copy spacings unjudged: no copy minimum yet (rules file "
+                               f"{CASES / 'rules_pair_only.toml'} has no spacing.copy_min_um)"]
+
+
+def test_copies_with_both_minima_exit_0(tmp_path):
+    code, report = tmr_case(tmp_path, 1000, CASES / "rules_1um.toml")
+    assert code == 0
+    assert [pair["distance_dbu"] for pair in report["spacing"]["pairs"]] == [1000, 1000, 2730, 1430]
+
+
+# least pair of the DICE latch
+def test_least_pair_of_the_dice_latch_against_a_minimum_either_side(tmp_path):
+    cell = "ep_dice_lat_1"
+    files = (Path(f"build/gds/{cell}.gds"), cell, Path(f"cells/{cell}/{cell}.spice"),
+             Path(f"cells/{cell}/{cell}.groups.toml"))
+    code, report = run_deck(tmp_path / "measure", *files, unjudged="measuring")
+    assert code == 3
+    distances = [pair["distance_dbu"] for pair in report["spacing"]["pairs"]]
+    least = min(distances)
+    assert least == round(least) and len(set(distances)) > 1
+    for minimum, expected in ((least - 1, 0), (least + 1, 1)):
+        rules = tmp_path / f"rules_{minimum:.0f}.toml"
+        rules.write_text(f"[spacing]\npair_min_um = {minimum / 1000:.3f}\n")
+        code, report = run_deck(tmp_path / f"judge_{minimum:.0f}", *files, rules)
+        assert code == expected and report["status"] == expected
+        failed = [pair["distance_dbu"] for pair in report["spacing"]["pairs"] if pair["verdict"] == "fail"]
+        assert failed == ([least] * distances.count(least) if expected else [])
 
 
 def test_incomplete_cross_reference_names_the_net(tmp_path, capsys):
     run_deck(tmp_path, pair_case(tmp_path, 1000), "pair", CASES / "pair_extra.spice", CASES / "pair.groups.toml",
              CASES / "rules_1um.toml")
     err = capsys.readouterr().err
-    assert "without a layout net" in err and "C" in err.split("without a layout net:")[1]
+    assert "without a layout net" in err, err
+    named = err.split("without a layout net:")[1].split("\n")[0].split(";")[0]
+    assert "C" in [name.strip() for name in named.split(",")], err
+
+
+# N2 10 nm off its schematic
+@pytest.mark.parametrize("length, width, layout_size", [(140, 500, "W 0.5 L 0.14 um"), (130, 510, "W 0.51 L 0.13 um")])
+def test_size_mismatch_names_the_device_and_both_sizes(tmp_path, capsys, length, width, layout_size):
+    gds = draw_cases.pair(tmp_path / "pair.gds", 1000, length=length, width=width)
+    assert run_deck(tmp_path, gds, "pair", CASES / "pair.spice", CASES / "pair.groups.toml",
+                    CASES / "rules_1um.toml")[0] == 2
+    err = capsys.readouterr().err
+    assert f"device N2 is {layout_size} in the layout at (" in err
+    assert "and W 0.5 L 0.13 um in the schematic" in err
+    assert "device N1" not in err
 
 
 def test_symmetric_layout_is_not_guessed(tmp_path, capsys):
@@ -278,7 +402,8 @@ def test_dfrbp_1_master_loop_against_coordinates(tmp_path):
     assert any(p.startswith("(1620,2160;1620,3160;1960,3160;1960,2160)") for p in net4)
     assert any(p.startswith("(2190,2525;2190,2945;2540,2945;2540,2525)") for p in net6)
     code, report = run_deck(tmp_path, gds, "sg13g2_dfrbp_1", cdl, Path("kit/sg13g2_dfrbp_1.groups.toml"))
-    assert code == 0
+    assert code == 3
+    assert report["unjudged"][0]["kind"] == "storage"
     measured = {tuple(pair["nodes"]): pair["distance_dbu"] for pair in report["spacing"]["pairs"]}
     assert measured[("net6", "net4")] == 230
 

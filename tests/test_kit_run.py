@@ -1,5 +1,6 @@
 """The kit run: all fourteen kit cells through the deck and the gdstk cross-check, and its results block."""
 
+import json
 import shutil
 from pathlib import Path
 
@@ -39,6 +40,43 @@ def test_a_node_the_cdl_lacks_stops_the_run(tmp_path, capsys):
     path.write_text(path.read_text().replace('"qint_b"', '"qint_c"'))
     assert kitrun.main(["--kit-groups", str(folder), "--run_dir", str(tmp_path / "run")]) == 2
     assert "could not run on sg13g2_dlhq_1" in capsys.readouterr().err
+
+
+def _forced(monkeypatch, cell, code, status=None):
+    """The deck as usual, except that `cell` exits `code` with `status` (default `code`) in its report."""
+    real = kitrun.deck.main
+
+    def main(argv):
+        found = real(argv)
+        if argv[argv.index("--topcell") + 1] != cell:
+            return found
+        path = Path(argv[argv.index("--run_dir") + 1]) / f"{cell}.json"
+        report = json.loads(path.read_text())
+        report["status"] = code if status is None else status
+        path.write_text(json.dumps(report))
+        return code
+
+    monkeypatch.setattr(kitrun.deck, "main", main)
+
+
+@pytest.mark.parametrize("code, result", [(0, 0), (1, 0), (3, 0), (2, 2), (4, 2)])
+def test_the_run_fails_on_a_cell_that_could_not_run(tmp_path, capsys, monkeypatch, code, result):
+    _forced(monkeypatch, "sg13g2_sdfrbp_1", code)
+    assert kitrun.main(["--run_dir", str(tmp_path)]) == result
+    err = capsys.readouterr().err
+    assert (f"could not run on sg13g2_sdfrbp_1 (exit {code})" in err) == (result == 2)
+
+
+def test_a_report_of_another_status_stops_the_run(tmp_path, capsys, monkeypatch):
+    _forced(monkeypatch, "sg13g2_dlhq_1", 3, status=0)
+    assert kitrun.main(["--run_dir", str(tmp_path)]) == 2
+    assert "sg13g2_dlhq_1.json holds status 0, and the deck exited 3" in capsys.readouterr().err
+
+
+def test_kit_cells_exit_3_for_their_unjudged_storage_spacings(tmp_path):
+    report, _ = kitrun.run_cell("sg13g2_dlhq_1", Path("kit/sg13g2_dlhq_1.groups.toml"), tmp_path)
+    assert report["status"] == 3
+    assert [entry["kind"] for entry in report["unjudged"]] == ["storage"]
 
 
 def test_update_replaces_only_the_block(tmp_path):

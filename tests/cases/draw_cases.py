@@ -1,9 +1,4 @@
-"""Small NMOS layouts for the deck tests; `python tests/cases/draw_cases.py DIR` writes them all for viewing.
-
-Each transistor is W 0.5 um, L 0.13 um: Activ 730 x 500 dbu with the gate 300 dbu in from the
-left, a poly pad and Metal1 gate pin above it, and its source contacted down to one VSS bar with a
-substrate tap. Drains are left uncontacted unless a case joins two of them on Metal2. Distances are
-in dbu and are the gaps between drain diffusions."""
+"""Small NMOS layouts for the deck tests; `python tests/cases/draw_cases.py DIR` writes them all for viewing."""
 
 import sys
 from pathlib import Path
@@ -12,6 +7,7 @@ import klayout.db as db
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.text": (8, 25),
           "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25)}
+# NMOS and VSS bar, dbu
 SOURCE, GATE, DRAIN = 300, 130, 300
 WIDTH = 500
 VSS_BOTTOM, VSS_TOP = -900, -600
@@ -37,21 +33,21 @@ class Case:
         self.box("Cont", x - 80, y - 80, x + 80, y + 80)
         self.box("Metal1", x - 120, y - 120, x + 120, y + 120)
 
-    def nmos(self, x, y, gate_pin, drain_right=True, drain_extra=None, gate_label=True):
+    def nmos(self, x, y, gate_pin, drain_right=True, drain_extra=None, gate_label=True, length=GATE, width=WIDTH):
         """One NMOS with its Activ from x; the drain on the right (or left) of the gate."""
-        self.box("Activ", x, y, x + SOURCE + GATE + DRAIN, y + WIDTH)
+        self.box("Activ", x, y, x + SOURCE + length + DRAIN, y + width)
         gate_left = x + (SOURCE if drain_right else DRAIN)
-        self.box("GatPoly", gate_left, y - 180, gate_left + GATE, y + WIDTH + 180)
-        self.box("GatPoly", gate_left - 100, y + WIDTH + 180, gate_left + GATE + 100, y + WIDTH + 420)
-        self.contact(gate_left + GATE // 2, y + WIDTH + 300)
+        self.box("GatPoly", gate_left, y - 180, gate_left + length, y + width + 180)
+        self.box("GatPoly", gate_left - 100, y + width + 180, gate_left + length + 100, y + width + 420)
+        self.contact(gate_left + length // 2, y + width + 300)
         if gate_label:
-            self.label("Metal1.text", gate_pin, gate_left + GATE // 2, y + WIDTH + 300)
-        source_x = x + SOURCE // 2 if drain_right else x + DRAIN + GATE + SOURCE // 2
-        self.contact(source_x, y + WIDTH // 2)
-        self.box("Metal1", source_x - 120, VSS_TOP, source_x + 120, y + WIDTH // 2)
+            self.label("Metal1.text", gate_pin, gate_left + length // 2, y + width + 300)
+        source_x = x + SOURCE // 2 if drain_right else x + DRAIN + length + SOURCE // 2
+        self.contact(source_x, y + width // 2)
+        self.box("Metal1", source_x - 120, VSS_TOP, source_x + 120, y + width // 2)
         if drain_extra is not None:
             self.box("Activ", *drain_extra)
-        return (x + SOURCE + GATE, x + SOURCE + GATE + DRAIN) if drain_right else (x, x + DRAIN)
+        return (x + SOURCE + length, x + SOURCE + length + DRAIN) if drain_right else (x, x + DRAIN)
 
     def finish(self, path):
         """VSS bar with a substrate tap under it, then the GDS."""
@@ -65,13 +61,25 @@ class Case:
         return path
 
 
-def pair(path, gap, name="pair", gate_labels=True):
+def pair(path, gap, name="pair", gate_labels=True, length=GATE, width=WIDTH):
     """Two NMOS, drains facing each other `gap` dbu apart: nodes A (N1) and B (N2).
 
-    Without gate labels the two halves are mirror images that only a guess could tell apart."""
+    Without gate labels the two halves are mirror images that only a guess could tell apart.
+    `length` and `width` size N2 only, for a layout that disagrees with pair.spice."""
     case = Case(name)
     case.nmos(0, 0, "G1", drain_right=True, gate_label=gate_labels)
-    case.nmos(730 + gap, 0, "G2", drain_right=False, gate_label=gate_labels)
+    case.nmos(730 + gap, 0, "G2", drain_right=False, gate_label=gate_labels, length=length, width=width)
+    return case.finish(path)
+
+
+def copies(path, gap, name="tmr"):
+    """One NMOS for each of three copies, as tmr.spice: A.M and B.M `gap` dbu apart, C.M further right.
+
+    B's drain faces A's, and C's drain is 1430 dbu right of B's and 1730 + gap right of A's."""
+    case = Case(name)
+    case.nmos(0, 0, "GA", drain_right=True)
+    case.nmos(730 + gap, 0, "GB", drain_right=False)
+    case.nmos(2460 + gap, 0, "GC", drain_right=False)
     return case.finish(path)
 
 
@@ -115,3 +123,4 @@ if __name__ == "__main__":
     split(out / "split_near_first.gds", True)
     split(out / "split_near_second.gds", False)
     lshape(out / "lshape.gds")
+    copies(out / "tmr.gds", 1000)
