@@ -1,8 +1,4 @@
-"""Writes one cell's GDS from its PCell, as one flat top cell named after the cell.
-
-    klayout -zz -r cells/make_gds.py -rd cell=NAME -rd out=build/gds/NAME.gds
-    python cells/make_gds.py NAME build/gds/NAME.gds
-"""
+"""Writes one cell's GDS from its PCell, as one flat top cell named after the cell."""
 
 import os
 import sys
@@ -32,7 +28,7 @@ def build(name, out):
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
-    # the variant held the name while it existed
+    # The variant held the name, so create_cell added a suffix that we drop now.
     top.name = name
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     options = pya.SaveLayoutOptions()
@@ -43,6 +39,8 @@ def build(name, out):
     print(f"wrote {out}")
 
 
+# `klayout -zz -r cells/make_gds.py -rd cell=NAME -rd out=OUT.gds` hands its -rd values in as
+# globals, and `python cells/make_gds.py NAME OUT.gds` as arguments.
 if __name__ == "__main__":
     try:
         args = sys.argv[1:] if not globals().get("cell") else [cell, out]  # noqa: F821

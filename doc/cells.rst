@@ -70,11 +70,10 @@ Simulation before layout
 
 seu/benches/ep_dice_lat_1_tt.sp and ep_dice_lat_1_ss.sp run the same body,
 ep_dice_lat_1_quick.inc, at tt (mos_tt, 1.2 V, 25 C) and ss (mos_ss, 1.08 V, 125 C) on the
-schematic. The strike is the pulse of the paper's Section 3, an EXP source with rise constant
-10 ps and fall constant 200 ps from 30 ps after the rise, whose charge is I0 x 220 ps. It pulls a
-node away from what it holds. The latch is written with D, closed, and D is moved to the other
-value before the strike. tests/test_seu_bench.py runs both decks in every CI run and checks what
-follows.
+schematic. The strike is the current pulse of the paper's Section 3, which seu/benches/strike.inc
+defines for this bench and for the generic DICE core in doc/results.rst. It pulls a node away from
+what it holds. The latch is written with D, closed, and D is moved to the other value before the
+strike. tests/test_seu_bench.py runs both decks in every CI run and checks what follows.
 
 * The latch writes and holds both values at both corners.
 * 100 fC on any one storage node, in either stored state, leaves the latch holding.
@@ -82,10 +81,11 @@ follows.
   Q1+Q3 and Q2+Q4 upset in both states. The adjacent pairs Q1+Q2 and Q3+Q4 upset only while the
   latch holds D = 1 (Q1 to Q4 = 0101), and Q2+Q3 and Q1+Q4 only while it holds D = 0 (1010).
   Both corners give the same list, which is the [[pair]] list of ep_dice_lat_1.groups.toml.
-* The integral of each run's strike sources is the struck charge within 2e-5.
+* The integral of each run's strike sources is the struck charge within 1%. Both corners print a
+  worst deviation of 1.8e-5.
 
 An adjacent pair upsets in the state in which each struck node's restoring transistor is gated
 by the other struck node, as on the generic DICE core in doc/results.rst. The same runs with the
 schematic's ``.include`` pointed at build/extracted/ep_dice_lat_1.spice from ``signoff extract``
 gave the same verdict in every row at both corners (run on 2026-12-22, outside CI). The critical
-charges themselves are the study's.
+charges are left to the critical-charge study, which has not run yet.

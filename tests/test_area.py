@@ -77,7 +77,7 @@ def test_references_from_kit_lef(tmp_path):
     make_cell(tmp_path, "ep_tfilt_1", 4 * 480)
     proc = run_area(tmp_path, "ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_tfilt_1")
     assert proc.returncode == 0, proc.stderr
-    # three sg13g2_dfrbp_1 (13.92 x 3.78) and the voter: the specification's 175.997 um2
+    # three dfrbp_1 and the voter
     assert row(proc.stdout, "ep_tmr_dfrbp_1").split()[6:] == [
         "3", "x", "sg13g2_dfrbp_1", "+", "sg13g2_nand2_1", "+", "sg13g2_a22oi_1", "175.9968", "0.990"]
     assert row(proc.stdout, "ep_tmr_dfrbp_1").split()[4] == "174.1824"

@@ -155,7 +155,7 @@ def test_nmos_stops_at_psd(tmp_path):
     nodes = {"a": [[200, 150]], "b": [[1450, 150]]}
     assert gdstk_distance(tmp_path, shapes, nodes) == pytest.approx(700)
 
-    # pSD without NWell makes no PMOS piece
+    # pSD without NWell: no PMOS piece
     cell = flat_cell(tmp_path, shapes)
     with pytest.raises(CrosscheckError, match="800"):
         crosscheck.diffusion(cell, [[800, 150]])

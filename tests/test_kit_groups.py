@@ -114,7 +114,7 @@ def test_pairs_are_feedback_loops(netlist, cell):
 # pairs that must be refused
 @pytest.mark.parametrize("cell, a, b", [
     ("sg13g2_dlhq_1", "D", "Q"),
-    # Db writes qint but nothing drives Db back
+    # qint never drives Db
     ("sg13g2_dlhq_1", "Db", "qint"),
     ("sg13g2_dlhq_1", "GATE_B", "qint"),
     # master to slave, one way only

@@ -42,7 +42,7 @@ def test_no_nsd_and_row_template(tmp_path, name):
     assert boundary.height() == tech.ROW_HEIGHT
     assert boundary.width() % tech.SITE_WIDTH == 0
     nwell = db.Region(top.shapes(layout.find_layer(*tech.LAYERS["NWell"]))).bbox()
-    # Inside the ranges measured over the kit's cells (design review R4).
+    # NWell within the kit cells' range
     assert 240 <= -nwell.left <= 300 and 240 <= nwell.right - boundary.right <= 300
     assert 1595 <= nwell.bottom <= 1750
 
@@ -64,18 +64,17 @@ def test_unknown_cell_fails(tmp_path):
 def test_off_site_width_refused():
     layout = db.Layout()
     from pcells.draw import flat_cell
-    _, d = flat_cell(layout, "t")
+    _, drawer = flat_cell(layout, "t")
     with pytest.raises(ValueError, match="whole number"):
-        d.row_frame(tech.SITE_WIDTH * 3 + tech.GRID)
+        drawer.row_frame(tech.SITE_WIDTH * 3 + tech.GRID)
     with pytest.raises(ValueError, match="grid"):
-        d.box("Metal1", 0, 0, 101, 200)
+        drawer.box("Metal1", 0, 0, 101, 200)
 
 
 def test_columns_pitches():
     from pcells.draw import columns
     got = columns(1000, "d0 c0 d1 c1 . c2 +135 d2")
     assert got == {"d0": 1000, "c0": 1255, "d1": 1510, "c1": 1765, "c2": 2145, "d2": 2535}
-    # 255 nm is the least gate-to-contact pitch: 65 half gate + 110 Cnt.f + 80 half Cont.
     assert tech.GATE_TO_CONT == tech.GATE_LENGTH // 2 + 110 + tech.CONT // 2
 
 

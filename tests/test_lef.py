@@ -28,7 +28,7 @@ XP1 X n VDD VDD sg13_lv_pmos
 .ends lef_fake_1
 """
 
-# lef_fake_1, 3 sites by 3.78 um: rails, input A, output X and the unlabelled wire n, in nm
+# lef_fake_1, three sites, nm
 W, H = 1440, 3780
 BASE = {
     (189, 4): [(0, 0, W, H)],
@@ -143,7 +143,7 @@ def test_rails_are_abutment_supplies(good):
 def test_input_pin_exact(good):
     a = pin_block(good, "A")
     assert "DIRECTION INPUT ;" in a and "USE SIGNAL ;" in a
-    # (0.50 + 0.80) um x 0.13 um of gate
+    # (0.50 + 0.80) x 0.13 um2
     assert "ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.169 LAYER Metal1 ;" in a
     assert re.findall(r"RECT .*;", a) == ["RECT 0.2 1.5 0.5 1.9 ;"]
 
@@ -151,7 +151,7 @@ def test_input_pin_exact(good):
 def test_output_pin(good):
     x = pin_block(good, "X")
     assert "DIRECTION OUTPUT ;" in x
-    # Activ right of GatPoly: 0.20 um x 0.60 um; the left piece has no Cont to X
+    # right Activ piece, 0.20 x 0.60
     assert "ANTENNADIFFAREA 0.12 LAYER Metal1 ;" in x
     assert "ANTENNAGATEAREA" not in x
     assert re.findall(r"RECT .*;", x) == ["RECT 1.16 0.62 1.34 3 ;"]
@@ -176,7 +176,7 @@ def test_output_is_deterministic(tmp_path, good):
 
 
 def test_pin_reaches_metal2_through_via1(tmp_path):
-    # X is labelled only on Metal2; Via1 joins that Metal2 to X's Metal1.
+    # X labelled on Metal2 only
     shapes = with_shapes()
     shapes[(10, 0)] = [(1000, 2500, 1440 - 100, 3100), (100, 2500, 500, 3100)]
     shapes[(19, 0)] = [(1180, 2600, 1320, 2740)]
@@ -190,12 +190,12 @@ def test_pin_reaches_metal2_through_via1(tmp_path):
     x = pin_block(text, "X")
     assert "LAYER Metal1 ;\n        RECT 1.16 0.62 1.34 3 ;" in x
     assert "LAYER Metal2 ;\n        RECT 1 2.5 1.34 3.1 ;" in x
-    # The Metal2 with no via stays an obstruction.
+    # Metal2 without a via is OBS
     assert "LAYER Metal2 ;\n      RECT 0.1 2.5 0.5 3.1 ;" in obs_block(text)
 
 
 def test_direction_override(tmp_path):
-    # X also drives a gate: the schematic alone cannot decide its direction.
+    # X also drives a gate
     sch_text = SCHEMATIC.replace(".ends", "XN2 VSS X VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1\n.ends")
     gds = write_gds(tmp_path / f"{CELL}.gds")
     sch = write_schematic(tmp_path / f"{CELL}.spice", sch_text)
@@ -310,7 +310,7 @@ def test_openroad_reads_the_lef(tmp_path, good):
     assert f"LEF file: {ours}, created 1 library cells" in log
 
 
-# ---------------------------------------------------------------- kit cells
+# kit cells
 
 def kit_pins(text, macro):
     """PIN name -> (direction, gate area, diff area, merged Region of its RECTs), and OBS Region."""

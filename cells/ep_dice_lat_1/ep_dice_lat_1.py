@@ -11,13 +11,10 @@ from pcells.draw import Drawer
 NAME = "ep_dice_lat_1"
 WIDTH = 23 * tech.SITE_WIDTH
 
-# Floorplan, left to right:
-#   input inverter | clock inverter | Q1 block | Q2 | Q3 block | Q4 | output inverter
-# Each storage node has one drain column (its spine). The PMOS of node i sits left of its
-# spine and the NMOS right of it, so the node before reaches the PMOS gate and the node after
-# reaches the NMOS gate along the channel between the strips without crossing a spine.
-# Q1 and Q4 also reach the far end of the cell, and DN both written blocks, on Metal2.
-# GATE runs on a poly strap under the NMOS strip and GN on one over the PMOS strip.
+# Floorplan, left to right: input inverter, clock inverter, Q1 block, Q2, Q3 block, Q4 and
+# output inverter. Each node's PMOS sits left of its drain spine and its NMOS right of it, so
+# the node before and the node after reach their gates along the channel between the strips
+# without crossing a spine.
 #
 #   Q1 block  PMOS  VDD | P11 Q4 | a1 | P12 GATE | Q1 | P51 GN | DN
 #             NMOS       DN | N51 GATE | Q1 | N12 GN | b1 | N11 Q2 | VSS
@@ -30,33 +27,36 @@ NMOS = (710, 1240)
 PMOS = (2170, 3060)
 OUT_NMOS = (500, 1240)
 OUT_PMOS = (2170, 3290)
-N_CONTS = (780,)
-P_CONTS = (2240, 2580)
-OUT_N_CONTS = (570, 910)
-OUT_P_CONTS = (2240, 2580, 2920)
 
-# gate ends
-N_END = NMOS[0] - tech.ENDCAP
-P_END = PMOS[1] + tech.ENDCAP
+# Cont bottoms
+NMOS_CONT_ROWS = (780,)
+PMOS_CONT_ROWS = (2240, 2580)
+OUT_NMOS_CONT_ROWS = (570, 910)
+OUT_PMOS_CONT_ROWS = (2240, 2580, 2920)
+
+# gate ends and straps
+NMOS_GATE_BOTTOM = NMOS[0] - tech.ENDCAP
+PMOS_GATE_TOP = PMOS[1] + tech.ENDCAP
 GATE_STRAP = (220, 350)
 GN_STRAP = (3430, 3560)
 
-# Cont bottoms of gate tabs: the two channel levels and the GN tab over the PMOS strip
+# gate tab Cont bottoms
 LOWER = 1380
 UPPER = 1870
 GN_TAB = 3220
 
-# Metal2 tracks, centre lines
+# Metal2 track centres
 DN_LOW = 860
 Q4_TRACK = LOWER + tech.CONT // 2
 Q1_TRACK = UPPER + tech.CONT // 2
 DN_HIGH = 2490
 
+# Via1, its Metal1 pad and Metal2
 VIA = 190
 VIA_PAD = (290, 210)
 M2_WIDTH = 200
 
-# column pitches around a gate tab in the channel, and the room added between node blocks
+# column pitches
 SPINE_TO_TAB = 405       # the tab's landing keeps M1.b from a spine
 TAB_TO_GATE = 400        # the tab keeps Gat.b from a gate column that crosses the channel
 SPREAD = 440             # spreads the four nodes apart
@@ -65,61 +65,62 @@ SPREAD = 440             # spreads the four nodes apart
 def layout_columns():
     """Column centres, dbu."""
     pitch = tech.GATE_TO_CONT
-    x = {}
-    x["dn"] = 320
-    x["g_d"] = x["dn"] + 320
-    x["s0"] = x["g_d"] + pitch + 75
-    x["g_gate"] = x["s0"] + pitch + 75
-    x["gn"] = x["g_gate"] + TAB_TO_GATE
-    start = x["gn"] + 510
+    centre = {}
+    centre["dn"] = 320
+    centre["input_gate"] = centre["dn"] + 320
+    centre["supply0"] = centre["input_gate"] + pitch + 75
+    centre["clock_gate"] = centre["supply0"] + pitch + 75
+    centre["gn"] = centre["clock_gate"] + TAB_TO_GATE
+    start = centre["gn"] + 510
     for block in ("1", "3"):
-        x[f"vdd{block}"] = start
-        # block 3's VDD column is also Q2's VSS column, whose NMOS diffusion must keep
-        # Act.b from the DN diffusion
-        x[f"p_fb{block}"] = start + pitch + (110 if block == "3" else 0)
-        x[f"clk{block}"] = x[f"p_fb{block}"] + TAB_TO_GATE
-        x[f"dn_n{block}"] = x[f"clk{block}"] - pitch
-        x[f"q{block}"] = x[f"clk{block}"] + pitch
-        x[f"clkn{block}"] = x[f"q{block}"] + pitch
-        x[f"dn_p{block}"] = x[f"clkn{block}"] + pitch
-        x[f"n_fb{block}"] = x[f"clkn{block}"] + TAB_TO_GATE
-        x[f"supply{block}"] = x[f"n_fb{block}"] + pitch + 110 + SPREAD
+        centre[f"vdd{block}"] = start
+        # Block 3's VDD column is also Q2's VSS column, whose NMOS diffusion must keep Act.b
+        # from the DN diffusion.
+        centre[f"pmos_feedback{block}"] = start + pitch + (110 if block == "3" else 0)
+        centre[f"gate_column{block}"] = centre[f"pmos_feedback{block}"] + TAB_TO_GATE
+        centre[f"dn_nmos{block}"] = centre[f"gate_column{block}"] - pitch
+        centre[f"q{block}"] = centre[f"gate_column{block}"] + pitch
+        centre[f"gn_column{block}"] = centre[f"q{block}"] + pitch
+        centre[f"dn_pmos{block}"] = centre[f"gn_column{block}"] + pitch
+        centre[f"nmos_feedback{block}"] = centre[f"gn_column{block}"] + TAB_TO_GATE
+        centre[f"supply{block}"] = centre[f"nmos_feedback{block}"] + pitch + 110 + SPREAD
         following = "2" if block == "1" else "4"
-        x[f"p{following}"] = x[f"supply{block}"] + pitch
-        x[f"q{following}"] = x[f"p{following}"] + SPINE_TO_TAB
-        x[f"n{following}"] = x[f"q{following}"] + SPINE_TO_TAB
-        start = x[f"n{following}"] + pitch + (SPREAD if block == "1" else 0)
-        x[f"supply{following}"] = start
-    x["g_out"] = x["supply4"] + pitch
-    x["out"] = x["g_out"] + 305
-    return x
+        centre[f"pmos_feedback{following}"] = centre[f"supply{block}"] + pitch
+        centre[f"q{following}"] = centre[f"pmos_feedback{following}"] + SPINE_TO_TAB
+        centre[f"nmos_feedback{following}"] = centre[f"q{following}"] + SPINE_TO_TAB
+        start = centre[f"nmos_feedback{following}"] + pitch + (SPREAD if block == "1" else 0)
+        centre[f"supply{following}"] = start
+    centre["output_gate"] = centre["supply4"] + pitch
+    centre["out"] = centre["output_gate"] + 305
+    return centre
 
 
-X = layout_columns()
+COLUMN = layout_columns()
 
 
 class Cell:
     def __init__(self, layout, cell):
-        self.d = Drawer(layout, cell)
+        self.drawer = Drawer(layout, cell)
 
     # shapes
     def box(self, layer, x0, y0, x1, y1):
-        self.d.box(layer, x0, y0, x1, y1)
+        self.drawer.box(layer, x0, y0, x1, y1)
 
     def activ(self, x0, x1, strip):
-        self.d.activ(x0 - 150, strip[0], x1 + 150, strip[1])
+        self.drawer.activ(x0 - 150, strip[0], x1 + 150, strip[1])
 
     def contacts(self, x, bottoms):
-        return self.d.diff_contacts(x, bottoms)
+        return self.drawer.diff_contacts(x, bottoms)
 
     def gate(self, x, y0, y1):
-        self.d.gate(x, y0, y1)
+        self.drawer.gate(x, y0, y1)
 
     def tab(self, x, y0, shift=0):
         """A contacted poly tab on the column at x, its Cont centred shift to the right."""
-        h = tech.CONT // 2 + tech.POLY_ENCLOSES_CONT
-        self.box("GatPoly", x + shift - h, y0 - tech.POLY_ENCLOSES_CONT, x + shift + h, y0 + tech.CONT + tech.POLY_ENCLOSES_CONT)
-        self.d.cont(x + shift, y0)
+        half = tech.CONT // 2 + tech.POLY_ENCLOSES_CONT
+        self.box("GatPoly", x + shift - half, y0 - tech.POLY_ENCLOSES_CONT, x + shift + half,
+                 y0 + tech.CONT + tech.POLY_ENCLOSES_CONT)
+        self.drawer.cont(x + shift, y0)
         return x + shift
 
     def metal(self, x0, y0, x1, y1):
@@ -127,29 +128,29 @@ class Cell:
 
     def wire(self, spine, tab, y0):
         """A Metal1 track one contact high, from a spine to a tab's landing."""
-        h, w = tech.LANDING_HALF_WIDTH, tech.METAL1_WIDTH // 2
+        landing, half_wire = tech.LANDING_HALF_WIDTH, tech.METAL1_WIDTH // 2
         if tab < spine:
-            self.metal(tab - h, y0, spine + w, y0 + tech.CONT)
+            self.metal(tab - landing, y0, spine + half_wire, y0 + tech.CONT)
         else:
-            self.metal(spine - w, y0, tab + h, y0 + tech.CONT)
+            self.metal(spine - half_wire, y0, tab + landing, y0 + tech.CONT)
 
     def spine(self, x, y0, y1):
-        h = tech.METAL1_WIDTH // 2
-        self.metal(x - h, y0, x + h, y1)
+        half = tech.METAL1_WIDTH // 2
+        self.metal(x - half, y0, x + half, y1)
 
     def via(self, x, yc, pad=None):
-        """Via1 centred at (x, yc) on a Metal1 pad; `pad` is a larger pad (x0, y0, x1, y1)
-        where the Metal1 there would miss M1.d's least area."""
-        v, (px, py) = VIA // 2, VIA_PAD
-        self.box("Via1", x - v, yc - v, x + v, yc + v)
-        self.metal(x - px // 2, yc - py // 2, x + px // 2, yc + py // 2)
+        """Via1 centred at (x, yc) on its Metal1 pad. Pass a larger `pad` (x0, y0, x1, y1)
+        where the Metal1 around the via would fall short of M1.d's least area."""
+        half_via, (pad_width, pad_height) = VIA // 2, VIA_PAD
+        self.box("Via1", x - half_via, yc - half_via, x + half_via, yc + half_via)
+        self.metal(x - pad_width // 2, yc - pad_height // 2, x + pad_width // 2, yc + pad_height // 2)
         if pad:
             self.metal(*pad)
 
     def track(self, x0, x1, yc):
         """A Metal2 track joining the vias at x0 and x1."""
-        h = VIA_PAD[0] // 2
-        self.box("Metal2", min(x0, x1) - h, yc - M2_WIDTH // 2, max(x0, x1) + h, yc + M2_WIDTH // 2)
+        half = VIA_PAD[0] // 2
+        self.box("Metal2", min(x0, x1) - half, yc - M2_WIDTH // 2, max(x0, x1) + half, yc + M2_WIDTH // 2)
 
     def to_vss(self, bar):
         self.metal(bar[0], 0, bar[2], bar[3])
@@ -158,136 +159,146 @@ class Cell:
         self.metal(bar[0], bar[1], bar[2], tech.ROW_HEIGHT)
 
 
-def written_block(c, block, p_tab_level):
+def written_block(drawing, block, pmos_tab_level):
     """The Q1 or Q3 block: clocked driver and transmission gate around the node's spine."""
-    vdd, p_fb, clk = X[f"vdd{block}"], X[f"p_fb{block}"], X[f"clk{block}"]
-    dn_n, q, clkn = X[f"dn_n{block}"], X[f"q{block}"], X[f"clkn{block}"]
-    dn_p, n_fb, supply = X[f"dn_p{block}"], X[f"n_fb{block}"], X[f"supply{block}"]
+    vdd, q, supply = COLUMN[f"vdd{block}"], COLUMN[f"q{block}"], COLUMN[f"supply{block}"]
+    pmos_feedback, nmos_feedback = COLUMN[f"pmos_feedback{block}"], COLUMN[f"nmos_feedback{block}"]
+    gate_column, gn_column = COLUMN[f"gate_column{block}"], COLUMN[f"gn_column{block}"]
+    dn_nmos, dn_pmos = COLUMN[f"dn_nmos{block}"], COLUMN[f"dn_pmos{block}"]
 
-    c.activ(vdd, dn_p, PMOS)
-    c.activ(dn_n, supply, NMOS)
+    drawing.activ(vdd, dn_pmos, PMOS)
+    drawing.activ(dn_nmos, supply, NMOS)
 
-    # feedback PMOS, gated from the node before
-    c.gate(p_fb, p_tab_level - tech.POLY_ENCLOSES_CONT, P_END)
-    p_fb_tab = c.tab(p_fb, p_tab_level)
-    # GATE column: P12 over N51, down to the GATE strap
-    c.gate(clk, GATE_STRAP[0], P_END)
-    # GN column: P51 over N12, up to the GN strap
-    c.gate(clkn, N_END, GN_STRAP[1])
-    # feedback NMOS, gated from the node after
-    c.gate(n_fb, N_END, LOWER + tech.CONT + tech.POLY_ENCLOSES_CONT)
-    n_fb_tab = c.tab(n_fb, LOWER)
+    # feedback PMOS from the node before
+    drawing.gate(pmos_feedback, pmos_tab_level - tech.POLY_ENCLOSES_CONT, PMOS_GATE_TOP)
+    pmos_tab = drawing.tab(pmos_feedback, pmos_tab_level)
 
-    c.to_vdd(c.contacts(vdd, P_CONTS))
-    c.contacts(dn_n, N_CONTS)
-    node_top = c.contacts(q, P_CONTS)
-    node_bottom = c.contacts(q, N_CONTS)
-    c.spine(q, node_bottom[3], node_top[1])
-    c.contacts(dn_p, P_CONTS)
-    c.to_vss(c.contacts(supply, N_CONTS))
-    c.to_vdd(c.contacts(supply, P_CONTS))
+    # GATE column, P12 over N51
+    drawing.gate(gate_column, GATE_STRAP[0], PMOS_GATE_TOP)
 
-    c.via(dn_n, DN_LOW, pad=(dn_n - 145, 560, dn_n + 145, N_CONTS[0] + tech.CONT))
-    c.via(dn_p, DN_HIGH)
-    return {"p_fb_tab": p_fb_tab, "n_fb_tab": n_fb_tab}
+    # GN column, P51 over N12
+    drawing.gate(gn_column, NMOS_GATE_BOTTOM, GN_STRAP[1])
+
+    # feedback NMOS from the node after
+    drawing.gate(nmos_feedback, NMOS_GATE_BOTTOM, LOWER + tech.CONT + tech.POLY_ENCLOSES_CONT)
+    nmos_tab = drawing.tab(nmos_feedback, LOWER)
+
+    # diffusion contacts
+    drawing.to_vdd(drawing.contacts(vdd, PMOS_CONT_ROWS))
+    drawing.contacts(dn_nmos, NMOS_CONT_ROWS)
+    node_top = drawing.contacts(q, PMOS_CONT_ROWS)
+    node_bottom = drawing.contacts(q, NMOS_CONT_ROWS)
+    drawing.spine(q, node_bottom[3], node_top[1])
+    drawing.contacts(dn_pmos, PMOS_CONT_ROWS)
+    drawing.to_vss(drawing.contacts(supply, NMOS_CONT_ROWS))
+    drawing.to_vdd(drawing.contacts(supply, PMOS_CONT_ROWS))
+
+    # DN vias
+    drawing.via(dn_nmos, DN_LOW, pad=(dn_nmos - 145, 560, dn_nmos + 145, NMOS_CONT_ROWS[0] + tech.CONT))
+    drawing.via(dn_pmos, DN_HIGH)
+    return {"pmos": pmos_tab, "nmos": nmos_tab}
 
 
-def plain_node(c, node):
+def plain_node(drawing, node):
     """Q2 or Q4: one PMOS left of the spine, one NMOS right of it."""
-    supply_left = X["supply1"] if node == "2" else X["supply3"]
-    p, q, n, supply = X[f"p{node}"], X[f"q{node}"], X[f"n{node}"], X[f"supply{node}"]
-    c.activ(supply_left, q, PMOS)
-    c.activ(q, supply, NMOS)
-    c.gate(p, UPPER - tech.POLY_ENCLOSES_CONT, P_END)
-    p_tab = c.tab(p, UPPER)
-    n_top = (UPPER if node == "4" else LOWER) + tech.CONT + tech.POLY_ENCLOSES_CONT
-    c.gate(n, N_END, n_top)
-    n_tab = c.tab(n, UPPER if node == "4" else LOWER)
-    top = c.contacts(q, P_CONTS)
-    bottom = c.contacts(q, N_CONTS)
-    c.spine(q, bottom[3], top[1])
-    c.to_vss(c.contacts(supply, N_CONTS))
-    return {"p_tab": p_tab, "n_tab": n_tab}
+    supply_left = COLUMN["supply1"] if node == "2" else COLUMN["supply3"]
+    pmos_feedback, nmos_feedback = COLUMN[f"pmos_feedback{node}"], COLUMN[f"nmos_feedback{node}"]
+    q, supply = COLUMN[f"q{node}"], COLUMN[f"supply{node}"]
+    nmos_tab_level = UPPER if node == "4" else LOWER
+
+    drawing.activ(supply_left, q, PMOS)
+    drawing.activ(q, supply, NMOS)
+    drawing.gate(pmos_feedback, UPPER - tech.POLY_ENCLOSES_CONT, PMOS_GATE_TOP)
+    pmos_tab = drawing.tab(pmos_feedback, UPPER)
+    drawing.gate(nmos_feedback, NMOS_GATE_BOTTOM, nmos_tab_level + tech.CONT + tech.POLY_ENCLOSES_CONT)
+    nmos_tab = drawing.tab(nmos_feedback, nmos_tab_level)
+
+    top = drawing.contacts(q, PMOS_CONT_ROWS)
+    bottom = drawing.contacts(q, NMOS_CONT_ROWS)
+    drawing.spine(q, bottom[3], top[1])
+    drawing.to_vss(drawing.contacts(supply, NMOS_CONT_ROWS))
+    return {"pmos": pmos_tab, "nmos": nmos_tab}
 
 
 def draw(layout, cell):
-    c = Cell(layout, cell)
-    c.d.row_frame(WIDTH)
+    drawing = Cell(layout, cell)
+    drawing.drawer.row_frame(WIDTH)
     half = tech.METAL1_WIDTH // 2
 
-    # input inverter: DN spine, D gate, shared supply column
-    c.activ(X["dn"], X["s0"], PMOS)
-    c.activ(X["dn"], X["s0"], NMOS)
-    c.gate(X["g_d"], N_END, P_END)
-    d_pad = c.tab(X["g_d"], LOWER, shift=85)
-    dn_top = c.contacts(X["dn"], P_CONTS)
-    dn_bottom = c.contacts(X["dn"], N_CONTS)
-    c.spine(X["dn"], dn_bottom[3], dn_top[1])
-    c.via(X["dn"], DN_LOW)
-    c.via(X["dn"], DN_HIGH)
-    c.to_vdd(c.contacts(X["s0"], P_CONTS))
-    c.to_vss(c.contacts(X["s0"], N_CONTS))
+    # input inverter
+    drawing.activ(COLUMN["dn"], COLUMN["supply0"], PMOS)
+    drawing.activ(COLUMN["dn"], COLUMN["supply0"], NMOS)
+    drawing.gate(COLUMN["input_gate"], NMOS_GATE_BOTTOM, PMOS_GATE_TOP)
+    d_pad = drawing.tab(COLUMN["input_gate"], LOWER, shift=85)
+    dn_top = drawing.contacts(COLUMN["dn"], PMOS_CONT_ROWS)
+    dn_bottom = drawing.contacts(COLUMN["dn"], NMOS_CONT_ROWS)
+    drawing.spine(COLUMN["dn"], dn_bottom[3], dn_top[1])
+    drawing.via(COLUMN["dn"], DN_LOW)
+    drawing.via(COLUMN["dn"], DN_HIGH)
+    drawing.to_vdd(drawing.contacts(COLUMN["supply0"], PMOS_CONT_ROWS))
+    drawing.to_vss(drawing.contacts(COLUMN["supply0"], NMOS_CONT_ROWS))
 
-    # clock inverter: GATE gate on the GATE strap, GN spine up to the GN strap
-    c.activ(X["s0"], X["gn"], PMOS)
-    c.activ(X["s0"], X["gn"], NMOS)
-    c.gate(X["g_gate"], GATE_STRAP[0], P_END)
-    gate_pad = c.tab(X["g_gate"], LOWER, shift=-85)
-    c.contacts(X["gn"], P_CONTS)
-    gn_bottom = c.contacts(X["gn"], N_CONTS)
-    c.spine(X["gn"], gn_bottom[3], GN_TAB + tech.CONT)
-    c.tab(X["gn"], GN_TAB)
-    c.box("GatPoly", X["gn"] - 65, GN_STRAP[0], X["clkn3"] + 65, GN_STRAP[1])
-    c.box("GatPoly", X["g_gate"] - 65, GATE_STRAP[0], X["clk3"] + 65, GATE_STRAP[1])
+    # clock inverter and straps
+    drawing.activ(COLUMN["supply0"], COLUMN["gn"], PMOS)
+    drawing.activ(COLUMN["supply0"], COLUMN["gn"], NMOS)
+    drawing.gate(COLUMN["clock_gate"], GATE_STRAP[0], PMOS_GATE_TOP)
+    gate_pad = drawing.tab(COLUMN["clock_gate"], LOWER, shift=-85)
+    drawing.contacts(COLUMN["gn"], PMOS_CONT_ROWS)
+    gn_bottom = drawing.contacts(COLUMN["gn"], NMOS_CONT_ROWS)
+    drawing.spine(COLUMN["gn"], gn_bottom[3], GN_TAB + tech.CONT)
+    drawing.tab(COLUMN["gn"], GN_TAB)
+    drawing.box("GatPoly", COLUMN["gn"] - 65, GN_STRAP[0], COLUMN["gn_column3"] + 65, GN_STRAP[1])
+    drawing.box("GatPoly", COLUMN["clock_gate"] - 65, GATE_STRAP[0], COLUMN["gate_column3"] + 65, GATE_STRAP[1])
 
     # storage nodes
-    b1 = written_block(c, "1", LOWER)
-    n2 = plain_node(c, "2")
-    b3 = written_block(c, "3", UPPER)
-    n4 = plain_node(c, "4")
+    q1_tabs = written_block(drawing, "1", LOWER)
+    q2_tabs = plain_node(drawing, "2")
+    q3_tabs = written_block(drawing, "3", UPPER)
+    q4_tabs = plain_node(drawing, "4")
 
     # output inverter
-    # Its NMOS strip steps down only past the Q4 NMOS gate's end cap.
-    c.activ(X["supply4"], X["out"], OUT_PMOS)
-    step = X["g_out"] - tech.GATE_LENGTH // 2 - tech.ACTIV_PAST_GATE
-    c.d.activ(step, OUT_NMOS[0], X["out"] + 150, OUT_NMOS[1])
-    c.gate(X["g_out"], OUT_NMOS[0] - tech.ENDCAP, OUT_PMOS[1] + tech.ENDCAP)
-    c.to_vdd(c.contacts(X["supply4"], OUT_P_CONTS))
-    q_top = c.contacts(X["out"], OUT_P_CONTS)
-    q_bottom = c.contacts(X["out"], OUT_N_CONTS)
-    q_spine = (X["out"] - half, q_bottom[3], X["out"] + half, q_top[1])
-    c.metal(*q_spine)
+    drawing.activ(COLUMN["supply4"], COLUMN["out"], OUT_PMOS)
+    # The NMOS strip steps down only past the Q4 NMOS gate's end cap.
+    step = COLUMN["output_gate"] - tech.GATE_LENGTH // 2 - tech.ACTIV_PAST_GATE
+    drawing.drawer.activ(step, OUT_NMOS[0], COLUMN["out"] + 150, OUT_NMOS[1])
+    drawing.gate(COLUMN["output_gate"], OUT_NMOS[0] - tech.ENDCAP, OUT_PMOS[1] + tech.ENDCAP)
+    drawing.to_vdd(drawing.contacts(COLUMN["supply4"], OUT_PMOS_CONT_ROWS))
+    q_top = drawing.contacts(COLUMN["out"], OUT_PMOS_CONT_ROWS)
+    q_bottom = drawing.contacts(COLUMN["out"], OUT_NMOS_CONT_ROWS)
+    q_spine = (COLUMN["out"] - half, q_bottom[3], COLUMN["out"] + half, q_top[1])
+    drawing.metal(*q_spine)
 
     # interlock along the channel
-    c.wire(X["q2"], b1["n_fb_tab"], LOWER)          # Q2 to N11
-    c.wire(X["q2"], b3["p_fb_tab"], UPPER)          # Q2 to P21
-    c.wire(X["q3"], n2["n_tab"], LOWER)             # Q3 to N31
-    c.wire(X["q3"], n4["p_tab"], UPPER)             # Q3 to P41
-    c.wire(X["q4"], b3["n_fb_tab"], LOWER)          # Q4 to N21
-    # Q1 to the output inverter: a poly bridge from the N41 tab
-    c.box("GatPoly", n4["n_tab"], UPPER - tech.POLY_ENCLOSES_CONT, X["g_out"] + tech.GATE_LENGTH // 2,
-          UPPER + tech.CONT + tech.POLY_ENCLOSES_CONT)
+    drawing.wire(COLUMN["q2"], q1_tabs["nmos"], LOWER)          # Q2 to N11
+    drawing.wire(COLUMN["q2"], q3_tabs["pmos"], UPPER)          # Q2 to P21
+    drawing.wire(COLUMN["q3"], q2_tabs["nmos"], LOWER)          # Q3 to N31
+    drawing.wire(COLUMN["q3"], q4_tabs["pmos"], UPPER)          # Q3 to P41
+    drawing.wire(COLUMN["q4"], q3_tabs["nmos"], LOWER)          # Q4 to N21
+    # Q1 to output gate, poly bridge
+    drawing.box("GatPoly", q4_tabs["nmos"], UPPER - tech.POLY_ENCLOSES_CONT,
+                COLUMN["output_gate"] + tech.GATE_LENGTH // 2, UPPER + tech.CONT + tech.POLY_ENCLOSES_CONT)
 
-    # Metal2: Q1 and Q4 across the cell, DN to both transmission gates
-    c.via(X["q1"], Q1_TRACK)
-    c.via(n2["p_tab"], Q1_TRACK, pad=(n2["p_tab"] - 290, Q1_TRACK - 110, n2["p_tab"] + 145, Q1_TRACK + 110))
-    c.via(n4["n_tab"], Q1_TRACK, pad=(n4["n_tab"] - 145, Q1_TRACK - 110, n4["n_tab"] + 290, Q1_TRACK + 110))
-    c.track(X["q1"], n4["n_tab"], Q1_TRACK)
-    c.via(X["q4"], Q4_TRACK)
-    c.via(b1["p_fb_tab"], Q4_TRACK, pad=(b1["p_fb_tab"] - 145, Q4_TRACK - 160, b1["p_fb_tab"] + 145, Q4_TRACK + 160))
-    c.track(b1["p_fb_tab"], X["q4"], Q4_TRACK)
-    c.track(X["dn"], X["dn_n3"], DN_LOW)
-    c.track(X["dn"], X["dn_p3"], DN_HIGH)
+    # Metal2 for Q1, Q4 and DN
+    p31_tab, n41_tab, p11_tab = q2_tabs["pmos"], q4_tabs["nmos"], q1_tabs["pmos"]
+    drawing.via(COLUMN["q1"], Q1_TRACK)
+    drawing.via(p31_tab, Q1_TRACK, pad=(p31_tab - 290, Q1_TRACK - 110, p31_tab + 145, Q1_TRACK + 110))
+    drawing.via(n41_tab, Q1_TRACK, pad=(n41_tab - 145, Q1_TRACK - 110, n41_tab + 290, Q1_TRACK + 110))
+    drawing.track(COLUMN["q1"], n41_tab, Q1_TRACK)
+    drawing.via(COLUMN["q4"], Q4_TRACK)
+    drawing.via(p11_tab, Q4_TRACK, pad=(p11_tab - 145, Q4_TRACK - 160, p11_tab + 145, Q4_TRACK + 160))
+    drawing.track(p11_tab, COLUMN["q4"], Q4_TRACK)
+    drawing.track(COLUMN["dn"], COLUMN["dn_nmos3"], DN_LOW)
+    drawing.track(COLUMN["dn"], COLUMN["dn_pmos3"], DN_HIGH)
 
     # pins
-    pad = tech.LANDING_HALF_WIDTH
-    d_box = (d_pad - pad, LOWER, d_pad + pad, UPPER + tech.CONT)
-    gate_box = (gate_pad - pad, LOWER, gate_pad + pad, UPPER + tech.CONT)
-    c.metal(*d_box)
-    c.metal(*gate_box)
-    c.d.pin("D", [d_box], (d_pad, (LOWER + UPPER) // 2))
-    c.d.pin("GATE", [gate_box], (gate_pad, (LOWER + UPPER) // 2))
-    c.d.pin("Q", [q_spine], (X["out"], (q_bottom[3] + q_top[1]) // 2))
+    landing = tech.LANDING_HALF_WIDTH
+    d_box = (d_pad - landing, LOWER, d_pad + landing, UPPER + tech.CONT)
+    gate_box = (gate_pad - landing, LOWER, gate_pad + landing, UPPER + tech.CONT)
+    drawing.metal(*d_box)
+    drawing.metal(*gate_box)
+    drawing.drawer.pin("D", [d_box], (d_pad, (LOWER + UPPER) // 2))
+    drawing.drawer.pin("GATE", [gate_box], (gate_pad, (LOWER + UPPER) // 2))
+    drawing.drawer.pin("Q", [q_spine], (COLUMN["out"], (q_bottom[3] + q_top[1]) // 2))
 
 
 class EpDiceLat1(pya.PCellDeclarationHelper):

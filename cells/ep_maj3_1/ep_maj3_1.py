@@ -39,71 +39,70 @@ PMOS_CONT_ROWS = (2130, 2470, 2810)
 
 
 def draw(layout, cell):
-    d = Drawer(layout, cell)
-    d.row_frame(WIDTH)
+    drawer = Drawer(layout, cell)
+    drawer.row_frame(WIDTH)
 
     # diffusion strips
-    d.activ(ACTIV_LEFT, NMOS_STAGE[0], STEP, NMOS_STAGE[1])
-    d.activ(STEP, NMOS_INVERTER[0], ACTIV_RIGHT, NMOS_INVERTER[1])
-    d.activ(ACTIV_LEFT, PMOS_STAGE[0], STEP, PMOS_STAGE[1])
-    d.activ(STEP, PMOS_INVERTER[0], ACTIV_RIGHT, PMOS_INVERTER[1])
+    drawer.activ(ACTIV_LEFT, NMOS_STAGE[0], STEP, NMOS_STAGE[1])
+    drawer.activ(STEP, NMOS_INVERTER[0], ACTIV_RIGHT, NMOS_INVERTER[1])
+    drawer.activ(ACTIV_LEFT, PMOS_STAGE[0], STEP, PMOS_STAGE[1])
+    drawer.activ(STEP, PMOS_INVERTER[0], ACTIV_RIGHT, PMOS_INVERTER[1])
 
     # gates and straps
     low, high = NMOS_STAGE[0] - tech.ENDCAP, PMOS_STAGE[1] + tech.ENDCAP
-    d.gate(column["c0"], A_STRAP[0], high)
-    d.gate(column["c1"], low, B_STRAP[1])
-    d.gate(column["c2"], low, high)
-    d.gate(column["c3"], low, B_STRAP[1])
-    d.gate(column["c4"], A_STRAP[0], high)
-    d.gate(column["c5"], NMOS_INVERTER[0] - tech.ENDCAP, PMOS_INVERTER[1] + tech.ENDCAP)
-    h = tech.GATE_LENGTH // 2
-    d.box("GatPoly", column["c0"] - h, A_STRAP[0], column["c4"] + h, A_STRAP[1])
-    d.box("GatPoly", column["c1"] - h, B_STRAP[0], column["c3"] + h, B_STRAP[1])
+    drawer.gate(column["c0"], A_STRAP[0], high)
+    drawer.gate(column["c1"], low, B_STRAP[1])
+    drawer.gate(column["c2"], low, high)
+    drawer.gate(column["c3"], low, B_STRAP[1])
+    drawer.gate(column["c4"], A_STRAP[0], high)
+    drawer.gate(column["c5"], NMOS_INVERTER[0] - tech.ENDCAP, PMOS_INVERTER[1] + tech.ENDCAP)
+    half_gate = tech.GATE_LENGTH // 2
+    drawer.box("GatPoly", column["c0"] - half_gate, A_STRAP[0], column["c4"] + half_gate, A_STRAP[1])
+    drawer.box("GatPoly", column["c1"] - half_gate, B_STRAP[0], column["c3"] + half_gate, B_STRAP[1])
 
     # input pads and XN tab
     pads = {}
     for net, gate in (("A", "c0"), ("B", "c1"), ("C", "c2")):
-        d.gate_tab(column[gate], TAB_Y)
+        drawer.gate_tab(column[gate], TAB_Y)
         pads[net] = (column[gate] - tech.LANDING_HALF_WIDTH, PAD[0], column[gate] + tech.LANDING_HALF_WIDTH, PAD[1])
-        d.box("Metal1", *pads[net])
-    d.gate_tab(column["c5"], TAB_Y)
+        drawer.box("Metal1", *pads[net])
+    drawer.gate_tab(column["c5"], TAB_Y)
 
     # NMOS diffusions
-    m0 = d.diff_contacts(column["d0"], NMOS_CONT_ROWS)
-    m2 = d.diff_contacts(column["d2"], NMOS_CONT_ROWS)
-    d.box("Metal1", m0[0], NMOS_CONT_ROWS[1], m2[2], NMOS_CONT_ROWS[1] + tech.CONT)    # node m
-    vss1 = d.diff_contacts(column["d1"], NMOS_CONT_ROWS[:1])
-    d.box("Metal1", vss1[0], 0, vss1[2], vss1[3])    # to VSS
-    xn_n = d.diff_contacts(column["d3"], NMOS_CONT_ROWS)
-    vss5 = d.diff_contacts(column["d5"], NMOS_CONT_ROWS)
-    d.box("Metal1", vss5[0], 0, vss5[2], vss5[3])
-    x_n = d.diff_contacts(column["d6"], INVERTER_CONT_ROWS)
+    m0 = drawer.diff_contacts(column["d0"], NMOS_CONT_ROWS)
+    m2 = drawer.diff_contacts(column["d2"], NMOS_CONT_ROWS)
+    drawer.box("Metal1", m0[0], NMOS_CONT_ROWS[1], m2[2], NMOS_CONT_ROWS[1] + tech.CONT)    # node m
+    vss1 = drawer.diff_contacts(column["d1"], NMOS_CONT_ROWS[:1])
+    drawer.box("Metal1", vss1[0], 0, vss1[2], vss1[3])    # to VSS
+    xn_n = drawer.diff_contacts(column["d3"], NMOS_CONT_ROWS)
+    vss5 = drawer.diff_contacts(column["d5"], NMOS_CONT_ROWS)
+    drawer.box("Metal1", vss5[0], 0, vss5[2], vss5[3])
+    x_n = drawer.diff_contacts(column["d6"], INVERTER_CONT_ROWS)
 
     # PMOS diffusions
-    k0 = d.diff_contacts(column["d0"], PMOS_CONT_ROWS)
-    k2 = d.diff_contacts(column["d2"], PMOS_CONT_ROWS)
-    d.box("Metal1", k0[0], PMOS_CONT_ROWS[0], k2[2], PMOS_CONT_ROWS[0] + tech.CONT)    # node k
-    vdd1 = d.diff_contacts(column["d1"], PMOS_CONT_ROWS[1:])
-    d.box("Metal1", vdd1[0], vdd1[1], vdd1[2], tech.ROW_HEIGHT)    # to VDD
-    xn_p = d.diff_contacts(column["d3"], PMOS_CONT_ROWS)
-    vdd5 = d.diff_contacts(column["d5"], PMOS_CONT_ROWS)
-    d.box("Metal1", vdd5[0], vdd5[1], vdd5[2], tech.ROW_HEIGHT)
-    x_p = d.diff_contacts(column["d6"], PMOS_CONT_ROWS)
+    k0 = drawer.diff_contacts(column["d0"], PMOS_CONT_ROWS)
+    k2 = drawer.diff_contacts(column["d2"], PMOS_CONT_ROWS)
+    drawer.box("Metal1", k0[0], PMOS_CONT_ROWS[0], k2[2], PMOS_CONT_ROWS[0] + tech.CONT)    # node k
+    vdd1 = drawer.diff_contacts(column["d1"], PMOS_CONT_ROWS[1:])
+    drawer.box("Metal1", vdd1[0], vdd1[1], vdd1[2], tech.ROW_HEIGHT)    # to VDD
+    xn_p = drawer.diff_contacts(column["d3"], PMOS_CONT_ROWS)
+    vdd5 = drawer.diff_contacts(column["d5"], PMOS_CONT_ROWS)
+    drawer.box("Metal1", vdd5[0], vdd5[1], vdd5[2], tech.ROW_HEIGHT)
+    x_p = drawer.diff_contacts(column["d6"], PMOS_CONT_ROWS)
 
     # XN spine and wire
     half = tech.METAL1_WIDTH // 2
-    d.box("Metal1", column["d3"] - half, xn_n[3], column["d3"] + half, xn_p[1])
-    d.box("Metal1", column["d3"] - half, TAB_Y, column["c5"] + tech.LANDING_HALF_WIDTH, TAB_Y + tech.CONT)
+    drawer.box("Metal1", column["d3"] - half, xn_n[3], column["d3"] + half, xn_p[1])
+    drawer.box("Metal1", column["d3"] - half, TAB_Y, column["c5"] + tech.LANDING_HALF_WIDTH, TAB_Y + tech.CONT)
 
     # output spine
     x_spine = (column["d6"] - half, x_n[3], column["d6"] + half, x_p[1])
-    d.box("Metal1", *x_spine)
-
+    drawer.box("Metal1", *x_spine)
 
     # pins
     for net, box in pads.items():
-        d.pin(net, [box], ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
-    d.pin("X", [x_n, x_spine, x_p], (column["d6"], (x_n[3] + x_p[1]) // 2))
+        drawer.pin(net, [box], ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+    drawer.pin("X", [x_n, x_spine, x_p], (column["d6"], (x_n[3] + x_p[1]) // 2))
 
 
 class EpMaj3_1(pya.PCellDeclarationHelper):

@@ -1,4 +1,4 @@
-"""Drawing primitives of the epiguard PCells, in dbu: boxes, contacts, gates, rails, wells and pins."""
+"""Drawing primitives of the epiguard PCells, in dbu."""
 
 try:
     import klayout.db as db
@@ -20,8 +20,8 @@ class Drawer:
     def box(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty {layer} box ({x0}, {y0}; {x1}, {y1})")
-        for v in (x0, y0, x1, y1):
-            if v % tech.GRID:
+        for edge in (x0, y0, x1, y1):
+            if edge % tech.GRID:
                 raise ValueError(f"{layer} box ({x0}, {y0}; {x1}, {y1}) is off the {tech.GRID} nm grid")
         self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
 
@@ -32,28 +32,28 @@ class Drawer:
     def cont(self, xc, y0):
         """One Cont whose centre is at xc and bottom at y0, with a Metal1 landing that
         passes it by M1.c1 on the left and right and is flush above and below."""
-        h = tech.CONT // 2
-        self.box("Cont", xc - h, y0, xc + h, y0 + tech.CONT)
-        self.box("Metal1", xc - h - tech.METAL1_END, y0, xc + h + tech.METAL1_END, y0 + tech.CONT)
+        half = tech.CONT // 2
+        self.box("Cont", xc - half, y0, xc + half, y0 + tech.CONT)
+        self.box("Metal1", xc - half - tech.METAL1_END, y0, xc + half + tech.METAL1_END, y0 + tech.CONT)
 
     def diff_contacts(self, xc, bottoms):
         """A column of Cont on a diffusion and the Metal1 bar that joins them."""
         for y0 in bottoms:
             self.cont(xc, y0)
-        h = tech.LANDING_HALF_WIDTH
-        self.box("Metal1", xc - h, min(bottoms), xc + h, max(bottoms) + tech.CONT)
-        return (xc - h, min(bottoms), xc + h, max(bottoms) + tech.CONT)
+        half = tech.LANDING_HALF_WIDTH
+        self.box("Metal1", xc - half, min(bottoms), xc + half, max(bottoms) + tech.CONT)
+        return (xc - half, min(bottoms), xc + half, max(bottoms) + tech.CONT)
 
     # devices
     def gate(self, xc, y0, y1):
         """A GatPoly column of the channel length, centred on xc."""
-        h = tech.GATE_LENGTH // 2
-        self.box("GatPoly", xc - h, y0, xc + h, y1)
+        half = tech.GATE_LENGTH // 2
+        self.box("GatPoly", xc - half, y0, xc + half, y1)
 
     def gate_tab(self, xc, y0):
         """A contacted GatPoly tab on a gate column, the Cont's bottom at y0."""
-        h = tech.CONT // 2 + tech.POLY_ENCLOSES_CONT
-        self.box("GatPoly", xc - h, y0 - tech.POLY_ENCLOSES_CONT, xc + h, y0 + tech.CONT + tech.POLY_ENCLOSES_CONT)
+        half = tech.CONT // 2 + tech.POLY_ENCLOSES_CONT
+        self.box("GatPoly", xc - half, y0 - tech.POLY_ENCLOSES_CONT, xc + half, y0 + tech.CONT + tech.POLY_ENCLOSES_CONT)
         self.cont(xc, y0)
 
     def activ(self, x0, y0, x1, y1):
@@ -66,6 +66,8 @@ class Drawer:
         if width % tech.SITE_WIDTH:
             raise ValueError(f"width {width} nm is no whole number of {tech.SITE_WIDTH} nm sites")
         height = tech.ROW_HEIGHT
+
+        # rails and taps
         for yc, net in ((0, "VSS"), (height, "VDD")):
             for layer in ("Metal1", "Metal1.pin"):
                 self.box(layer, 0, yc - tech.RAIL_WIDTH // 2, width, yc + tech.RAIL_WIDTH // 2)
@@ -74,6 +76,8 @@ class Drawer:
             for k in range(width // tech.SITE_WIDTH):
                 x = tech.SITE_WIDTH // 2 + k * tech.SITE_WIDTH
                 self.box("Cont", x - tech.CONT // 2, yc - tech.CONT // 2, x + tech.CONT // 2, yc + tech.CONT // 2)
+
+        # wells, implant and boundary
         self.box("NWell", -tech.NWELL_PAST_SIDE, tech.NWELL_BOTTOM, width + tech.NWELL_PAST_SIDE, tech.NWELL_TOP)
         self.box("pSD", -tech.PSD_PAST_SIDE, -tech.PSD_TAP_HALF_HEIGHT, width + tech.PSD_PAST_SIDE, tech.PSD_TAP_HALF_HEIGHT)
         self.box("pSD", -tech.PSD_PAST_SIDE, tech.PSD_PMOS_BOTTOM, width + tech.PSD_PAST_SIDE, tech.PSD_PMOS_TOP)

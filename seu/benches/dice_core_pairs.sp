@@ -1,13 +1,8 @@
 * dice_core_pairs: one- and two-node charge strikes on a plain 8-transistor DICE storage core, SG13G2 tt, 25 C, 1.2 V
-* Run in a folder holding the kit's .spiceinit (plus "set num_threads=1"), PDK=ihp-sg13g2 exported:
-*   ngspice -b dice_core_pairs.sp
-* A generic DICE core, not our latch (not drawn yet): no write devices, no added node capacitance.
-* Strike pulse after "Three design improvements for CMOS latches hardened against SEU", Section 3:
-* EXP(0 I0 TD 10p {TD+30p} 200p), rise constant 10 ps, fall constant 200 ps starting 30 ps after
-* the rise; its charge is I0 x (30p + 200p - 10p) = I0 x 220 ps, so I0 = Q / 220 ps.
-* Printed: one row per run, a summary row per (state, struck nodes), the bisection of n1+n2 in 0101,
-* and the check of the strike charge against I0 x 220 ps.
+* Run with PDK=ihp-sg13g2 from a folder holding the kit's .spiceinit plus "set num_threads=1":
+*   ngspice -b /path/to/seu/benches/dice_core_pairs.sp
 .lib cornerMOSlv.lib mos_tt
+.include strike.inc
 .temp 25
 .option method=gear
 
@@ -17,10 +12,11 @@
 .param h1={st} h2={1-st} h3={st} h4={1-st}
 .param a1={floor(hit/1000)} a2={floor(hit/100)-10*floor(hit/1000)}
 .param a3={floor(hit/10)-10*floor(hit/100)} a4={hit-10*floor(hit/10)}
-.param i0={qfc*1e-15/220p}
+.param i0={qfc*1e-15/strike_time}
 
-* node i: PMOS from VDD gated by n(i-1), NMOS to VSS gated by n(i+1), indices mod 4.
-* Sizes, a compact latch core of the kit: NMOS w=0.50u l=0.13u, PMOS w=0.80u l=0.13u, ng=1.
+* A generic DICE core, run before ep_dice_lat_1 was drawn: no write devices and no added node
+* capacitance. Node i is pulled up by a PMOS gated by n(i-1) and down by an NMOS gated by
+* n(i+1), indices mod 4. The widths are those of a compact latch core of the kit.
 .subckt dice n1 n2 n3 n4 vdd vss
 xp1 n1 n4 vdd vdd sg13_lv_pmos w=0.80u l=0.13u ng=1
 xn1 n1 n2 vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1
@@ -36,17 +32,17 @@ vdd vdd 0 {vdd}
 xcore n1 n2 n3 n4 vdd 0 dice
 .ic v(n1)={h1*vdd} v(n2)={h2*vdd} v(n3)={h3*vdd} v(n4)={h4*vdd}
 
-* Strike convention: the pulse pulls a node away from what it holds. A node holding 1 loses it to
-* VSS (isKdn, from the node to 0); a node holding 0 gains it from VDD (isKup, from vdd into the node).
-* An ngspice I source drives its positive current from its first node through itself to its second.
-is1dn n1 0 EXP(0 {a1*h1*i0} {td} 10p {td+30p} 200p)
-is1up vdd n1 EXP(0 {a1*(1-h1)*i0} {td} 10p {td+30p} 200p)
-is2dn n2 0 EXP(0 {a2*h2*i0} {td} 10p {td+30p} 200p)
-is2up vdd n2 EXP(0 {a2*(1-h2)*i0} {td} 10p {td+30p} 200p)
-is3dn n3 0 EXP(0 {a3*h3*i0} {td} 10p {td+30p} 200p)
-is3up vdd n3 EXP(0 {a3*(1-h3)*i0} {td} 10p {td+30p} 200p)
-is4dn n4 0 EXP(0 {a4*h4*i0} {td} 10p {td+30p} 200p)
-is4up vdd n4 EXP(0 {a4*(1-h4)*i0} {td} 10p {td+30p} 200p)
+* Each strike pulls a node away from what it holds: out of a node holding 1 into VSS (isKdn),
+* into a node holding 0 from VDD (isKup). An I source drives its current from its first node
+* to its second.
+is1dn n1 0 EXP(0 {a1*h1*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is1up vdd n1 EXP(0 {a1*(1-h1)*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is2dn n2 0 EXP(0 {a2*h2*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is2up vdd n2 EXP(0 {a2*(1-h2)*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is3dn n3 0 EXP(0 {a3*h3*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is3up vdd n3 EXP(0 {a3*(1-h3)*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is4dn n4 0 EXP(0 {a4*h4*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
+is4up vdd n4 EXP(0 {a4*(1-h4)*i0} {td} {strike_rise} {td+strike_delay} {strike_fall})
 .save v(n1) v(n2) v(n3) v(n4) v(vdd) @is1dn[current] @is1up[current] @is2dn[current] @is2up[current]
 + @is3dn[current] @is3up[current] @is4dn[current] @is4up[current]
 
@@ -163,7 +159,7 @@ set pass = fail
 if $qdevmax lt 0.01
   set pass = pass
 end
-echo "check strike charge: worst |qint/(n x I0 x 220ps) - 1| over all struck runs $qdevmax, limit 0.01: $pass"
+echo "check strike charge: worst |qint/(n x I0 x strike_time) - 1| over all struck runs $qdevmax, limit 0.01: $pass"
 quit
 .endc
 .end

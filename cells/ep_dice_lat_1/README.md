@@ -32,11 +32,21 @@ each other as a DICE: Q1 = Q3 = !D and Q2 = Q4 = D.
 
 ## Layout
 
-The cell is 23 sites wide (41.73 um², 1.35 times sg13g2_dlhq_1). From left to right it
-holds the input inverter, the clock inverter, the Q1 block, Q2, the Q3 block, Q4 and the
-output inverter. Each storage node has one drain column. Its PMOS sits left of the column
+The cell is 23 sites wide, and doc/results.rst gives its area against sg13g2_dlhq_1. From
+left to right it holds the input inverter, the clock inverter, the Q1 block, Q2, the Q3
+block, Q4 and the output inverter. Each storage node has one drain column. Its PMOS sits left of the column
 and its NMOS right of it, so each interlock wire runs in the band between the strips to
 a neighbouring node without crossing another node's column. GATE is a GatPoly strap
 under the NMOS strip and GN one over the PMOS strip. Q1 and Q4, which also reach the far
 end of the cell, and DN run on Metal2, which the LEF lists as OBS. The pins are on
 Metal1. The spacing deck's figures for the six node pairs are in doc/results.rst.
+
+## Timing and model
+
+doc/datasheet.rst gives its delays, setup, hold and least GATE pulse beside
+sg13g2_dlhq_1's, from lib/ at tt and ss. The setup, hold and pulse-width tables are 4 x 4
+on the kit's constraint slews. The Verilog model (verilog/ep_dice_lat_1.v, written from
+ep_dice_lat_1.v and the tt Liberty) holds their values at 0.0966 ns in $setuphold and
+$width, which drive a notifier, so a violation makes the stored value x, as in the kit's
+sequential models. Icarus Verilog parses timing checks but does not run them, so under
+Icarus the model times the same windows itself; `vvp ... +notimingchecks` turns both off.
