@@ -28,8 +28,8 @@ DECK_SRC  := $(wildcard epiguard/*.py)
 # the spacing minima, once the study has written them
 RULES     := $(wildcard rules/sg13g2_hardening.toml)
 
-.PHONY: all venv gds lef cdl extract lib verilog decks kit-decks table check test signoff release clean
-all: venv gds lef cdl extract lib verilog decks table
+.PHONY: all venv gds lef cdl extract lib verilog datasheet decks kit-decks table check test signoff release clean
+all: venv gds lef cdl extract lib verilog datasheet decks table
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -69,19 +69,26 @@ verilog: $(VERILOG)
 build/verilog/%.v: build/lib/tt/epiguard_tt.lib cells/$$*/$$*.v $(wildcard characterize/*.py) | venv
 	$(PY) -m characterize verilog --lib $< --cells $* --src cells --out build/verilog
 
+# the datasheet, from the libraries and LEF files
+datasheet: build/doc/datasheet.rst
+build/doc/datasheet.rst: $(LIBS) $(LEFS) characterize/datasheet.py characterize/verilog.py cells/library.toml epiguard/library.py | venv
+	$(PY) -m characterize datasheet --lib $(LIBS) --lef-dir build/lef --out $@
+
 # hardening decks on our cells, then the kit run; each report is cross-checked with gdstk
 decks: $(DECKS) build/decks/kit/results.rst
 	@cat $(DECKS:.json=.txt)
 	@cat build/decks/kit/results.rst
 
 # Until the study writes the minima, pairs are measured and printed but not judged
-# (signoff/pending: epiguard_decks:spacing:minimum).
+# (signoff/pending: epiguard_decks:spacing:minimum), and the deck exits 3 for them.
+# Exit 3 passes here. A finding (1) prints the cell's table and stops make, as does a deck
+# that cannot run (2).
 JUDGE := $(if $(RULES),--rules $(RULES),--unjudged "rules/sg13g2_hardening.toml is not written yet")
 
 build/decks/%.json: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.groups.toml $(DECK_SRC) $(RULES) | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard --path $< --topcell $* --schematic cells/$*/$*.spice --groups cells/$*/$*.groups.toml \
-	    $(JUDGE) --run_dir build/decks > /dev/null
+	    $(JUDGE) --run_dir build/decks > /dev/null || { status=$$?; [ $$status -eq 3 ] || { [ $$status -ne 1 ] || cat build/decks/$*.txt; exit $$status; }; }
 	$(PY) -m epiguard.crosscheck $@ > build/decks/$*.crosscheck.txt
 
 build/decks/kit/results.rst: $(wildcard kit/*.groups.toml) $(DECK_SRC) | venv
@@ -96,11 +103,12 @@ table: $(GDS) | venv
 	@$(PY) -m epiguard.area --gds-dir build/gds
 
 # release views
-release: lef cdl lib verilog
+release: lef cdl lib verilog datasheet
 	cp $(LEFS) lef/
 	mkdir -p cdl && cp build/cdl/epiguard.cdl cdl/
 	cp $(foreach c,$(CORNERS),build/lib/$(c)/epiguard_$(c).lib) lib/
 	cp $(VERILOG) verilog/
+	cp build/doc/datasheet.rst doc/
 
 # tests read GDS and netlists
 test: venv gds extract

@@ -1,4 +1,4 @@
-"""The characteriser's command line: python -m characterize lib | verilog | bench."""
+"""The characteriser's command line: python -m characterize lib | verilog | bench | datasheet."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, combinational, corners, describe, latch, layout, liberty, netlist, verilog
+from . import bench, combinational, corners, datasheet, describe, latch, layout, liberty, netlist, verilog
 from .errors import CharacteriseError
 
 
@@ -66,6 +66,19 @@ def run_bench(args):
     print(bench.run(Path(args.deck), Path(args.netlists), Path(args.work)), end="")
 
 
+def write_datasheet(args):
+    if args.lib:
+        paths, given = [Path(path) for path in args.lib], f"--lib {' '.join(args.lib)}"
+    else:
+        folder = Path(args.lib_dir)
+        paths = sorted([*folder.glob("epiguard_*.lib"), *folder.glob("*/epiguard_*.lib")])
+        if not paths:
+            raise CharacteriseError(f"{folder} holds no epiguard_*.lib, nor does any folder in it")
+        given = f"--lib-dir {args.lib_dir}"
+    command = f"python -m characterize datasheet {given} --lef-dir {args.lef_dir} --out {args.out}"
+    print(f"wrote {datasheet.write(args.out, paths, args.lef_dir, command)}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m characterize",
                                   description="Characterise epiguard cells with ngspice and write their Liberty and Verilog views.")
@@ -95,6 +108,13 @@ def parser():
     three.add_argument("--limits", default=str(bench.LIMITS), help="the limits file that defines the tt corner")
     three.add_argument("--write-deck", action="store_true", help="write the deck afresh, and run nothing")
     three.set_defaults(run=run_bench)
+    four = commands.add_parser("datasheet", help="write the datasheet of the built cells from their Liberty and LEF files")
+    sources = four.add_mutually_exclusive_group()
+    sources.add_argument("--lib-dir", default="lib", help="folder of epiguard_CORNER.lib or CORNER/epiguard_CORNER.lib (default: lib)")
+    sources.add_argument("--lib", nargs="+", help="the Liberty files, one a corner")
+    four.add_argument("--lef-dir", default="lef", help="folder of CELL.lef (default: lef)")
+    four.add_argument("--out", default="doc/datasheet.rst", help="the page to write (default: doc/datasheet.rst)")
+    four.set_defaults(run=write_datasheet)
     return top
 
 

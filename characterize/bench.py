@@ -8,7 +8,7 @@ from .errors import CharacteriseError
 DECK = Path(__file__).parent / "benches" / "maj3_vs_kit_voter.sp"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "epiguard.limits.toml"
 CORNER = "tt"
-# the grid's first two input slews, and its load nearest a fanout of four of _1 inputs
+# bench points
 SLEWS_PS = (grid.SLEWS_NS[0] * 1000, grid.SLEWS_NS[1] * 1000)
 LOAD_FF = grid.LOADS_PF[1] * 1000
 # time given to each edge

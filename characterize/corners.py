@@ -10,7 +10,7 @@ from .errors import CharacteriseError
 
 KIT = kit.NAME
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-# The kit's own spelling of a corner's conditions: typ_1p20V_25C, slow_1p08V_125C.
+# kit condition names
 PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast", "sf": "sf", "fs": "fs"}
 
 

@@ -6,14 +6,12 @@ DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 PASSIVE_TEMPLATE = "passive_POWER_7x1ds1"
 
-# Setup, hold and pulse width: 2 x 2 over the kit's first two constraint slews. Over the kit's end
-# points, interpolation understated the setup of ep_dice_lat_1 by 27% at 0.52 ns. With these, setup
-# is overstated and hold understated past 0.52 ns (by 0.4 ns at a D slew of 2.5 ns at tt).
-CONSTRAINT_SLEWS_NS = (0.0186, 0.51636)
-CONSTRAINT_TEMPLATE = "CONSTRAINT_2x2"
-PULSE_TEMPLATE = "mpw_CONSTRAINT_2"
+# constraint index
+CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
-# Liberty thresholds in percent of the swing, and the slew derate, as the kit's libraries state them.
+# thresholds and slew derate
 INPUT_PCT = 50
 OUTPUT_PCT = 50
 SLEW_LOWER_PCT = 20

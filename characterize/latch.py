@@ -6,7 +6,10 @@ import dataclasses
 import heapq
 import itertools
 import re
+import os
+import subprocess
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -25,12 +28,19 @@ LEAD_S = 2e-9  # the measured edge begins
 # constraint searches
 RESOLUTION_S = 1e-12
 RESOLUTION_SHARE = 0.002  # of the longer input ramp, where that is more than RESOLUTION_S
-ROUNDS = 16  # rounds of runs, the one at both ends included
+RUNS = 30  # trials of one search
+STREAK = 2  # trials in a row towards an end that no trial has judged, before we try that end
+# A guessed bracket's half-width is this share of the ramp change to the entries it reads. The
+# share falls with how many it reads (one value, a straight line, a bilinear step), and a hold
+# reads its window.
+GUESS_SHARE = {1: 0.25, 2: 0.1, 3: 0.02, "window": 0.01}
+GUESS_STEPS = 4  # resolutions, the least half-width
 REACH_S = 0.5e-9  # how far past the input ramps a search starts
 QUIET_S = 0.2e-9  # the DC point holds this long before a copy's first edge
 CHECK_S = 2e-9  # Q is judged this long after the last edge of its copy has ended
 STORED = 0.1  # Q within this share of the swing from the wanted rail
 GLITCH = 0.5  # while holding, Q never goes this share of the swing towards the other rail
+QUIT_POLLS, QUIT_POLL_S = 600, 0.1  # a search's ngspice has this many looks to exit after quit
 
 
 @dataclasses.dataclass(frozen=True)
@@ -54,7 +64,7 @@ def roles(cell):
     return Roles(data, enable, outputs[0])
 
 
-# Input waveforms
+# input waveforms
 
 @dataclasses.dataclass(frozen=True)
 class Trial:
@@ -65,11 +75,10 @@ class Trial:
     load: float  # farads
 
 
-def waveform(level, edges, vdd):
-    """A PWL source that starts at level and toggles at each (50% time, slew). Ramps that overlap
-    add up and are clipped at the rails, so that a pulse narrower than its edges stays short of them."""
-    if not edges:
-        return f"{level * vdd:g}"
+def points(level, edges, vdd):
+    """[(time, volts)] of a source that starts at level and toggles at each (50% time, slew). Ramps
+    that overlap add up and are clipped at the rails, so that a pulse narrower than its edges stays
+    short of them."""
     ramps = [(time - grid.ramp_s(slew) / 2, time + grid.ramp_s(slew) / 2) for time, slew in sorted(edges)]
     if ramps and ramps[0][0] < 0:
         raise CharacteriseError(f"an input edge at {sorted(edges)[0][0] * 1e9:.4g} ns begins before the transient")
@@ -77,7 +86,18 @@ def waveform(level, edges, vdd):
     shares = np.full(len(times), float(level))
     for k, (begin, end) in enumerate(ramps):
         shares += (1 if (level + k) % 2 == 0 else -1) * np.clip((np.array(times) - begin) / (end - begin), 0, 1)
-    return "pwl(" + " ".join(f"{time:.12g} {share * vdd:.6g}" for time, share in zip(times, np.clip(shares, 0, 1))) + ")"
+    return [(time, share * vdd) for time, share in zip(times, np.clip(shares, 0, 1))]
+
+
+def pairs_text(found):
+    return " ".join(f"{time:.12g} {volts:.6g}" for time, volts in found)
+
+
+def waveform(level, edges, vdd):
+    """The source's value: a PWL, or a constant where nothing moves."""
+    if not edges:
+        return f"{level * vdd:g}"
+    return f"pwl({pairs_text(points(level, edges, vdd))})"
 
 
 def prelude(roles, levels):
@@ -142,7 +162,88 @@ def simulate(cell, netlist, corner, trials, folder, deck, title, end, longest, c
     return columns[0], dict(zip(names, columns[1:]))
 
 
-# Edges on the grid of slews and loads
+class Session:
+    """One copy of the cell in an ngspice process in pipe mode. Each trial alters the copy's input
+    sources and runs its own transient. We keep the process because reading the kit's model
+    library takes about as long as one short latch transient."""
+
+    def __init__(self, cell, netlist, corner, folder, title, first, slots=UNLIMITED):
+        self.cell, self.corner, self.slots, self.count = cell, corner, slots, 0
+        self.folder = spice.prepare(folder)
+        (self.folder / f"{cell.name}.spice").write_text(netlist.text)
+        lines = spice.header(f"{cell.name} at {corner.name}: {title} (written by python -m characterize)", corner, f"{cell.name}.spice")
+        lines += [f".option {spice.OPTIONS} abstol={abstol(corner):.3g}"]
+        lines += copies(cell, netlist, corner, [first.load], lambda pin, copy: f"pwl({pairs_text(self.source(first, pin))})")
+        (self.folder / "search.sp").write_text("\n".join(lines) + "\n.end\n")
+        self.log = open(self.folder / "search.log", "w")
+        self.output = [f"v({node(output, 0)})" for output in cell.outputs]
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=spice.environment(), text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        with slots.held(urgent=True):
+            self.send(["source search.sp", "set wr_singlescale", "set numdgt=10", f"save {' '.join(self.output)}"])
+
+    def source(self, trial, pin):
+        return points(dict(trial.start)[pin], [(time, slew) for moved, time, slew in trial.edges if moved == pin], self.corner.vdd)
+
+    def send(self, commands):
+        """Run commands; a line that ngspice marks as an error stops the search."""
+        self.count += 1
+        marker = f"characterize-done-{self.count}"
+        try:
+            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise CharacteriseError(f"ngspice stopped during the search; see {self.folder / 'search.log'}") from None
+        said = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            said.append(line)
+        else:
+            self.log.write("".join(said))
+            raise CharacteriseError(f"ngspice stopped during the search; see {self.folder / 'search.log'}")
+        text = "".join(said)
+        self.log.write(text)
+        self.log.flush()
+        found = [line.strip() for line in said if spice.ERRORS.search(line)]
+        if found:
+            raise CharacteriseError(f"ngspice failed in {self.folder / 'search.sp'}: {'; '.join(found[:2])}; see {self.folder / 'search.log'}")
+        return text
+
+    def run(self, trial, end, longest):
+        """(time, volts of the output) of one trial, whose load must be the first trial's."""
+        commands = [f"alter @v{node(pin, 0)}[pwl] = [ {pairs_text(self.source(trial, pin))} ]" for pin in self.cell.inputs]
+        commands += [f"tran {longest / 10:.6g} {end:.12g} 0 {longest:.6g}", f"wrdata waves.txt {' '.join(self.output)}"]
+        waves = self.folder / "waves.txt"
+        waves.unlink(missing_ok=True)
+        with self.slots.held(urgent=True):
+            self.send(commands)
+        columns = spice.read_columns(waves, len(self.output))
+        return columns[0], columns[1]
+
+    def close(self):
+        """Stop ngspice and return the CPU seconds, user and system, that its process used. We reap
+        the process with os.wait4 ourselves, because Popen's wait drops the usage."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        for _ in range(QUIT_POLLS):
+            pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if pid:
+                break
+            time.sleep(QUIT_POLL_S)
+        else:
+            self.process.kill()
+            pid, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.process.stdout.close()
+        self.log.close()
+        return usage.ru_utime + usage.ru_stime
+
+
+# edges on the grid
 
 @dataclasses.dataclass(frozen=True)
 class Edge:
@@ -254,7 +355,7 @@ def unsettled(roles, placed, time, waves, vdd, start, end):
     return None
 
 
-# Leakage
+# leakage
 
 def states(roles):
     """Every (D, enable, Q) that the latch can rest in: Q follows D while the enable is high."""
@@ -303,7 +404,7 @@ def leakage(cell, netlist, corner, roles, folder, slots=UNLIMITED):
     return found
 
 
-# Setup, hold and pulse width
+# setup, hold and pulse width
 
 @dataclasses.dataclass(frozen=True)
 class Search:
@@ -363,74 +464,189 @@ class Search:
         return ended and (self.kind != "hold" or np.max(np.abs(volts - wanted)) < GLITCH * vdd)
 
 
-def bisect(searches, evaluate, rounds=ROUNDS):
-    """{search: the passing end of its last bracket}. evaluate([(search, gap), ...]) -> [passed, ...]
-    is one round of runs. Both ends go into the first; each later round halves every bracket still
-    wider than its search's resolution, and a search still open after `rounds` fails, so the count of
-    runs is bounded."""
-    brackets = {search: search.ends() for search in searches}
-    asked = [(search, gap) for search, ends in brackets.items() for gap in ends]
-    for (search, gap), passed in zip(asked, evaluate(asked)):
-        failing, passing = brackets[search]
-        if gap == passing and not passed:
-            raise CharacteriseError(f"the {search.text} never passes within the search: the cell fails even at {gap * 1e9:.4g} ns, "
-                                    f"so the search cannot bracket the limit")
-        if gap == failing and passed:
-            raise CharacteriseError(f"the {search.text} passes even at {gap * 1e9:.4g} ns, the failing end of the search, "
-                                    f"so the search cannot bracket the limit")
-    for run in range(1, rounds + 1):
-        pending = [search for search, (failing, passing) in brackets.items() if abs(passing - failing) > search.resolution()]
-        if not pending:
-            return {search: passing for search, (_, passing) in brackets.items()}
-        if run == rounds:
-            break
-        asked = [(search, sum(brackets[search]) / 2) for search in pending]
-        for (search, middle), passed in zip(asked, evaluate(asked)):
-            failing, passing = brackets[search]
-            brackets[search] = (failing, middle) if passed else (middle, passing)
-    wide = max(brackets, key=lambda search: abs(brackets[search][1] - brackets[search][0]))
-    failing, passing = brackets[wide]
-    raise CharacteriseError(f"the {wide.text} is still between {failing * 1e9:.4g} and {passing * 1e9:.4g} ns after {rounds} rounds of runs")
+def settle(search, evaluate, guess=None, runs=None):
+    """(the passing end of the last bracket, trials used). evaluate(gaps) -> [passed, ...] judges
+    trials, and the search hands it one gap at a time.
+
+    The search bisects the guessed bracket, or search.ends() without a guess, and tries an end
+    that no trial has judged only when the bracket is narrow or STREAK trials in a row have moved
+    towards it, because with a good guess the trials inside it judge both ends of the last bracket.
+    An end that does not hold moves outwards, twice as far each time, until it reaches
+    search.ends(), where a wrong verdict stops the search. Once an end has moved, each new end is
+    tried before the bracket is bisected again."""
+    runs = runs or RUNS
+    far_failing, far_passing = search.ends()
+    low, high = sorted((far_failing, far_passing))
+    outwards = 1 if far_passing > far_failing else -1
+    failing, passing = (min(max(end, low), high) for end in (guess or (far_failing, far_passing)))
+    failing_judged = passing_judged = False
+    width = abs(passing - failing)
+    used = 0
+
+    def passes(gap):
+        nonlocal used
+        if used == runs:
+            raise CharacteriseError(f"the {search.text} is still between {failing * 1e9:.4g} and {passing * 1e9:.4g} ns after {runs} runs")
+        used += 1
+        return evaluate([gap])[0]
+
+    widened, streak = False, 0  # streak: trials in a row that moved the same end, + failing, - passing
+    while True:
+        narrow = abs(passing - failing) <= search.resolution()
+        if not passing_judged and (narrow or widened or streak >= STREAK):
+            if passes(passing):
+                passing_judged, streak = True, 0
+                continue
+            if passing == far_passing:
+                if far_failing != failing and passes(far_failing):
+                    raise CharacteriseError(f"the {search.text} passes at {far_failing * 1e9:.4g} ns and fails at {passing * 1e9:.4g} ns, "
+                                            f"so the cell is not monotonic in the gap")
+                raise CharacteriseError(f"the {search.text} never passes within the search: the cell fails even at {passing * 1e9:.4g} ns, "
+                                        f"so the search cannot bracket the limit")
+            width, widened = width * 2, True
+            failing, failing_judged = passing, True
+            passing = min(max(passing + outwards * width, low), high)
+        elif not failing_judged and (narrow or widened or -streak >= STREAK):
+            if not passes(failing):
+                failing_judged, streak = True, 0
+                continue
+            if failing == far_failing:
+                raise CharacteriseError(f"the {search.text} passes even at {failing * 1e9:.4g} ns, the failing end of the search, "
+                                        f"so the search cannot bracket the limit")
+            width, widened = width * 2, True
+            passing, passing_judged = failing, True
+            failing = min(max(failing - outwards * width, low), high)
+        elif not narrow:
+            middle = (failing + passing) / 2
+            if passes(middle):
+                passing, passing_judged, streak = middle, True, min(streak, 0) - 1
+            else:
+                failing, failing_judged, streak = middle, True, max(streak, 0) + 1
+        else:
+            return passing, used
 
 
 def searches(roles):
+    """Every table entry, each after the entries that its guess reads."""
     slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
-    found = [Search(kind, level, data, enable) for kind in ("setup", "hold") for level in (1, 0) for data in slews for enable in slews]
-    return found + [Search("pulse", level, slews[0], enable) for level in (1, 0) for enable in slews]
+    cells = sorted(itertools.product(range(len(slews)), repeat=2), key=lambda entry: (sum(entry), entry))
+    found = [Search(kind, level, slews[data], slews[enable]) for data, enable in cells for kind in ("setup", "hold") for level in (1, 0)]
+    return found + [Search("pulse", level, slews[0], slews[enable]) for enable in range(len(slews)) for level in (1, 0)]
+
+
+def neighbours(search):
+    """(data index, enable index) of the entry, and those of the entries of its table that its guess reads."""
+    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    data = 0 if search.kind == "pulse" else slews.index(search.data_slew)
+    enable = slews.index(search.enable_slew)
+    if data and enable:
+        return (data, enable), [(data, enable - 1), (data - 1, enable), (data - 1, enable - 1)]
+    if data:
+        return (data, enable), [(data - 1, enable)] + [(data - 2, enable)] * (data > 1)
+    if enable:
+        return (data, enable), [(data, enable - 1)] + [(data, enable - 2)] * (enable > 1)
+    return (data, enable), []
+
+
+def entry(search, index):
+    """The search of the same table at (data index, enable index)."""
+    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    return dataclasses.replace(search, data_slew=search.data_slew if search.kind == "pulse" else slews[index[0]], enable_slew=slews[index[1]])
+
+
+def needs(search):
+    """The searches whose limits the guess reads. A hold also reads the setup of its own entry,
+    because the window that D must stand still (setup plus hold) changes less over the table
+    than either."""
+    index, around = neighbours(search)
+    found = [entry(search, other) for other in around]
+    if search.kind == "hold":
+        setup = dataclasses.replace(search, kind="setup")
+        found += [entry(setup, other) for other in around] + [setup]
+    return found
+
+
+def guess(search, found):
+    """(failing, passing) around the limit that the entries in found predict: the bilinear step
+    inside the table, a straight line along its first row and column, a quarter of the ramp
+    change past the one value next to it, and for a hold the window so predicted less the setup
+    of its entry. None for a first entry that has nothing to go by."""
+    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    index, around = neighbours(search)
+    setup = dataclasses.replace(search, kind="setup") if search.kind == "hold" else None
+    far_failing, far_passing = search.ends()
+    sense = 1 if far_passing > far_failing else -1
+
+    def value(other):
+        return found[entry(search, other)] + (found[entry(setup, other)] if setup else 0.0)
+
+    if around:
+        values = [value(other) for other in around]
+        if len(around) == 3:
+            centre = values[0] + values[1] - values[2]
+        elif len(around) == 2:
+            axis = 0 if around[0][0] != index[0] else 1
+            ramps = [grid.ramp_s(slews[other[axis]]) for other in (index, *around)]
+            centre = values[0] + (values[0] - values[1]) * (ramps[0] - ramps[1]) / (ramps[1] - ramps[2])
+        change = max(abs(grid.ramp_s(slews[other[axis]]) - grid.ramp_s(slews[index[axis]]))
+                     for other in around for axis in (0, 1) if other[axis] != index[axis])
+        share = GUESS_SHARE["window" if setup else len(around)]
+        if len(around) == 1:
+            # A slower ramp needs more time, so we centre the guess beyond the one value we have.
+            centre = values[0] + (0.0 if setup else sense * share * change)
+    elif setup:
+        centre, share = 0.0, GUESS_SHARE[1]
+        change = grid.ramp_s(max(search.data_slew, search.enable_slew))
+    else:
+        return None
+    centre -= found[setup] if setup else 0.0
+    half = max(share * change, GUESS_STEPS * search.resolution())
+    return centre - sense * half, centre + sense * half
 
 
 def constraints(cell, netlist, corner, roles, folder, slots=UNLIMITED):
-    """{search: seconds} and the number of runs it took. Each round is a run for each pair of slews."""
+    """{search: seconds} and {search: (transients, CPU seconds of its ngspice)}. Each entry waits
+    for the entries its guess reads, so the searches of a table run in waves along its diagonals,
+    each in its own ngspice process."""
     plan = searches(roles)
-    runs, lock = [], threading.Lock()
+    counts = {}
 
-    def run(asked):
-        with lock:
-            run_folder = Path(folder) / f"run{len(runs)}"
-            runs.append(len(asked))
-        at = max(search.earliest(gap) for search, gap in asked)
-        trials = [search.trial(roles, gap, at) for search, gap in asked]
-        lasts = [max(time + grid.ramp_s(slew) / 2 for _, time, slew in trial.edges) + CHECK_S for trial in trials]
-        shortest = min(min(search.data_slew, search.enable_slew) for search, _ in asked)
-        time, waves = simulate(cell, netlist, corner, trials, run_folder, "search.sp",
-                               f"constraint search {run_folder.name}: setup, hold and pulse width, a copy each",
-                               max(lasts), (2 * grid.ramp_s(shortest) + combinational.SETUP_GAP_S) / 20, slots=slots, urgent=True)
-        return [search.passes(time, waves[f"v({node(roles.output, copy)})"], corner.vdd, last)
-                for copy, ((search, _), last) in enumerate(zip(asked, lasts))]
+    def find(search, earlier):
+        found = {other: future.result() for other, future in earlier.items()}
+        name = f"{search.kind}{search.level}_{'_'.join(str(at) for at in neighbours(search)[0])}"
+        sessions, trials = [], []
 
-    def evaluate(asked):
-        parts = {}
-        for item in asked:
-            parts.setdefault((item[0].data_slew, item[0].enable_slew), []).append(item)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            done = list(pool.map(run, parts.values()))
-        found = {item: passed for part, results in zip(parts.values(), done) for item, passed in zip(part, results)}
-        return [found[item] for item in asked]
+        def evaluate(gaps):
+            verdicts = []
+            for gap in gaps:
+                trial = search.trial(roles, gap, search.earliest(gap))
+                if not sessions:
+                    sessions.append(Session(cell, netlist, corner, Path(folder) / name, search.text, trial, slots))
+                last = max(time + grid.ramp_s(slew) / 2 for _, time, slew in trial.edges) + CHECK_S
+                longest = (2 * grid.ramp_s(min(search.data_slew, search.enable_slew)) + combinational.SETUP_GAP_S) / 20
+                time, volts = sessions[0].run(trial, last, longest)
+                verdicts.append(search.passes(time, volts, corner.vdd, last))
+                trials.append(gap)
+            return verdicts
 
-    return bisect(plan, evaluate), len(runs)
+        seconds = 0.0
+        try:
+            value, _ = settle(search, evaluate, guess(search, found))
+        finally:
+            if sessions:
+                seconds = sessions[0].close()
+        counts[search] = (len(trials), seconds)
+        return value
+
+    futures = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(plan)) as pool:
+        for search in plan:
+            futures[search] = pool.submit(find, search, {other: futures[other] for other in needs(search)})
+        values = {search: future.result() for search, future in futures.items()}
+    return values, counts
 
 
-# The cell
+# the cell
 
 @dataclasses.dataclass
 class Constraint:
@@ -496,7 +712,7 @@ def characterise(cell, netlist, corner, area_um2, work, jobs):
         leak = pool.submit(leakage, cell, netlist, corner, pins, folder / "leakage", slots)
         per_slew = [future.result() for future in slews]
         leaks = leak.result()
-        found, runs = limits.result()
+        found, counts = limits.result()
     arcs, record = assemble(cell, pins, per_slew, loads_f, corner.vdd)
     power = passive(pins, per_slew, record)
     capacitance = {}
@@ -509,13 +725,15 @@ def characterise(cell, netlist, corner, area_um2, work, jobs):
     checks = constraint_tables(pins, found)
     record |= {f"{search.kind} {search.level} D slew {search.data_slew:g} enable slew {search.enable_slew:g}": float(value)
                for search, value in found.items()}
-    record["constraint search runs"] = runs
+    record["constraint searches"] = len(counts)
+    record["constraint search transients"] = sum(transients for transients, _ in counts.values())
+    record["constraint search ngspice CPU, s"] = round(sum(seconds for _, seconds in counts.values()), 1)
     return Result(cell, corner, netlist, area_um2, arcs, capacitance, leaks, record, checks, power, pins.enable)
 
 
 def constraint_tables(roles, found):
-    """Liberty's constraint groups from the searches: 2 x 2 (D slew by enable slew) for setup and
-    hold of each D edge, and the enable's high pulse by its slew, the larger of writing 1 and 0."""
+    """Liberty's constraint groups from the searches: D slew by enable slew for setup and hold of
+    each D edge, and the enable's high pulse by its slew, the larger of writing 1 and 0."""
     slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
     limits = []
     for kind in ("setup", "hold"):

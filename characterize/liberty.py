@@ -56,11 +56,12 @@ LATCHES = """
  the same way, and ngspice's operating point starts from the nodes that the walk left.
  Setup and hold of D are against the enable falling, and min_pulse_width is the enable's high
  pulse, on the lightest load and between 50% crossings. Each entry is a bisection that keeps its
- passing end, to {resolution:g} ps or {share:g}% of the longer input ramp. Setup and pulse width are the
+ passing end, to {resolution:g} ps or {share:g}% of the longer input ramp, inside a bracket that the
+ entries next to it predict and that the search widens until both ends hold. Setup and pulse width are the
  least lead or width after which Q lies within {stored:g}% of the new D's rail {check:g} ns after the last
  edge. Hold is the least lag after which Q keeps the old level in the same way and never goes
- {glitch:g}% of the swing towards the other. Constraint tables are 2 x 2 (D slew by enable slew), and
- min_pulse_width is the larger of writing 1 and 0. The internal_power of D (when the enable is
+ {glitch:g}% of the swing towards the other. Constraint tables are 4 x 4 on the slews of the kit's
+ CONSTRAINT_4x4 (D slew by enable slew), so no constraint is extrapolated, and min_pulse_width is the larger of writing 1 and 0. The internal_power of D (when the enable is
  low) and of the enable (when Q equals D) is the supply's energy for an edge that leaves Q alone,
  the larger over the stored level."""
 
@@ -73,7 +74,7 @@ def table(kind, template, values, scale, pad):
 
 
 def constraint_table(kind, values, pad):
-    """A 2 x 2 table (D slew by enable slew), or one row by the enable's slew alone, in ns."""
+    """A 4 x 4 table (D slew by enable slew), or one row by the enable's slew alone, in ns."""
     values = np.atleast_2d(values)
     axes = 2 if values.shape[0] > 1 else 1
     template = grid.CONSTRAINT_TEMPLATE if axes == 2 else grid.PULSE_TEMPLATE

@@ -7,7 +7,7 @@ from epiguard import kit, spice
 
 from .errors import CharacteriseError
 
-# The only models the characteriser loads, from cornerMOSlv.lib
+# models from cornerMOSlv.lib
 MODELS = set(kit.MOS_MODELS)
 # signoff raises resistors below this when it simulates a netlist, because micro-ohm
 # resistors stall ngspice; we simulate the same circuit.

@@ -11,9 +11,8 @@ import numpy as np
 from . import corners
 from .errors import CharacteriseError
 
-# The options of signoff's own runs of a cell (its arcs check), so that both simulate alike: gear
-# integration, KLU, a relative tolerance of 1e-3, a fine charge tolerance for femtofarads, and a
-# truncation-error factor of 0.15. The absolute current tolerance is added per deck.
+# We take the options of signoff's arcs check, so that both simulate alike. The absolute current
+# tolerance is added per deck.
 OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|Unable to open|^Too (few|many) parameters|Undefined parameter|"

@@ -1,5 +1,6 @@
 """Writes build/verilog/CELL.v: the functional model with specify delays from the Liberty tables."""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -8,10 +9,11 @@ from liberty.parser import parse_liberty
 
 from .errors import CharacteriseError
 
-TIMESCALE = "`timescale 1ns/10ps"
-# The table entry each path delay is: the second input slew and the second load of the grid
-# (0.0966 ns and 0.0234 pF, about a fanout of four of _1 inputs).
+# 1 ps, because a latch's setup-hold window can be a few ps wide and 10 ps would round it shut.
+TIMESCALE = "`timescale 1ns/1ps"
+# path delay entry (0.0966 ns, 0.0234 pF)
 ENTRY = (1, 1)
+NOTIFIER = "notifier"
 
 
 def read_library(path):
@@ -91,19 +93,48 @@ def paths(library, cell_name):
 
 
 def at_slew(table, slew):
-    """A constraint table at this slew on each of its axes."""
-    values = np.array(table.get_array("values"), float).reshape(-1)
+    """A constraint table at this slew on each of its axes, interpolated between its entries."""
+    if table.get("index_1") is None:
+        raise CharacteriseError(f"a {table.group_name} table has no index_1 of its own")
     first = numbers(table["index_1"])
     second = numbers(table["index_2"]) if table.get("index_2") is not None else [first[0]]
+    values = np.array(table.get_array("values"), float).reshape(-1)
     if values.size != len(first) * len(second):
         raise CharacteriseError(f"a {table.group_name} table has {values.size} values for its index")
+    for index in (first, second):
+        if len(index) > 1 and (np.diff(index) <= 0).any():
+            raise CharacteriseError(f"a {table.group_name} table's index {', '.join(map(str, index))} does not grow")
+        if len(index) > 1 and not index[0] <= slew <= index[-1]:
+            raise CharacteriseError(f"a {table.group_name} table covers {index[0]:g} to {index[-1]:g} ns, not the slew {slew:g} ns")
     values = values.reshape(len(first), len(second))
     rows = [np.interp(slew, second, line) if len(second) > 1 else line[0] for line in values]
-    return float(np.interp(slew, first, rows))
+    return float(np.interp(slew, first, rows)) if len(first) > 1 else float(rows[0])
+
+
+@dataclasses.dataclass(frozen=True)
+class Window:
+    """$setuphold of data against a clock edge, in ns: data must not move between the clock edge
+    less setup and the clock edge plus hold."""
+
+    clock_edge: str
+    clock: str
+    data_edge: str
+    data: str
+    setup: float
+    hold: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Width:
+    """$width: a pulse that starts with edge on pin lasts at least limit ns."""
+
+    edge: str
+    pin: str
+    limit: float
 
 
 def checks(library, cell_name, slew):
-    """$setuphold and $width lines of the cell's constraints, each table at slew on every axis."""
+    """([Window], [Width]) of the cell's constraints, each table at slew on every axis and rounded to 1 ps."""
     cell = cell_group(library, cell_name)
     pairs, widths = {}, []
     for pin in cell.get_groups("pin"):
@@ -117,23 +148,74 @@ def checks(library, cell_name, slew):
                 tables = timing.get_groups(f"{edge}_constraint")
                 if not tables:
                     continue
-                value = at_slew(tables[0], slew)
+                value = round(at_slew(tables[0], slew), 3)
                 if kind == "min_pulse_width":
-                    widths.append(f"    $width ({'posedge' if edge == 'rise' else 'negedge'} {name_of(pin)}, {value:.3f});")
+                    widths.append(Width("posedge" if edge == "rise" else "negedge", name_of(pin), value))
                     continue
                 check, clock_edge = kind.split("_")
                 key = (EDGES[clock_edge], related, "posedge" if edge == "rise" else "negedge", name_of(pin))
                 pairs.setdefault(key, {})[check] = value
-    lines = []
+    windows = []
     for (clock_edge, clock, data_edge, data), limits in pairs.items():
         if set(limits) != {"setup", "hold"}:
             raise CharacteriseError(f"{cell_name}: {data} against {clock_edge} {clock} has a {', '.join(limits)} table but not both")
-        lines.append(f"    $setuphold ({clock_edge} {clock}, {data_edge} {data}, {limits['setup']:.3f}, {limits['hold']:.3f});")
-    return lines + widths
+        windows.append(Window(clock_edge, clock, data_edge, data, limits["setup"], limits["hold"]))
+    return windows, widths
+
+
+def specify_lines(windows, widths):
+    lines = [f"    $setuphold ({window.clock_edge} {window.clock}, {window.data_edge} {window.data}, "
+             f"{window.setup:.3f}, {window.hold:.3f}, {NOTIFIER});" for window in windows]
+    return lines + [f"    $width ({width.edge} {width.pin}, {width.limit:.3f}, 0, {NOTIFIER});" for width in widths]
+
+
+def last(edge, pin):
+    """The real that holds the time of the pin's last such edge."""
+    return f"{pin}_{'rose' if edge == 'posedge' else 'fell'}"
+
+
+def shifted(time, value):
+    return f"{time} {'-' if value < 0 else '+'} {abs(value):.3f}"
+
+
+def icarus_lines(windows, widths):
+    """The same checks as plain Verilog, for Icarus, which parses timing checks and ignores them."""
+    events, tests = {}, []
+    for window in windows:
+        clock, data = last(window.clock_edge, window.clock), last(window.data_edge, window.data)
+        test = f"{shifted(clock, -window.setup)} < {data} && {data} < {shifted(clock, window.hold)}"
+        for event in ((window.clock_edge, window.clock), (window.data_edge, window.data)):
+            events.setdefault(event, []).append(test)
+    for width in widths:
+        start, end = (width.edge, width.pin), ("negedge" if width.edge == "posedge" else "posedge", width.pin)
+        events.setdefault(start, [])
+        events.setdefault(end, []).append(f"0 < {last(*end)} - {last(*start)} && {last(*end)} - {last(*start)} < {width.limit:.3f}")
+    names = [last(*event) for event in events]
+    lines = ["", "`ifdef __ICARUS__",
+             "  // Icarus Verilog does not run timing checks, so under Icarus the model times the same",
+             "  // windows itself and toggles the notifier. Run vvp with +notimingchecks to turn this off.",
+             f"  real {', '.join(names)};",
+             "  reg timed;",
+             "",
+             "  initial begin",
+             '    timed = !$test$plusargs("notimingchecks");',
+             *[f"    {name} = -1.0e9;" for name in names],
+             "  end",
+             "",
+             "  task violated;",
+             "    if (timed)",
+             f"      {NOTIFIER} = ({NOTIFIER} === 1'b0);",
+             "  endtask"]
+    for (edge, pin), found in events.items():
+        lines += ["", f"  always @({edge} {pin}) begin", f"    {last(edge, pin)} = $realtime;"]
+        for test in found:
+            lines += [f"    if ({test})", "      violated;"]
+        lines.append("  end")
+    return lines + ["`endif"]
 
 
 def model(source, cell_name):
-    """The functional model's module text, without its own timescale and celldefine lines."""
+    """(the first comment line, the module text without its own timescale and celldefine lines)."""
     source = Path(source)
     if not source.is_file():
         raise CharacteriseError(f"the functional model {source} is missing")
@@ -152,20 +234,26 @@ def write(library_path, cell_name, source, out):
     about, module = model(source, cell_name)
     arcs = paths(library, cell_name)
     slew, load = arcs[0][4], arcs[0][5]
-    limits = checks(library, cell_name, slew)
+    windows, widths = checks(library, cell_name, slew)
+    if (windows or widths) and not re.search(rf"(?m)^\s*reg\b[^;]*\b{NOTIFIER}\b", module):
+        raise CharacteriseError(f"{source}: {cell_name} has timing checks, so its module must declare `reg {NOTIFIER}` "
+                                f"and make the stored value x when it changes")
     lines = [f"// {about}" if about else f"// {cell_name}",
              f"// Generated by `python -m characterize verilog` from {Path(source).as_posix()} and the Liberty file",
              f"// {Path(library_path).as_posix()} (library {name_of(library)}). Do not edit: rebuild it.",
              f"// Each path delay is (cell_rise, cell_fall) of its arc, in ns, at the table entry index_1 = {slew:g} ns",
              f"// input slew and index_2 = {load:g} pF load (row {ENTRY[0] + 1}, column {ENTRY[1] + 1})."]
-    if limits:
-        lines.append(f"// Setup, hold and pulse width are their tables at a slew of {slew:g} ns on both pins, in ns.")
+    if windows or widths:
+        lines += [f"// Setup, hold and pulse width are their tables at a slew of {slew:g} ns on both pins, in ns.",
+                  f"// A violation toggles {NOTIFIER}, which makes the stored value x."]
     lines += [TIMESCALE, "`celldefine"]
     specify = ["", "  specify"]
     for related, output, rise, fall, _, _, edge, data in arcs:
         target = f"({output} : {data})" if edge else output
         specify.append(f"    ({edge + ' ' if edge else ''}{related} => {target}) = ({rise:.3f}, {fall:.3f});")
-    specify += limits + ["  endspecify"]
+    specify += specify_lines(windows, widths) + ["  endspecify"]
+    if windows or widths:
+        specify += icarus_lines(windows, widths)
     body = module.split("\n")
     end = max(at for at, line in enumerate(body) if re.match(r"\s*endmodule\b", line))
     lines += body[:end] + specify + body[end:] + ["`endcelldefine", ""]

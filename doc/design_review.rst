@@ -1,10 +1,10 @@
 Design review: what covers each finding
 =======================================
 
-The plan was reviewed before any work was filed, and again after the first cell landed.
-Each finding is a case in which the plan as written would have failed. The table gives
-the case in short, how bad it is, what the plan now does about it, and the test or run
-that covers it today. Most parts are not built yet, so most rows name the part that
+The design was reviewed before any work was filed, after the first cell landed, and
+after the latch landed. Each finding is a case in which the design as then written would
+have failed. The table gives the case in short, how bad it is, what the design now does
+about it, and the test or run that covers it today. Most parts are not built yet, so most rows name the part that
 will cover them and the row of signoff/pending that keeps the item open. We update a
 row in the same change that lands its part.
 
@@ -69,7 +69,10 @@ when only the bookkeeping suffers.
      - nSD is never drawn. The decks derive devices as the kit's LVS does.
      - tests/test_layout.py (test_no_nsd_and_row_template) finds no nSD shape in any
        GDS the PCells write. tests/test_cdl.py runs the kit's KLayout LVS on
-       ep_maj3_1 against cdl/epiguard.cdl. The decks' own derivation is not built yet.
+       ep_maj3_1 and ep_dice_lat_1 against the CDL that epiguard.cdl writes. The decks
+       derive devices as the kit's LVS does (epiguard/netlist.py) and cross-reference
+       every kit flip-flop and latch of the kit run. No drawn case yet holds nSD over an
+       NMOS, so the decks' dropping of such a device is not tested.
    * - R7
      - With one ff group on CLK_A, clock-tree synthesis builds no tree on CLK_B and
        CLK_C and OpenSTA never times D against them.
@@ -82,8 +85,9 @@ when only the bookkeeping suffers.
      - One transient per input slew drives seven copies on the seven loads, and the
        constraint tables are 2 x 2.
      - In part. The characteriser runs one transient per input slew
-       (doc/results.rst, "Characterisation time"). The constraint tables wait for the
-       latches and flip-flops.
+       (doc/results.rst, "Characterisation time"). The latch's constraint tables are
+       4 x 4, not 2 x 2 (H1), and their search cost is R27's. The flip-flops are not
+       drawn yet.
    * - R9
      - About 80 bisections at a 1 ps step take about 61 min on 2 cores.
      - medium
@@ -129,10 +133,13 @@ when only the bookkeeping suffers.
      - One exit code for findings and crashes hides a crash behind expected findings, and
        sg13g2_sdfbbp_1 labels D on Metal2.
      - medium
-     - Exits 0, 1 and 2, and labels read on every metal's text layer.
-     - The deck command exits 0, 1 or 2 (epiguard/__main__.py). tests/test_decks.py holds
-       a pair 1 dbu inside its minimum to exit 1 and ten inputs that cannot be run to exit
-       2, and the kit run (epiguard/kitrun.py) fails on an exit 2 and accepts findings.
+     - Exit 2 could not run, 1 a finding, 3 something measured with no minimum to judge
+       it, 0 everything judged and clean, the first that applies (R31). Labels are read
+       on every metal's text layer.
+     - epiguard/__main__.py. tests/test_decks.py holds a pair 1 dbu inside its minimum to
+       exit 1, ten inputs that cannot be run and a garbled rules file to exit 2, and
+       unjudged runs to exit 3. The kit run (epiguard/kitrun.py) fails on an exit 2 and
+       accepts 0, 1 and 3 (tests/test_kit_run.py).
        Extraction reads labels on every metal's text layer, and
        test_sdfbbp_1_cross_references_fully_with_d_on_metal2 pairs every net of
        sg13g2_sdfbbp_1, D included. epiguard/lef.py reads the same layers
@@ -225,3 +232,67 @@ when only the bookkeeping suffers.
      - medium
      - A work item after the triple flop owns them.
      - No test. The items are on the project's issue list and in signoff/pending.
+   * - R27
+     - At the old cost of a constraint search (about 12 runs of the latch, 0.245 s
+       each), 4 x 4 tables and the triple flop's 108 searches, recovery and removal
+       included, would take about 24 minutes a corner on 2 cores, and CI about 100
+       minutes.
+     - medium
+     - Each search keeps one ngspice process in pipe mode, starts from the bracket its
+       neighbouring entries predict, and bisects before it tries the bracket's ends. A
+       search of the latch went from 2.90 to 0.70 s of ngspice CPU, 4.1 times cheaper,
+       and the triple flop's searches are priced at about 5.7 minutes a corner.
+       Several offsets as copies in one transient were measured and cost more, so each
+       trial is one copy. No search set is shared between drives, because no cell has a
+       second drive yet.
+     - doc/results.rst, "Constraint search of ep_dice_lat_1", with the before and after
+       stage times and the triple flop priced from them. tests/test_characterize_latch.py
+       (test_guess_that_misses_widens_and_still_finds_the_limit,
+       test_unjudged_end_is_tried_after_a_streak, test_session_trial_equals_a_batch_run,
+       and the 72 searches counted in test_latch_library_reads).
+   * - R28
+     - signoff's routed check judges every listed cell, so unbuilt cells fail it, and a
+       single routed row cannot be dropped when the block lands.
+     - medium
+     - One row epiguard:routed:uses/CELL for each unbuilt cell. The change that draws a
+       cell adds it to the block and drops its row.
+     - Not built yet. The block ep_cfgreg8 is the next piece of work and covers this.
+       Until then signoff/pending holds the single row ``epiguard:routed``.
+   * - R29
+     - In the block, one voter per bit fed all three copies' muxes and selects, so either
+       17 nets a bit reach three copies and the common-mode deck fails the block, or one
+       strike on the shared feedback voter at a clock edge is stored by all three copies.
+     - high
+     - Each copy holds its own mux, load voter, feedback voter and filter, and the
+       copies' Q nets are declared voter inputs in the block's group file.
+     - Not built yet. The block ep_cfgreg8 is the next piece of work and covers this.
+   * - R30
+     - The pair minimum lands before the copy minimum, so a cell with [copies] meets a
+       rules file without copy_min_um and the deck stops with exit 2, as it did for
+       ``--unjudged`` beside ``--rules``, and ``make decks`` cannot run.
+     - medium
+     - The deck judges the minima that the rules file holds and reports the rest as
+       unjudged.
+     - tests/test_decks.py (test_copies_without_their_minimum_exit_3,
+       test_rules_without_the_pair_minimum_leave_the_pair_unjudged,
+       test_unjudged_with_rules_that_hold_every_minimum).
+   * - R31
+     - An unjudged run that exits 3 would hide a finding on the same cell, because
+       ``make decks`` accepts 3.
+     - high
+     - Exit status ranked 2, 1, 3, 0. ``make decks`` accepts 0 and 3 for our cells, and
+       the kit run accepts 0, 1 and 3 and fails on 2.
+     - tests/test_decks.py (test_a_finding_outranks_unjudged_copies) and
+       tests/test_kit_run.py (test_the_run_fails_on_a_cell_that_could_not_run,
+       test_kit_cells_exit_3_for_their_unjudged_storage_spacings).
+   * - H1
+     - The latch's 2 x 2 constraint tables stopped at a slew of 0.52 ns, and a tool
+       extrapolated past it. An independent simulation at a D slew of 2.5 ns put the
+       hold about 0.42 ns above the extrapolated value, the unsafe direction.
+     - high
+     - Setup, hold and the GATE pulse width are 4 x 4 tables on the kit's
+       CONSTRAINT_4x4 slews (0.0186 to 2.5074 ns), so no constraint is extrapolated.
+     - tests/test_characterize_latch.py (test_against_hand_deck) runs the hand-written
+       deck tests/cases/char_lat_point.sp at a D slew of 2.5074 ns and a GATE slew of
+       0.0186 ns, where Q must keep its value one bisection step above the table's hold
+       and lose it two steps below. test_latch_library_reads checks the 4 x 4 shape.

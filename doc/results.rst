@@ -69,6 +69,61 @@ A repeat of the tt run with --jobs 3 took 23.2 s and wrote a file identical to t
 the run with --jobs 2. About 3 s of each transient's 7 to 8 s is ngspice expanding the 84 to 96
 copies of the kit's transistor subcircuits.
 
+Constraint search of ep_dice_lat_1
+----------------------------------
+
+Each entry of the latch's setup, hold and GATE pulse-width tables is a search of its own
+(characterize/README.md). With 4 x 4 tables a corner has 72: setup and hold of D rising and
+falling at 16 entries each, and the pulse writing 1 and 0 at four GATE slews. The 2 x 2
+tables before this change had 20, each started from the widest bracket, with its trials
+run as copies in batch runs of ngspice.
+
+We ran both characterisers on this machine on 2026-12-22 from the same build/extracted
+netlists, held to two cores with ``taskset -c 0,1``, with --jobs 2 and tt before ss.
+
+==============================  ==========================  ==========================
+figure                          2 x 2 tables (commit        4 x 4 tables (this
+                                644d674)                    change)
+==============================  ==========================  ==========================
+searches a corner               20                          72
+wall time, tt + ss              196.2 s (93.0 + 101.8 s)    194.2 s (98.1 + 96.1 s)
+ngspice runs of the searches    45 + 45 (244 copies a       394 + 411 transients
+(tt + ss)                       corner)
+ngspice CPU of the searches     59.9 + 55.9 s               49.8 + 51.3 s
+(tt + ss)
+CPU a search                    2.90 s                      0.70 s
+==============================  ==========================  ==========================
+
+The wall times are those that ``python -m characterize lib`` printed for both cells. The
+after run is the lib stage of ``taskset -c 0,1 make release JOBS=2``, which runs the same
+command, and wrote the lib/ of this change. The after CPU is the record "constraint search ngspice CPU, s" in
+build/char/CORNER/ep_dice_lat_1/measured.json, which sums what os.wait4 reports for each
+search's ngspice process. The old characteriser keeps no such record, so its figure comes
+from running again, one after another on one core under ``/usr/bin/time``, the 45 search
+decks that it wrote into build/char/CORNER/ep_dice_lat_1/search/. A search now costs 4.1
+times less CPU, so 3.6 times as many searches fit in the same stage time.
+
+Three changes made a search cheaper. Each search keeps one ngspice process in pipe mode, so
+the kit's model library is read once a search rather than once a run. Every entry but a
+table's first starts from the bracket that its neighbours predict. The search bisects that
+bracket before it tries the bracket's ends, because with a good guess the trials inside it
+judge both ends on the way. At tt, 34 of the 36 entries inside the tables settled in three
+to five transients.
+
+We also tried putting several offsets of one search into one transient as copies, in a
+probe outside the repository on 2026-12-22 at tt. With two and three offsets a transient
+the 72 searches took 276 s and 272 s of CPU, against 188 s with one copy a trial, all as
+batch runs, because every copy then steps at the pace of the quickest edge among them. So
+each trial is one copy. No search set is shared between drives, because no cell has a
+second drive yet.
+
+The triple flop ep_tmr_dfrbp_1 will need 108 searches a corner, recovery and removal of
+RESET_B included. Its transients cannot be timed until it is drawn. If one costs nine of
+the latch's (it has about five times the transistors, and each trial runs a clock cycle
+longer), its searches take about 108 x 0.70 s x 9 / 2 = 5.7 minutes a corner on 2 cores at
+the cost measured above, against 23.5 minutes at the old cost, and CI grows by about 11
+minutes for tt and ss rather than 47.
+
 Stages of ``make check``
 ------------------------
 
@@ -108,8 +163,8 @@ ADDITIONAL_LEFS, lib/epiguard_tt.lib as ADDITIONAL_TYP_LIBS, a 160 x 160 um die 
 core, ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk NUM_CORES=4 route``. It took 26 s.
 The detailed router reported 38, 4, 1 and 0 violations in its four iterations and no pin-access
 warning; all 24 instances were still ep_maj3_1 in 5_route.odb. The probe stopped at ``route``: the
-kit's DRC and LVS were not run on its GDS. The block of the plan (ep_cfgreg8), with its own
-configuration in block/, is not built yet and has its row in signoff/pending.
+kit's DRC and LVS were not run on its GDS. The configuration-register block ep_cfgreg8 is not
+built yet and has its row in signoff/pending.
 
 ep_dice_lat_1: node pairs, spacings and area
 --------------------------------------------
@@ -141,38 +196,34 @@ sg13g2_dlhq_1 are 0.795 um apart (the kit run below).
 
 By ``make table`` on the same tree, ep_dice_lat_1 is 23 sites, 11.04 x 3.78 um = 41.73 um², with 22
 transistors. That is 1.353 times sg13g2_dlhq_1 (30.84 um² by the kit's LEF), inside the goal of
-1.4 times. Three gaps of 0.44 um spread the four nodes apart and cost 2 sites: the densest
-placement of the same floorplan fits 21 sites, with the adjacent pairs 1.15 um apart.
+1.4 times. Three gaps of 0.44 um (SPREAD in cells/ep_dice_lat_1/ep_dice_lat_1.py) spread
+the four nodes apart.
 
 ep_dice_lat_1 timing against sg13g2_dlhq_1
 ------------------------------------------
 
-Our figures are from lib/epiguard_tt.lib and lib/epiguard_ss.lib, which ``make lib`` wrote on
-2026-12-22 from build/extracted/ep_dice_lat_1.spice (``signoff extract``) and which signoff's arcs
-check re-simulated within 0.4%. The kit's are from its Liberty files of the same corners
-(typ_1p20V_25C and slow_1p08V_125C). Delays are at an input slew of 0.0966 ns and a load of
-0.0234 pF, constraints at the tables' first point (both slews 0.0186 ns).
+doc/datasheet.rst sets the latch's delays, setup, hold and GATE pulse width beside
+sg13g2_dlhq_1's at tt and ss, at an input slew of 18.6 ps and a load of 23.4 fF, read from
+lib/ and the kit's Liberty files of the same corners. signoff's arcs check re-simulates our
+Liberty tables in every CI run.
 
-===========================  ==================  ==================  ==================  ==================
-figure                       ep_dice_lat_1 tt    sg13g2_dlhq_1 tt    ep_dice_lat_1 ss    sg13g2_dlhq_1 ss
-===========================  ==================  ==================  ==================  ==================
-D to Q, rise / fall          267.7 / 284.3 ps    276.8 / 246.2 ps    416.1 / 433.3 ps    417.1 / 373.1 ps
-GATE to Q, rise / fall       232.8 / 276.9 ps    250.9 / 251.6 ps    360.0 / 421.4 ps    377.3 / 384.5 ps
-setup, D rise / fall         124.9 / 120.5 ps    102.7 / 46.5 ps     203.9 / 191.8 ps    158.9 / 75.8 ps
-hold, D rise / fall          -118.7 / -110.7 ps  -95.4 / -36.7 ps    -194.0 / -173.4 ps  -146.7 / -61.1 ps
-GATE pulse width             115.6 ps            79.8 ps             184.6 ps            121.5 ps
-===========================  ==================  ==================  ==================  ==================
+The latch is about as fast as the kit's on its rising edges and slower on falling ones, by
+up to 65 ps (D to Q at ss), because Q1 is written through a transmission gate and then drives
+three gates and the output inverter. The hardening shows most in setup: the written nodes
+must also turn Q2 and Q4 over before GATE falls.
 
-The latch is about as fast as the kit's on its rising edges and up to 60 ps slower on falling
-ones, because Q1 is written through a transmission gate and then drives three gates and the
-output inverter. The hardening shows most in setup: the written nodes must also turn Q2 and Q4
-over before GATE falls. Our constraint tables are 2 x 2 on the slews 0.0186 and 0.51636 ns, where
-the kit's are 4 x 4; past 0.52 ns ours are extrapolated (characterize/README.md says how).
+Setup, hold and the GATE pulse width are 4 x 4 tables on the slews of the kit's
+CONSTRAINT_4x4 (0.0186, 0.51636, 1.263 and 2.5074 ns), so no tool extrapolates them. The
+2 x 2 tables that stopped at 0.52 ns gave, by a straight line, a hold of -1.07 ns at a D
+slew of 2.5074 ns and a GATE slew of 0.0186 ns at tt; the 4 x 4 table measures -0.65 ns
+there (lib/epiguard_tt.lib, hold_falling of D rising). The old value would have let D move
+up to 0.43 ns too early before GATE falls.
 
 The characteriser's tests compare the D to Q figures with a separate hand-written deck,
-tests/cases/char_lat_point.sp, which measures the same arc at one grid point on the extracted
-netlist and must agree within 3%. Characterising the latch took 65 s at tt and 63 s at ss with
-``--jobs 2`` on this machine, while other jobs shared it.
+tests/cases/char_lat_point.sp, which measures the same arc at one grid point on the
+extracted netlist and must agree within 3%. The same deck holds D rising against GATE
+falling at a D slew of 2.5074 ns, where Q must keep its old value one bisection step
+(8.4 ps) above the table's hold and lose it two steps below.
 
 Routing probe
 ~~~~~~~~~~~~~
@@ -190,18 +241,17 @@ Adjacent node pairs of a DICE core
 ----------------------------------
 
 The second review (R20 in doc/design_review.rst) asked whether two adjacent nodes of a
-DICE, struck together, can upset it. Our latch is not drawn yet, so we ran the case on a
-plain 8-transistor DICE storage core at tt. Node i has its PMOS gated by node i-1 and its
+DICE, struck together, can upset it. We ran the case on a plain 8-transistor DICE storage
+core at tt before ep_dice_lat_1 was drawn. Node i has its PMOS gated by node i-1 and its
 NMOS by node i+1, with sg13_lv_nmos 0.50/0.13 um and sg13_lv_pmos 0.80/0.13 um and no added
 node capacitance. The strike is the current pulse of "Three design improvements for CMOS
-latches hardened against SEU", Section 3 (rise constant 10 ps, fall constant 200 ps from
-30 ps after the rise, charge I0 x 220 ps). It pulls each struck node away from the value
-it holds. Both nodes of a pair take the same charge, on a ladder of 1, 2, 5, 10, 20, 50,
-100, 200, 500 and 1000 fC, and the state is read 3 ns after the strike. The deck is
-seu/benches/dice_core_pairs.sp, run on 2026-12-22 in a folder holding the kit's .spiceinit
-with ``set num_threads=1``::
+latches hardened against SEU", Section 3, as seu/benches/strike.inc defines it. It pulls
+each struck node away from the value it holds. Both nodes of a pair take the same charge,
+on a ladder of 1, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 fC, and the state is read 3 ns
+after the strike. The deck is seu/benches/dice_core_pairs.sp, run on 2026-12-22 from a
+folder holding the kit's .spiceinit with ``set num_threads=1``::
 
-    PDK=ihp-sg13g2 ngspice -b dice_core_pairs.sp
+    PDK=ihp-sg13g2 ngspice -b /path/to/seu/benches/dice_core_pairs.sp
 
 It made 207 transients at a 1 ps step in about 60 s on one core. Least ladder charge on
 each node that upsets the core, and the state it settles in:
@@ -223,9 +273,11 @@ runs). The integral of the strike sources matched the charge within 8e-6 in ever
 
 So the case holds. An adjacent pair upsets in the state in which each struck node's
 restoring transistor is gated by the other struck node, and there it needs less charge
-than the same-value pairs that the plan listed. Every pair must therefore be studied and
-spaced in both states, as R20 and R23 now require. These figures are for the generic core;
-ep_dice_lat_1's own are for its study.
+than the same-value pairs, which were the only pairs first listed for spacing. Every pair
+must therefore be studied and spaced in both states, as R20 and R23 now require. These
+figures are for the generic core. ep_dice_lat_1's own strike results are those of its quick
+bench (doc/cells.rst), and its critical charges wait for the critical-charge study, which
+has not run yet.
 
 .. kit-run begin: written by `make kit-decks` (python -m epiguard.kitrun); the block is rewritten whole
 

@@ -266,7 +266,7 @@ def test_verilog_model(built):
     done = characterize("verilog", "--lib", built["out"], "--cells", "ep_maj3_1", "--src", ROOT / "cells", "--out", out)
     assert done.returncode == 0, done.stderr
     text = (out / "ep_maj3_1.v").read_text()
-    assert "`timescale 1ns/10ps" in text and "`celldefine" in text and "`endcelldefine" in text
+    assert "`timescale 1ns/1ps" in text and "`celldefine" in text and "`endcelldefine" in text
     assert "module ep_maj3_1 (X, A, B, C);" in text and "VDD" not in text
     at = (grid.SLEWS_NS.index(0.0966), grid.LOADS_PF.index(0.0234))
     library = built["out"].read_text()
@@ -275,9 +275,11 @@ def test_verilog_model(built):
         assert match, text
         assert float(match[1]) == pytest.approx(tables(library, related, "cell_rise")[at], abs=0.0005)
         assert float(match[2]) == pytest.approx(tables(library, related, "cell_fall")[at], abs=0.0005)
-    if shutil.which("iverilog"):
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(out / "model.vvp"), str(out / "ep_maj3_1.v")], capture_output=True, text=True)
-        assert compiled.returncode == 0, compiled.stderr
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not on PATH")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(out / "model.vvp"), str(out / "ep_maj3_1.v")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    assert "notifier" not in text and "__ICARUS__" not in text, "a cell without timing checks gets no notifier"
 
 
 def test_verilog_refusals(tmp_path, built):

@@ -1,6 +1,7 @@
 """Tests of the latch characteriser, and an ep_dice_lat_1 library at tt against separate decks."""
 
 import dataclasses
+import json
 import os
 import re
 import shutil
@@ -88,7 +89,7 @@ def test_waveforms():
 
 @dataclasses.dataclass(frozen=True)
 class Fake:
-    """A search with a known limit, for the bisection alone."""
+    """A search with a known limit, for the bracketing alone."""
 
     text: str
     failing: float
@@ -102,48 +103,154 @@ class Fake:
         return self.step
 
 
-def limits_at(found):
-    """An evaluator that passes each search at or beyond its limit, towards its passing end, and counts its rounds."""
-    rounds = []
+def limit_at(search, limit):
+    """An evaluator that passes at or beyond limit, towards the passing end, and counts its trials."""
+    trials = []
 
-    def evaluate(asked):
-        rounds.append(len(asked))
-        return [(gap - found[search]) * (search.passing - search.failing) >= 0 for search, gap in asked]
+    def evaluate(gaps):
+        trials.extend(gaps)
+        return [(gap - limit) * (search.passing - search.failing) >= 0 for gap in gaps]
 
-    return evaluate, rounds
+    return evaluate, trials
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_bisection_keeps_the_passing_side(order):
-    """Two searches with unequal limits, listed in both orders; the passing end may lie above or below."""
-    rising = Fake("setup-like", -0.2e-9, 1e-9)
-    falling = Fake("width-like", 1e-9, -0.1e-9)
-    found = {rising: 0.1234e-9, falling: 0.3333e-9}
-    evaluate, rounds = limits_at(found)
-    limits = latch.bisect([rising, falling][::order], evaluate)
-    assert found[rising] <= limits[rising] <= found[rising] + 1e-12
-    assert found[falling] - 1e-12 <= limits[falling] <= found[falling]
-    assert len(rounds) <= latch.ROUNDS and rounds[0] == 4
+# The searches
+
+@pytest.mark.parametrize("search, limit", [(Fake("setup-like", -0.2e-9, 1e-9), 0.1234e-9), (Fake("width-like", 1e-9, -0.1e-9), 0.3333e-9)])
+def test_search_keeps_the_passing_side(search, limit):
+    """The passing end may lie above or below; the result is on its side, within one resolution."""
+    evaluate, trials = limit_at(search, limit)
+    found, rounds = latch.settle(search, evaluate)
+    assert 0 <= (found - limit) * (search.passing - search.failing) <= 1e-12 * abs(search.passing - search.failing)
+    assert found in trials and rounds == len(trials) <= latch.RUNS
+    failed = [gap for gap in trials if (gap - limit) * (search.passing - search.failing) < 0]
+    assert min(abs(found - gap) for gap in failed) <= 1e-12, "the last bracket's failing end was not tried"
+
+
+@pytest.mark.parametrize("offset", [-30e-12, 30e-12])
+def test_guess_that_misses_widens_and_still_finds_the_limit(offset):
+    """A guessed bracket below or above the limit gives the same result as one around it, with more
+    trials, and the one around it takes fewer than the search from the ends."""
+    search, limit = Fake("setup-like", -0.2e-9, 1e-9), 0.1234e-9
+    counts = {}
+    for name, guessed in (("missed", (limit + offset - 4e-12, limit + offset + 4e-12)), ("held", (limit - 4e-12, limit + 4e-12)), ("blind", None)):
+        evaluate, trials = limit_at(search, limit)
+        found, _ = latch.settle(search, evaluate, guessed)
+        assert 0 <= found - limit <= 1e-12, name
+        counts[name] = len(trials)
+    assert counts["held"] < counts["missed"] and counts["held"] < counts["blind"], counts
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_unjudged_end_is_tried_after_a_streak(side):
+    """A limit just outside the guessed bracket: after STREAK trials that all move towards the
+    unjudged end, that end is tried next, and the limit is still found."""
+    search, limit = Fake("setup-like", -0.2e-9, 1e-9), 0.1234e-9
+    low = limit + 1e-12 if side == "below" else limit - 33e-12
+    evaluate, trials = limit_at(search, limit)
+    found, _ = latch.settle(search, evaluate, (low, low + 32e-12))
+    assert 0 <= found - limit <= 1e-12
+    assert trials[latch.STREAK] == (low if side == "below" else low + 32e-12), trials
+
+
+def test_guess_past_the_ends_is_clipped():
+    search, limit = Fake("setup-like", 0.0, 1e-9), 0.9995e-9
+    evaluate, trials = limit_at(search, limit)
+    found, _ = latch.settle(search, evaluate, (0.998e-9, 1.5e-9))
+    assert 0 <= found - limit <= 1e-12 and max(trials) <= 1e-9
 
 
 def test_search_that_never_passes_fails():
     search = latch.Search("setup", 1, 0.0186e-9, 0.0186e-9)
     with pytest.raises(CharacteriseError, match=r"setup of D rising .* never passes within the search.*cannot bracket"):
-        latch.bisect([search], lambda asked: [False] * len(asked))
+        latch.settle(search, lambda gaps: [False] * len(gaps))
+    with pytest.raises(CharacteriseError, match=r"never passes"):
+        latch.settle(search, lambda gaps: [False] * len(gaps), (0.0, 0.01e-9))
 
 
 def test_search_that_always_passes_fails():
     search = latch.Search("hold", 0, 0.0186e-9, 0.0186e-9)
     with pytest.raises(CharacteriseError, match=r"hold of D falling .* passes even at .* the failing end"):
-        latch.bisect([search], lambda asked: [True] * len(asked))
+        latch.settle(search, lambda gaps: [True] * len(gaps))
+    with pytest.raises(CharacteriseError, match=r"passes even at"):
+        latch.settle(search, lambda gaps: [True] * len(gaps), (0.0, 0.01e-9))
 
 
-def test_bisection_is_bounded_by_runs():
+def test_ends_the_wrong_way_round_fail():
+    search = Fake("setup-like", 0.0, 1e-9)
+    with pytest.raises(CharacteriseError, match="not monotonic"):
+        latch.settle(search, lambda gaps: [gap < 0.5e-9 for gap in gaps])
+
+
+def test_search_is_bounded_by_rounds():
     search = Fake("endless", 0.0, 1e-9, step=1e-18)
-    evaluate, rounds = limits_at({search: 0.3e-9})
-    with pytest.raises(CharacteriseError, match="still between .* after 5 rounds"):
-        latch.bisect([search], evaluate, rounds=5)
-    assert len(rounds) == 5
+    evaluate, _ = limit_at(search, 0.3e-9)
+    with pytest.raises(CharacteriseError, match="still between .* after 5 runs"):
+        latch.settle(search, evaluate, runs=5)
+
+
+def made_up_limits(kind, level, slope_data, slope_enable, offset):
+    """A table that is linear in both ramps, so that every guess is exact."""
+    return {latch.Search(kind, level, data * 1e-9, enable * 1e-9): offset + slope_data * grid.ramp_s(data * 1e-9) + slope_enable * grid.ramp_s(enable * 1e-9)
+            for data in grid.CONSTRAINT_SLEWS_NS for enable in grid.CONSTRAINT_SLEWS_NS}
+
+
+def test_guesses_on_a_linear_table():
+    """Bilinear inside, a straight line along the edges, a quarter of the ramp change past the
+    neighbour's value on the first step, and a hold from its window; the first setup entry has
+    nothing to go by."""
+    found = made_up_limits("setup", 1, 0.2, 0.1, 50e-12) | made_up_limits("hold", 1, -0.2, -0.1, -50e-12)
+    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    for search in found:
+        window = latch.guess(search, found)
+        if search.kind == "setup" and (search.data_slew, search.enable_slew) == (slews[0], slews[0]):
+            assert window is None
+            continue
+        centre = sum(window) / 2
+        first_step = search.kind == "setup" and sorted((slews.index(search.data_slew), slews.index(search.enable_slew))) == [0, 1]
+        assert (abs(centre - found[search]) < 1e-15) != first_step, search
+        if first_step:
+            neighbour = dataclasses.replace(search, data_slew=slews[0], enable_slew=slews[0])
+            change = grid.ramp_s(max(search.data_slew, search.enable_slew)) - grid.ramp_s(slews[0])
+            assert centre == pytest.approx(found[neighbour] + latch.GUESS_SHARE[1] * change, abs=1e-15), search
+        assert abs(centre - found[search]) < abs(window[1] - window[0]) / 2, search
+        assert window[1] > window[0], "setup and hold pass above their limit"
+
+
+def test_plan_puts_each_search_after_what_its_guess_reads():
+    plan = latch.searches(latch.roles(describe.load("ep_dice_lat_1")))
+    assert len(plan) == 2 * 2 * 16 + 2 * 4 and len(set(plan)) == len(plan)
+    for at, search in enumerate(plan):
+        assert all(other in plan[:at] for other in latch.needs(search)), search
+    hold = latch.Search("hold", 0, 0.0186e-9, 0.0186e-9)
+    assert latch.needs(hold) == [latch.Search("setup", 0, 0.0186e-9, 0.0186e-9)]
+
+
+def test_session_trial_equals_a_batch_run(tmp_path):
+    """A trial through the kept ngspice process gives the waveform of a fresh run of the same deck,
+    after an earlier trial in the same process, and a bad command stops it with an error."""
+    cell = describe.load("ep_dice_lat_1")
+    roles = latch.roles(cell)
+    corner = corners.read(LIMITS, "tt")
+    found = netlist.read(netlist_folder(tmp_path / "netlists") / "ep_dice_lat_1.spice", cell)
+    search = latch.Search("setup", 1, 0.51636e-9, 0.0186e-9)
+    trials = [search.trial(roles, gap, search.earliest(gap)) for gap in (0.0, 0.6e-9)]
+    longest = (2 * grid.ramp_s(search.enable_slew) + combinational.SETUP_GAP_S) / 20
+    session = latch.Session(cell, found, corner, tmp_path / "session", "test", trials[0])
+    verdicts = []
+    try:
+        for index, trial in enumerate(trials):
+            last = max(time + grid.ramp_s(slew) / 2 for _, time, slew in trial.edges) + latch.CHECK_S
+            time, volts = session.run(trial, last, longest)
+            fresh_time, waves = latch.simulate(cell, found, corner, [trial], tmp_path / f"fresh{index}", "fresh.sp", "test", last, longest)
+            assert np.max(np.abs(np.interp(fresh_time, time, volts) - waves["v(q_0)"])) < 1e-3
+            verdicts.append(search.passes(time, volts, corner.vdd, last))
+        with pytest.raises(CharacteriseError, match="ngspice failed"):
+            session.send(["tran 1e-11 bad"])
+    finally:
+        seconds = session.close()
+    assert verdicts == [False, True]
+    assert 0 < seconds < 60 and session.process.returncode == 0, (seconds, session.process.returncode)
 
 
 @pytest.mark.parametrize("kind, level, volts, passed", [
@@ -160,17 +267,18 @@ def test_criterion_just_either_side(kind, level, volts, passed):
 
 def test_constraint_tables_are_oriented_and_take_the_wider_pulse():
     roles = latch.roles(describe.load("ep_dice_lat_1"))
-    fast, slow = (slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS)
-    found = {latch.Search("setup", 1, data, enable): 1e-10 * (1 + 2 * (data == slow) + (enable == slow))
-             for data in (fast, slow) for enable in (fast, slow)}
+    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    found = {latch.Search("setup", 1, data, enable): 1e-10 * (1 + 10 * slews.index(data) + slews.index(enable))
+             for data in slews for enable in slews}
     found |= {latch.Search(kind, level, data, enable): 5e-11 for kind in ("setup", "hold") for level in (1, 0)
-              for data in (fast, slow) for enable in (fast, slow) if (kind, level) != ("setup", 1)}
+              for data in slews for enable in slews if (kind, level) != ("setup", 1)}
     for first, second in ((1.1e-10, 0.9e-10), (0.9e-10, 1.1e-10)):
-        widths = {latch.Search("pulse", 1, fast, fast): first, latch.Search("pulse", 0, fast, fast): second,
-                  latch.Search("pulse", 1, fast, slow): 2e-9, latch.Search("pulse", 0, fast, slow): 2.1e-9}
+        widths = {latch.Search("pulse", level, slews[0], enable): 1e-10 * (index + 1) for level in (1, 0) for index, enable in enumerate(slews)}
+        widths |= {latch.Search("pulse", 1, slews[0], slews[0]): first, latch.Search("pulse", 0, slews[0], slews[0]): second}
         limits = {limit.timing_type: limit for limit in latch.constraint_tables(roles, found | widths)}
-        assert limits["setup_falling"].tables["rise_constraint"].ravel().tolist() == pytest.approx([1e-10, 2e-10, 3e-10, 4e-10])
-        assert limits["min_pulse_width"].tables["rise_constraint"].tolist() == pytest.approx([1.1e-10, 2.1e-9])
+        table = limits["setup_falling"].tables["rise_constraint"]
+        assert table.shape == (4, 4) and table[2, 1] == pytest.approx(2.2e-9) and table[1, 2] == pytest.approx(1.3e-9)
+        assert limits["min_pulse_width"].tables["rise_constraint"].tolist() == pytest.approx([1.1e-10, 2e-10, 3e-10, 4e-10])
         assert (limits["min_pulse_width"].pin, limits["min_pulse_width"].related) == ("GATE", "GATE")
 
 
@@ -181,9 +289,9 @@ def made_up(cell, corner, kind):
     if kind == "latch":
         arcs = [combinational.Arc("D", "Q", "positive_unate", tables, {}, ["GATE=1"]),
                 combinational.Arc("GATE", "Q", "non_unate", tables, {}, ["D=1 Q=0"], "rising_edge")]
-        checks = [latch.Constraint("D", "GATE", "setup_falling", {"rise_constraint": np.full((2, 2), 1e-10), "fall_constraint": np.full((2, 2), 1e-10)}),
-                  latch.Constraint("D", "GATE", "hold_falling", {"rise_constraint": np.full((2, 2), -1e-10), "fall_constraint": np.full((2, 2), -1e-10)}),
-                  latch.Constraint("GATE", "GATE", "min_pulse_width", {"rise_constraint": np.array([1e-10, 2e-9])})]
+        checks = [latch.Constraint("D", "GATE", "setup_falling", {"rise_constraint": np.full((4, 4), 1e-10), "fall_constraint": np.full((4, 4), 1e-10)}),
+                  latch.Constraint("D", "GATE", "hold_falling", {"rise_constraint": np.full((4, 4), -1e-10), "fall_constraint": np.full((4, 4), -1e-10)}),
+                  latch.Constraint("GATE", "GATE", "min_pulse_width", {"rise_constraint": np.array([1e-10, 6e-10, 1.3e-9, 2.5e-9])})]
         passive = {"D": ("!GATE", {"rise_power": np.full(7, 1e-15), "fall_power": np.full(7, 4e-15)})}
         leakage = {describe.when_text(levels): 3e-10 for levels in latch.states(latch.roles(cell))}
         return combinational.Result(cell, corner, None, 39.9168, arcs, {pin: (3e-15,) * 3 for pin in cell.inputs}, leakage, {},
@@ -282,22 +390,29 @@ def values(group, kind):
 
 
 def test_against_hand_deck(built):
-    """D to Q while transparent and GATE to Q, delay and slew, at one grid point within 3% of a separate deck."""
+    """D to Q while transparent and GATE to Q, delay and slew, at one grid point within 3% of a separate
+    deck; and the hold of D rising at the slowest D and quickest GATE, where the deck must keep Q one
+    bisection step above the Liberty's hold and lose it two steps below."""
     folder = spice.prepare(built["top"] / "hand")
     shutil.copy(CASES / "char_lat_point.sp", folder)
     shutil.copy(built["netlists"] / "ep_dice_lat_1.spice", folder)
     ports = netlist.read(folder / "ep_dice_lat_1.spice", describe.load("ep_dice_lat_1")).ports
     assert ports == PORTS, f"char_lat_point.sp connects D GATE Q VDD VSS in that order; the netlist has {' '.join(ports)}"
+    _, pins = groups(built["out"].read_text())
+    hold = values(timing(pins["D"], "GATE", "hold_falling"), "rise_constraint")[3, 0] * 1e-9
+    step = latch.Search("hold", 1, 2.5074e-9, 0.0186e-9).resolution()
+    (folder / "hold_point.inc").write_text(f".param hold_pass={hold + step:.6g} hold_fail={hold - 2 * step:.6g}\n")
     said = run_ngspice(folder, "char_lat_point.sp")
     found = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+)\s+=\s+(\S+)", said)}
-    assert len(found) == 8, said[-2000:]
-    _, pins = groups(built["out"].read_text())
+    assert len(found) == 12, said[-2000:]
     at = (grid.SLEWS_NS.index(0.0966), grid.LOADS_PF.index(0.0234))
     for related, kind_type, prefix in (("D", "combinational", "d"), ("GATE", "rising_edge", "gate")):
         arc = timing(pins["Q"], related, kind_type)
         for kind, name in (("cell_rise", "rise_delay"), ("rise_transition", "rise_slew"), ("cell_fall", "fall_delay"), ("fall_transition", "fall_slew")):
             stated = values(arc, kind)[at] * 1e-9
             assert stated == pytest.approx(found[f"{prefix}_{name}"], rel=0.03), f"{related} {kind}: Liberty {stated:.4g} s, hand deck {found[f'{prefix}_{name}']:.4g} s"
+    assert found["pass_end"] < 0.12 and found["pass_peak"] < 0.6, f"Q is not held with D {(hold + step) * 1e12:.1f} ps after GATE: {found}"
+    assert found["fail_end"] > 0.12 or found["fail_peak"] > 0.6, f"Q is still held with D {(hold - 2 * step) * 1e12:.1f} ps after GATE: {found}"
 
 
 def edge(time, slew, start, end):
@@ -354,12 +469,16 @@ def test_latch_library_reads(built):
             assert found.shape == (7, 7) and (found > 0).all() and (np.diff(found, axis=1) > 0).all(), f"{related} {table}"
     for kind in ("setup_falling", "hold_falling"):
         for table in ("rise_constraint", "fall_constraint"):
-            assert values(timing(pins["D"], "GATE", kind), table).shape == (2, 2)
+            assert values(timing(pins["D"], "GATE", kind), table).shape == (4, 4)
     setup, hold = (values(timing(pins["D"], "GATE", kind), "rise_constraint") for kind in ("setup_falling", "hold_falling"))
     assert (setup + hold > 0).all(), "the window in which D must stand has no width"
-    assert values(timing(pins["GATE"], "GATE", "min_pulse_width"), "rise_constraint").size == 2
+    assert values(timing(pins["GATE"], "GATE", "min_pulse_width"), "rise_constraint").size == 4
     assert not re.search(r"(?i)\b(19|20)\d\d\b|date|elapsed", text), "the file must not depend on when it was made"
     read_by_tools(built["out"], 1)
+    record = json.loads((built["top"] / "work" / "ep_dice_lat_1" / "measured.json").read_text())
+    assert record["constraint searches"] == 72, "two kinds by two D edges on 4 x 4 entries, and 2 x 4 pulses"
+    assert record["constraint search transients"] >= 3 * 72
+    assert record["constraint search ngspice CPU, s"] > 0
 
 
 def test_latch_verilog_model(built):
@@ -377,12 +496,12 @@ def test_latch_verilog_model(built):
         assert float(match[1]) == pytest.approx(values(arc, "cell_rise")[at], abs=0.0005)
         assert float(match[2]) == pytest.approx(values(arc, "cell_fall")[at], abs=0.0005)
     for edge_word, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-        match = re.search(rf"\$setuphold \(negedge GATE, {edge_word} D, ([-\d.]+), ([-\d.]+)\);", text)
+        match = re.search(rf"\$setuphold \(negedge GATE, {edge_word} D, ([-\d.]+), ([-\d.]+), notifier\);", text)
         assert match, text
         for found, kind in zip(match.groups(), ("setup_falling", "hold_falling")):
             table_values = values(timing(pins["D"], "GATE", kind), table)
             assert table_values.min() - 0.0005 <= float(found) <= table_values.max() + 0.0005
-    width = re.search(r"\$width \(posedge GATE, ([\d.]+)\);", text)
+    width = re.search(r"\$width \(posedge GATE, ([\d.]+), 0, notifier\);", text)
     assert width and float(width[1]) > 0, text
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not on PATH")

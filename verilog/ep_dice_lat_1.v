@@ -4,25 +4,79 @@
 // Each path delay is (cell_rise, cell_fall) of its arc, in ns, at the table entry index_1 = 0.0966 ns
 // input slew and index_2 = 0.0234 pF load (row 2, column 2).
 // Setup, hold and pulse width are their tables at a slew of 0.0966 ns on both pins, in ns.
-`timescale 1ns/10ps
+// A violation toggles notifier, which makes the stored value x.
+`timescale 1ns/1ps
 `celldefine
 module ep_dice_lat_1 (Q, D, GATE);
   output Q;
   input D, GATE;
-  reg IQ;
+  reg IQ, notifier;
 
   always @(D or GATE)
     if (GATE)
       IQ = D;
+
+  // Timing checks toggle notifier on a violation. Yosys defines SYNTHESIS, and there this
+  // second driver of IQ would only conflict with the latch.
+`ifndef SYNTHESIS
+  always @(notifier)
+    IQ = 1'bx;
+`endif
 
   buf (Q, IQ);
 
   specify
     (D => Q) = (0.268, 0.284);
     (posedge GATE => (Q : D)) = (0.233, 0.277);
-    $setuphold (negedge GATE, posedge D, 0.172, -0.166);
-    $setuphold (negedge GATE, negedge D, 0.147, -0.138);
-    $width (posedge GATE, 0.174);
+    $setuphold (negedge GATE, posedge D, 0.172, -0.166, notifier);
+    $setuphold (negedge GATE, negedge D, 0.147, -0.138, notifier);
+    $width (posedge GATE, 0.174, 0, notifier);
   endspecify
+
+`ifdef __ICARUS__
+  // Icarus Verilog does not run timing checks, so under Icarus the model times the same
+  // windows itself and toggles the notifier. Run vvp with +notimingchecks to turn this off.
+  real GATE_fell, D_rose, D_fell, GATE_rose;
+  reg timed;
+
+  initial begin
+    timed = !$test$plusargs("notimingchecks");
+    GATE_fell = -1.0e9;
+    D_rose = -1.0e9;
+    D_fell = -1.0e9;
+    GATE_rose = -1.0e9;
+  end
+
+  task violated;
+    if (timed)
+      notifier = (notifier === 1'b0);
+  endtask
+
+  always @(negedge GATE) begin
+    GATE_fell = $realtime;
+    if (GATE_fell - 0.172 < D_rose && D_rose < GATE_fell - 0.166)
+      violated;
+    if (GATE_fell - 0.147 < D_fell && D_fell < GATE_fell - 0.138)
+      violated;
+    if (0 < GATE_fell - GATE_rose && GATE_fell - GATE_rose < 0.174)
+      violated;
+  end
+
+  always @(posedge D) begin
+    D_rose = $realtime;
+    if (GATE_fell - 0.172 < D_rose && D_rose < GATE_fell - 0.166)
+      violated;
+  end
+
+  always @(negedge D) begin
+    D_fell = $realtime;
+    if (GATE_fell - 0.147 < D_fell && D_fell < GATE_fell - 0.138)
+      violated;
+  end
+
+  always @(posedge GATE) begin
+    GATE_rose = $realtime;
+  end
+`endif
 endmodule
 `endcelldefine

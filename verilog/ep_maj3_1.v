@@ -3,7 +3,7 @@
 // build/lib/tt/epiguard_tt.lib (library epiguard_tt). Do not edit: rebuild it.
 // Each path delay is (cell_rise, cell_fall) of its arc, in ns, at the table entry index_1 = 0.0966 ns
 // input slew and index_2 = 0.0234 pF load (row 2, column 2).
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module ep_maj3_1 (X, A, B, C);
   output X;

@@ -5,19 +5,23 @@ epiguard_decks is a small radiation-tolerant standard-cell library for IHP SG13G
 Python on klayout.db. Each cell is drawn by our own KLayout PCell, characterised by our
 own ngspice runs and signed off with the machine's `signoff` command. The cells abut
 sg13g2_stdcell and keep its pin names, so a block designer can swap a kit cell for ours
-by name. Measured figures, each with the run that made it, are in doc/results.rst. The
-review of the plan, and what covers each of its findings, is in doc/design_review.rst.
+by name. Each built cell's pins, area, leakage, delays and constraints, beside the kit
+cell it replaces, are in doc/datasheet.rst at the tt and ss corners (typ_1p20V_25C,
+slow_1p08V_125C); the ff corner is not characterised yet. Measured figures, each with
+the run that made it, are in doc/results.rst. The design review's findings, and what
+covers each, are in doc/design_review.rst.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog), runs the hardening decks on them and on the kit's flip-flops and latches, and prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference) |
-| `make decks` | the spacing deck on every built cell and on fourteen kit cells, each report cross-checked with gdstk (build/decks/) |
+| `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog, the datasheet), runs the hardening decks on them and on the kit's flip-flops and latches, and prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference) |
+| `make decks` | the spacing deck on every built cell and on fourteen kit cells, each report cross-checked with gdstk (build/decks/); it accepts exit 0 and 3 on our cells, and 0, 1 and 3 on the kit's |
 | `make kit-decks` | the kit run, with its table written into doc/results.rst |
-| `python -m epiguard --path GDS --topcell CELL --schematic SPICE --groups TOML [--rules TOML \| --unjudged REASON] --run_dir DIR` | the decks on one cell: CELL.lyrdb, CELL.json and CELL.txt; exit 0 clean, 1 findings, 2 could not run (doc/decks.rst) |
+| `python -m epiguard --path GDS --topcell CELL --schematic SPICE --groups TOML [--rules TOML] [--unjudged REASON] --run_dir DIR` | the decks on one cell: CELL.lyrdb, CELL.json and CELL.txt. The exit status is the first that applies: 2 could not run, 1 a finding, 3 something measured with no minimum to judge it, 0 everything judged and clean (doc/decks.rst) |
+| `python -m characterize datasheet` | writes doc/datasheet.rst from lib/ and lef/; `make` writes build/doc/datasheet.rst from the rebuilt views |
 | `make check` | `make`, then pytest (`tests/`), then `signoff run signoff/epiguard.toml`, and fails when either fails |
-| `make release` | copies the rebuilt LEF, CDL, Liberty and Verilog into lef/, cdl/, lib/ and verilog/ for committing |
+| `make release` | copies the rebuilt LEF, CDL, Liberty, Verilog and datasheet into lef/, cdl/, lib/, verilog/ and doc/ for committing |
 
 `make check` is the test command. Both commands install what they use on a fresh
 machine of this kind. CI runs `.ci/run`, which makes a fresh venv, checks that every
@@ -69,7 +73,8 @@ Note that run_lvs.py exits 0 whether or not the netlists match. Read the verdict
 summary ("Status PASS") or in lvs_blk/blk.log ("Congratulations! Netlists match."), and
 open lvs_blk/blk.lvsdb in KLayout's netlist browser to see a mismatch. These commands
 were run on a block of ep_maj3_1 beside sg13g2_inv_1 (no DRC violation, LVS matched),
-and tests/test_cdl.py runs the kit's LVS on ep_maj3_1 alone in every CI run.
+and tests/test_cdl.py runs the kit's LVS on ep_maj3_1 and on ep_dice_lat_1, each alone,
+in every CI run.
 
 ## Machine tools used
 
@@ -94,11 +99,11 @@ The PyPI packages, pinned, are in requirements.txt.
 | characterize/ | the ngspice characteriser, the Liberty and Verilog writers |
 | epiguard/ | the decks' package: the kit's layers and row (kit.py), extraction and name cross-reference (netlist.py), node groups, the spacing deck, its gdstk cross-check, the kit run, the SPICE reader, the LEF and CDL writers, the per-cell table |
 | kit/ | node-group files of the kit's flip-flops and latches, for the kit run |
-| seu/benches/ | charge-injection testbenches: the quick strike bench of ep_dice_lat_1 at tt and ss (run by tests/test_seu_bench.py) and the generic DICE core |
+| seu/benches/ | charge-injection testbenches: strike.inc (the strike current pulse, defined once), the quick strike bench of ep_dice_lat_1 at tt and ss (run by tests/test_seu_bench.py) and the generic DICE core |
 | lef/, cdl/, lib/, verilog/ | committed release views |
 | signoff/ | epiguard.toml, the locked epiguard.limits.toml, pending |
 | tests/ | pytest; tests/cases/ for inputs we write, with draw_cases.py drawing the small layouts of the deck tests |
-| doc/ | cells.rst (where each circuit comes from), decks.rst, design_review.rst and results.rst |
+| doc/ | cells.rst (where each circuit comes from), datasheet.rst (generated), decks.rst, design_review.rst and results.rst |
 
 ## Cells
 
@@ -106,4 +111,4 @@ The PyPI packages, pinned, are in requirements.txt.
 |---|---|---|
 | ep_dice_lat_1 | transparent-high D latch with an NDICE core, in place of sg13g2_dlhq_1 | built |
 | ep_maj3_1 | X = A.B + B.C + C.A, drive 1 | built |
-| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tfilt_1, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the latches, voter, filter and flip-flops of the plan | not built yet; each has its rows in signoff/pending |
+| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tfilt_1, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the remaining latches, voter, filter and flip-flops of the library | not built yet; each has its rows in signoff/pending |

@@ -15,13 +15,24 @@ message.
 A transparent-high latch (characterize/latch.py) gets the same 7 x 7 delay and slew
 tables for D to Q while GATE is high and for GATE rising to Q, each copy first written
 and closed on the other value. Setup and hold of D against GATE falling, and the least
-GATE pulse, are 2 x 2 tables on the kit's first two slews (0.0186 and 0.51636 ns). Each
-point is a bisection to 1 ps, or 0.2% of the longer input ramp, of at most 16 rounds,
-and keeps its passing end. A trial passes setup or the pulse width when Q is within 10%
-of the new value's rail 2 ns after the last edge, and passes hold when Q keeps the old
-rail that way and never moves half the swing towards the other one. Past 0.52 ns the
-tables are extrapolated: setup then comes out larger than measured (safe), and hold
-smaller (at tt and a 2.5 ns D slew, by about 0.4 ns).
+GATE pulse, are 4 x 4 tables on the slews of the kit's CONSTRAINT_4x4 (0.0186, 0.51636,
+1.263 and 2.5074 ns on both axes), so no constraint is extrapolated. A trial passes setup
+or the pulse width when Q is within 10% of the new value's rail 2 ns after the last edge,
+and passes hold when Q keeps the old rail that way and never moves half the swing towards
+the other one.
+
+Each entry is a search of its own in one ngspice process in pipe mode (`ngspice -p`),
+which reads the kit's models once and then runs one transient a trial, changing only the
+input sources. It bisects to 1 ps, or 0.2% of the longer input ramp, and keeps its
+passing end. The first entry of a table starts from the widest bracket. Every other entry
+waits for the entries beside it and starts from the bracket they predict: the bilinear
+step inside the table, a straight line along its first row and column, and a quarter of
+the ramp change past the one value next to it. A hold starts from the setup-hold window
+so predicted, less the setup of its own entry. The search bisects the bracket first and
+tries an end that no trial has judged only when the bracket is down to the step or two
+trials in a row have moved towards that end. A bracket end that does not hold moves
+outwards, twice as far each time, so a poor guess costs runs but never a point. The record beside each library (measured.json) counts the rounds and
+transients, and doc/results.rst gives the stage's time.
 
 | command | reads | writes |
 |---|---|---|
