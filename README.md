@@ -84,6 +84,7 @@ in every CI run.
 | KLayout (`klayout -zz`) and the klayout Python module | the PCells, GDS, the LEF writer, the decks, the kit's LVS in a test |
 | ngspice, with the kit's PSP models (OSDI) | characterisation and testbenches; `PDK=ihp-sg13g2` is exported by the Makefile |
 | OpenSTA (`sta`), Yosys | read the Liberty (tests and signoff) |
+| Icarus Verilog (`iverilog`, `vvp`) | runs the Verilog models' timing checks (tests) |
 | Magic, netgen | signoff's extraction and LVS |
 | OpenROAD | reads our LEF (tests); the routed block is not built yet |
 
