@@ -114,11 +114,11 @@ release: lef cdl lib verilog datasheet
 test: venv gds extract
 	$(PY) -m pytest -q tests
 
-signoff: gds lef cdl extract lib verilog
+signoff: gds lef cdl extract lib verilog datasheet
 	signoff run signoff/epiguard.toml
 
 # Every stage runs even when one before it fails, so that one CI run shows both verdicts.
-STAGES := venv gds lef cdl extract lib verilog decks table test signoff
+STAGES := venv gds lef cdl extract lib verilog datasheet decks table test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \
 	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \
