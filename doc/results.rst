@@ -128,28 +128,34 @@ Stages of ``make check``
 ------------------------
 
 Wall time of each stage of ``make check`` in a fresh clone with the shared folder beside it, as
-``bash .ci/run`` ran it with an empty HOME and CI=true on this machine on 2026-12-22, at the commit
-"ep_dice_lat_1: NDICE latch from schematic to sign-off ...", held to two cores with
-``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from it). The times
-are the lines ``make check: stage`` that the Makefile prints; the venv line is .ci/run's own pip
-install.
+``bash .ci/run`` ran it with an empty HOME on this machine on 2026-12-22, at the commit "make
+check builds the datasheet before signoff ...", held to two cores with ``taskset -c 0,1``
+(``nproc`` then gives 2, and ``make`` takes its job count from it). The times are the lines
+``make check: stage`` that the Makefile prints; the venv line is .ci/run's own pip install.
 
 ===========  ===========  =========================================================
 stage        2 cores      what ran
 ===========  ===========  =========================================================
-venv (pip)   25 s         a fresh venv and the pinned packages of requirements.txt
-gds          3.6 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
-lef          0.4 s        ``python -m epiguard.lef``
-cdl          0.2 s        ``python -m epiguard.cdl``
-extract      1.6 s        ``signoff extract``
-lib          184.7 s      the characteriser at tt and ss, both cells
-verilog      1.3 s        ``python -m characterize verilog``
-decks        2.2 s        the spacing deck on both cells and the kit run, with gdstk
+venv (pip)   28 s         a fresh venv and the pinned packages of requirements.txt
+gds          3.8 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
+lef          0.5 s        ``python -m epiguard.lef``
+cdl          0.3 s        ``python -m epiguard.cdl``
+extract      2.0 s        ``signoff extract``
+lib          199.3 s      the characteriser at tt and ss, both cells
+verilog      2.1 s        ``python -m characterize verilog``
+datasheet    3.7 s        ``python -m characterize datasheet``
+decks        2.9 s        the spacing deck on both cells and the kit run, with gdstk
 table        0.3 s        ``python -m epiguard.area``
-test         165.8 s      pytest (321 tests)
-signoff      19.1 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
-whole run    404 s        ``make check``; .ci/run took 6 min 44 s in all
+test         197.9 s      pytest (394 tests)
+signoff      19.3 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
+whole run    432 s        ``make check``; .ci/run took 7 min 41 s in all
 ===========  ===========  =========================================================
+
+The same CI run of the 2 x 2 tables, at the commit "ep_dice_lat_1: NDICE latch from schematic
+to sign-off ...", gave 184.7 s for lib. The stage's time moves between runs on this machine:
+the 2 x 2 characteriser took 196.2 s and 228.4 s on two runs held to the same two cores on
+the same day, the first while other jobs ran on the other cores. The like-for-like
+comparison is the pair of runs in "Constraint search of ep_dice_lat_1" above.
 
 The characterisation time of ep_maj3_1 alone, per corner at 2 and 3 jobs, is in "Characterisation time" above.
 
