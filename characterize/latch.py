@@ -5,8 +5,8 @@ import contextlib
 import dataclasses
 import heapq
 import itertools
-import re
 import os
+import re
 import subprocess
 import threading
 import time
@@ -26,6 +26,7 @@ DATA_S = 1.0e-9  # D takes the other level where the copy must hold the old one
 LEAD_S = 2e-9  # the measured edge begins
 
 # constraint searches
+SLEWS_S = tuple(slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS)
 RESOLUTION_S = 1e-12
 RESOLUTION_SHARE = 0.002  # of the longer input ramp, where that is more than RESOLUTION_S
 RUNS = 30  # trials of one search
@@ -208,7 +209,6 @@ class Session:
         found = [line.strip() for line in said if spice.ERRORS.search(line)]
         if found:
             raise CharacteriseError(f"ngspice failed in {self.folder / 'search.sp'}: {'; '.join(found[:2])}; see {self.folder / 'search.log'}")
-        return text
 
     def run(self, trial, end, longest):
         """(time, volts of the output) of one trial, whose load must be the first trial's."""
@@ -465,8 +465,7 @@ class Search:
 
 
 def settle(search, evaluate, guess=None, runs=None):
-    """(the passing end of the last bracket, trials used). evaluate(gaps) -> [passed, ...] judges
-    trials, and the search hands it one gap at a time.
+    """(the passing end of the last bracket, trials used). evaluate(gap) -> passed judges one trial.
 
     The search bisects the guessed bracket, or search.ends() without a guess, and tries an end
     that no trial has judged only when the bracket is narrow or STREAK trials in a row have moved
@@ -488,7 +487,7 @@ def settle(search, evaluate, guess=None, runs=None):
         if used == runs:
             raise CharacteriseError(f"the {search.text} is still between {failing * 1e9:.4g} and {passing * 1e9:.4g} ns after {runs} runs")
         used += 1
-        return evaluate([gap])[0]
+        return evaluate(gap)
 
     widened, streak = False, 0  # streak: trials in a row that moved the same end, + failing, - passing
     while True:
@@ -528,7 +527,7 @@ def settle(search, evaluate, guess=None, runs=None):
 
 def searches(roles):
     """Every table entry, each after the entries that its guess reads."""
-    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    slews = SLEWS_S
     cells = sorted(itertools.product(range(len(slews)), repeat=2), key=lambda entry: (sum(entry), entry))
     found = [Search(kind, level, slews[data], slews[enable]) for data, enable in cells for kind in ("setup", "hold") for level in (1, 0)]
     return found + [Search("pulse", level, slews[0], slews[enable]) for enable in range(len(slews)) for level in (1, 0)]
@@ -536,7 +535,7 @@ def searches(roles):
 
 def neighbours(search):
     """(data index, enable index) of the entry, and those of the entries of its table that its guess reads."""
-    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    slews = SLEWS_S
     data = 0 if search.kind == "pulse" else slews.index(search.data_slew)
     enable = slews.index(search.enable_slew)
     if data and enable:
@@ -550,7 +549,7 @@ def neighbours(search):
 
 def entry(search, index):
     """The search of the same table at (data index, enable index)."""
-    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    slews = SLEWS_S
     return dataclasses.replace(search, data_slew=search.data_slew if search.kind == "pulse" else slews[index[0]], enable_slew=slews[index[1]])
 
 
@@ -571,7 +570,7 @@ def guess(search, found):
     inside the table, a straight line along its first row and column, a quarter of the ramp
     change past the one value next to it, and for a hold the window so predicted less the setup
     of its entry. None for a first entry that has nothing to go by."""
-    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    slews = SLEWS_S
     index, around = neighbours(search)
     setup = dataclasses.replace(search, kind="setup") if search.kind == "hold" else None
     far_failing, far_passing = search.ends()
@@ -615,19 +614,16 @@ def constraints(cell, netlist, corner, roles, folder, slots=UNLIMITED):
         found = {other: future.result() for other, future in earlier.items()}
         name = f"{search.kind}{search.level}_{'_'.join(str(at) for at in neighbours(search)[0])}"
         sessions, trials = [], []
+        longest = (2 * grid.ramp_s(min(search.data_slew, search.enable_slew)) + combinational.SETUP_GAP_S) / 20
 
-        def evaluate(gaps):
-            verdicts = []
-            for gap in gaps:
-                trial = search.trial(roles, gap, search.earliest(gap))
-                if not sessions:
-                    sessions.append(Session(cell, netlist, corner, Path(folder) / name, search.text, trial, slots))
-                last = max(time + grid.ramp_s(slew) / 2 for _, time, slew in trial.edges) + CHECK_S
-                longest = (2 * grid.ramp_s(min(search.data_slew, search.enable_slew)) + combinational.SETUP_GAP_S) / 20
-                time, volts = sessions[0].run(trial, last, longest)
-                verdicts.append(search.passes(time, volts, corner.vdd, last))
-                trials.append(gap)
-            return verdicts
+        def evaluate(gap):
+            trial = search.trial(roles, gap, search.earliest(gap))
+            if not sessions:
+                sessions.append(Session(cell, netlist, corner, Path(folder) / name, search.text, trial, slots))
+            last = max(time + grid.ramp_s(slew) / 2 for _, time, slew in trial.edges) + CHECK_S
+            time, volts = sessions[0].run(trial, last, longest)
+            trials.append(gap)
+            return search.passes(time, volts, corner.vdd, last)
 
         seconds = 0.0
         try:
@@ -734,7 +730,7 @@ def characterise(cell, netlist, corner, area_um2, work, jobs):
 def constraint_tables(roles, found):
     """Liberty's constraint groups from the searches: D slew by enable slew for setup and hold of
     each D edge, and the enable's high pulse by its slew, the larger of writing 1 and 0."""
-    slews = [slew * 1e-9 for slew in grid.CONSTRAINT_SLEWS_NS]
+    slews = SLEWS_S
     limits = []
     for kind in ("setup", "hold"):
         tables = {}

@@ -107,9 +107,9 @@ def limit_at(search, limit):
     """An evaluator that passes at or beyond limit, towards the passing end, and counts its trials."""
     trials = []
 
-    def evaluate(gaps):
-        trials.extend(gaps)
-        return [(gap - limit) * (search.passing - search.failing) >= 0 for gap in gaps]
+    def evaluate(gap):
+        trials.append(gap)
+        return (gap - limit) * (search.passing - search.failing) >= 0
 
     return evaluate, trials
 
@@ -163,23 +163,23 @@ def test_guess_past_the_ends_is_clipped():
 def test_search_that_never_passes_fails():
     search = latch.Search("setup", 1, 0.0186e-9, 0.0186e-9)
     with pytest.raises(CharacteriseError, match=r"setup of D rising .* never passes within the search.*cannot bracket"):
-        latch.settle(search, lambda gaps: [False] * len(gaps))
+        latch.settle(search, lambda gap: False)
     with pytest.raises(CharacteriseError, match=r"never passes"):
-        latch.settle(search, lambda gaps: [False] * len(gaps), (0.0, 0.01e-9))
+        latch.settle(search, lambda gap: False, (0.0, 0.01e-9))
 
 
 def test_search_that_always_passes_fails():
     search = latch.Search("hold", 0, 0.0186e-9, 0.0186e-9)
     with pytest.raises(CharacteriseError, match=r"hold of D falling .* passes even at .* the failing end"):
-        latch.settle(search, lambda gaps: [True] * len(gaps))
+        latch.settle(search, lambda gap: True)
     with pytest.raises(CharacteriseError, match=r"passes even at"):
-        latch.settle(search, lambda gaps: [True] * len(gaps), (0.0, 0.01e-9))
+        latch.settle(search, lambda gap: True, (0.0, 0.01e-9))
 
 
 def test_ends_the_wrong_way_round_fail():
     search = Fake("setup-like", 0.0, 1e-9)
     with pytest.raises(CharacteriseError, match="not monotonic"):
-        latch.settle(search, lambda gaps: [gap < 0.5e-9 for gap in gaps])
+        latch.settle(search, lambda gap: gap < 0.5e-9)
 
 
 def test_search_is_bounded_by_rounds():
