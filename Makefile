@@ -4,8 +4,9 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 export PDK := ihp-sg13g2
-# kit location
+# kit and OpenROAD-flow-scripts locations
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 VENV    := .venv
 PY      := $(VENV)/bin/python
@@ -28,8 +29,8 @@ DECK_SRC  := $(wildcard epiguard/*.py)
 # the spacing minima, once the study has written them
 RULES     := $(wildcard rules/sg13g2_hardening.toml)
 
-.PHONY: all venv gds lef cdl extract lib verilog datasheet decks kit-decks table check test signoff release clean
-all: venv gds lef cdl extract lib verilog datasheet decks table
+.PHONY: all venv gds lef cdl extract lib verilog datasheet decks kit-decks table block block-kit check test signoff release clean
+all: venv gds lef cdl extract lib verilog datasheet decks table block
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -102,6 +103,33 @@ kit-decks: build/decks/kit/results.rst
 table: $(GDS) | venv
 	@$(PY) -m epiguard.area --gds-dir build/gds
 
+# the block ep_cfgreg8, placed and routed by OpenROAD-flow-scripts from a clean run folder
+BLOCK     := build/block
+BLOCK_SRC := $(wildcard block/ep_cfgreg8/*.v block/ep_cfgreg8/*.sdc block/ep_cfgreg8/*.mk block/ep_cfgreg8/hooks/*.tcl)
+FLOW_OUT  := $(BLOCK)/flow/results/ihp-sg13g2/ep_cfgreg8/base
+
+block: $(BLOCK)/6_final.odb $(BLOCK)/slack.txt
+	@cat $(BLOCK)/slack.txt
+
+# The flow's log is long, so it goes to flow.log and only its end is printed on a failure.
+$(BLOCK)/6_final.odb: $(BLOCK_SRC) $(GDS) $(LEFS) $(LIBS)
+	@test -d "$(FLOW_HOME)" || { echo "make block: FLOW_HOME does not name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/ep_cfgreg8/config.mk \
+	    PROJECT_DIR=$(CURDIR) EPIGUARD_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/$(BLOCK)/flow NUM_CORES=$(JOBS) \
+	    finish > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	cp $(addprefix $(FLOW_OUT)/6_final.,gds def v sdc spef) $(BLOCK)/
+	cp $(FLOW_OUT)/6_final.odb $@
+
+$(BLOCK)/slack.txt: $(BLOCK)/6_final.odb block/ep_cfgreg8/timing.tcl epiguard/slack.py | venv
+	BLOCK_RESULTS=$(BLOCK) BLOCK_ENDS=$(BLOCK)/ends.txt EPIGUARD_LIBS="$(LIBS)" \
+	    openroad -exit -no_init block/ep_cfgreg8/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -20 $(BLOCK)/timing.log; exit 1; }
+	$(PY) -m epiguard.slack $(BLOCK)/ends.txt > $@.new && mv $@.new $@
+
+# the kit's DRC and LVS on the routed block, outside `make check` (signoff runs its own)
+block-kit: $(BLOCK)/6_final.odb cdl
+	block/kit_decks.sh $(BLOCK) ep_cfgreg8 $(BLOCK)/kit
+
 # release views
 release: lef cdl lib verilog datasheet
 	cp $(LEFS) lef/
@@ -114,11 +142,11 @@ release: lef cdl lib verilog datasheet
 test: venv gds extract
 	$(PY) -m pytest -q tests
 
-signoff: gds lef cdl extract lib verilog datasheet
+signoff: gds lef cdl extract lib verilog datasheet block
 	signoff run signoff/epiguard.toml
 
 # Every stage runs even when one before it fails, so that one CI run shows both verdicts.
-STAGES := venv gds lef cdl extract lib verilog datasheet decks table test signoff
+STAGES := venv gds lef cdl extract lib verilog datasheet decks table block test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \
 	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \

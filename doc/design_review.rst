@@ -28,8 +28,11 @@ when only the bookkeeping suffers.
      - high
      - dont_touch on the ep_* instances in a PRE_GLOBAL_PLACE hook, and a test that every
        row cell is in 6_final.odb.
-     - Not built yet. The block and ep_tfilt_1 stand in signoff/pending
-       (``epiguard:routed`` and the ep_tfilt_1 rows).
+     - block/ep_cfgreg8/hooks/dont_touch.tcl marks the 64 ep_* instances of ep_cfgreg8,
+       and signoff's routed check (items uses/ep_maj3_1 and uses/ep_dice_lat_1) finds both
+       built row cells, as drawn, in the routed block in every CI run. ep_tfilt_1 is not
+       drawn yet, so the case that the finding names is not run; its rows stand in
+       signoff/pending (``epiguard:routed:ep_tfilt_1`` among them).
    * - R2
      - The pair minimum was set with equal charge on both nodes, and one minimum served
        the TMR copies too, so both came out too small.
@@ -254,10 +257,13 @@ when only the bookkeeping suffers.
      - signoff's routed check judges every listed cell, so unbuilt cells fail it, and a
        single routed row cannot be dropped when the block lands.
      - medium
-     - One row epiguard:routed:uses/CELL for each unbuilt cell. The change that draws a
-       cell adds it to the block and drops its row.
-     - Not built yet. The block ep_cfgreg8 is the next piece of work and covers this.
-       Until then signoff/pending holds the single row ``epiguard:routed``.
+     - One routed row for each unbuilt cell. The change that draws a cell adds it to the
+       block and drops its row.
+     - signoff/pending holds ``epiguard:routed:CELL`` for each of the seven unbuilt cells.
+       signoff names that item after the cell alone while the cell has no layout, and
+       uses/CELL once it has one, so the row takes the name signoff prints today.
+       tests/test_library.py holds a routed row for every unbuilt cell and none for a
+       built one.
    * - R29
      - In the block, one voter per bit fed all three copies' muxes and selects, so either
        17 nets a bit reach three copies and the common-mode deck fails the block, or one
@@ -265,7 +271,13 @@ when only the bookkeeping suffers.
      - high
      - Each copy holds its own mux, load voter, feedback voter and filter, and the
        copies' Q nets are declared voter inputs in the block's group file.
-     - Not built yet. The block ep_cfgreg8 is the next piece of work and covers this.
+     - block/ep_cfgreg8/ep_cfgreg8.v gives each copy its own load voter, feedback voter,
+       mux and flop. tests/test_block.py holds that only din, load_a, load_b, load_c,
+       rst_n and the copies' Q nets reach more than one copy, and runs a testbench in
+       which an upset copy is outvoted and written back, on the netlist as written and as
+       routed. The block's group file and the common-mode deck on the routed GDS wait for
+       the deck (``epiguard_decks:fault:tied_clocks`` and its neighbours). The filter
+       waits for ep_tfilt_1.
    * - R30
      - The pair minimum lands before the copy minimum, so a cell with [copies] meets a
        rules file without copy_min_um and the deck stops with exit 2, as it did for

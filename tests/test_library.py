@@ -14,7 +14,7 @@ import epiguard_lib
 
 CELLS = library.load()
 BUILT = library.built()
-CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "original", "liberty", "logic", "arcs")
+CHECKS = ("drc", "abutment", "lvs", "pex", "lef", "original", "liberty", "logic", "arcs", "routed")
 
 
 def test_signoff_lists_the_whole_library_in_order():

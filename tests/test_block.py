@@ -1,0 +1,82 @@
+"""The block ep_cfgreg8: copies that share only their declared nets, and its testbench in Icarus as written and as routed."""
+
+import os
+import re
+import shutil
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "block" / "ep_cfgreg8" / "ep_cfgreg8.v"
+ROUTED = ROOT / "build" / "block" / "6_final.v"
+BENCH = ROOT / "tests" / "cases" / "tb_ep_cfgreg8.v"
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$")
+PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+COPY = re.compile(r"bit(\d)_([abc])_(\w+)$")
+SHARED_PORTS = {"load_a", "load_b", "load_c", "rst_n"}
+
+
+def instances():
+    """{instance: (cell, {pin: net})} of the netlist."""
+    found = {}
+    for line in NETLIST.read_text().splitlines():
+        match = INSTANCE.match(line)
+        if match and match.group(1) not in ("module", "input", "output", "wire"):
+            found[match.group(2)] = (match.group(1), dict(PIN.findall(match.group(3))))
+    return found
+
+
+def test_every_copy_holds_its_own_voters_mux_and_flop():
+    roles = defaultdict(dict)
+    for name, (cell, _) in instances().items():
+        match = COPY.match(name)
+        if match:
+            roles[match.group(1, 2)][match.group(3)] = cell
+    assert len(roles) == 24
+    for copy, cells in roles.items():
+        assert cells == {"ldv": "ep_maj3_1", "fbv": "ep_maj3_1", "mux": "sg13g2_mux2_1", "ff": "sg13g2_dfrbp_1"}, copy
+
+
+def test_only_declared_nets_reach_more_than_one_copy():
+    reach = defaultdict(set)
+    for name, (_, pins) in instances().items():
+        match = COPY.match(name)
+        if match:
+            for net in pins.values():
+                if net:
+                    reach[net].add(match.group(1, 2))
+    for net, copies in reach.items():
+        letters = {letter for _, letter in copies}
+        bits = {bit for bit, _ in copies}
+        if re.fullmatch(r"clk_[abc]", net):
+            assert letters == {net[-1]}, net
+        elif len(letters) > 1:
+            # a copy's Q feeds the other copies' feedback voters of its own bit
+            declared = SHARED_PORTS | {f"din[{bit}]" for bit in bits} | {f"bit{bit}_{k}_q" for bit in bits for k in "abc"}
+            assert net in declared, f"{net} reaches copies {sorted(copies)}"
+            assert len(bits) == 1 or net in SHARED_PORTS, net
+
+
+@pytest.mark.parametrize("netlist", [NETLIST, ROUTED], ids=["written", "routed"])
+def test_testbench_passes_in_icarus(tmp_path, netlist):
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    sources = [models / "sg13g2_udp.v", models / "sg13g2_stdcell.v", ROOT / "verilog" / "ep_maj3_1.v",
+               ROOT / "verilog" / "ep_dice_lat_1.v", netlist, BENCH]
+    for source in sources:
+        assert source.is_file(), f"{source} does not exist (the routed netlist comes from `make block`)"
+
+    # Icarus cannot read the kit models' ifnone edge paths, so their specify blocks are left out
+    compiled = tmp_path / "tb.vvp"
+    done = subprocess.run(["iverilog", "-gno-specify", "-o", str(compiled), "-s", "tb_ep_cfgreg8", *map(str, sources)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert "FAIL" not in run.stdout, run.stdout
+    assert "PASS" in run.stdout.splitlines(), run.stdout
