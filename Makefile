@@ -124,7 +124,8 @@ $(BLOCK)/6_final.odb: $(BLOCK_SRC) $(GDS) $(LEFS) $(LIBS)
 $(BLOCK)/slack.txt: $(BLOCK)/6_final.odb block/ep_cfgreg8/timing.tcl epiguard/slack.py | venv
 	BLOCK_RESULTS=$(BLOCK) BLOCK_ENDS=$(BLOCK)/ends.txt EPIGUARD_LIBS="$(LIBS)" \
 	    openroad -exit -no_init block/ep_cfgreg8/timing.tcl > $(BLOCK)/timing.log 2>&1 || { tail -20 $(BLOCK)/timing.log; exit 1; }
-	$(PY) -m epiguard.slack $(BLOCK)/ends.txt > $@.new && mv $@.new $@
+	$(PY) -m epiguard.slack $(BLOCK)/ends.txt > $@.new || { cat $@.new; exit 1; }
+	mv $@.new $@
 
 # the kit's DRC and LVS on the routed block, outside `make check` (signoff runs its own)
 block-kit: $(BLOCK)/6_final.odb cdl

@@ -128,36 +128,128 @@ Stages of ``make check``
 ------------------------
 
 Wall time of each stage of ``make check`` in a fresh clone with the shared folder beside it, as
-``bash .ci/run`` ran it with an empty HOME on this machine on 2026-12-22, at the commit "make
-check builds the datasheet before signoff ...", held to two cores with ``taskset -c 0,1``
-(``nproc`` then gives 2, and ``make`` takes its job count from it). The times are the lines
-``make check: stage`` that the Makefile prints; the venv line is .ci/run's own pip install.
+``bash .ci/run`` ran it with an empty HOME on this machine on 2026-12-22, at the commit
+"ep_cfgreg8: the triplicated configuration register placed and routed ...", held to two cores
+with ``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from it). The
+times are the lines ``make check: stage`` that the Makefile prints; the venv line is .ci/run's
+own pip install.
 
 ===========  ===========  =========================================================
 stage        2 cores      what ran
 ===========  ===========  =========================================================
 venv (pip)   28 s         a fresh venv and the pinned packages of requirements.txt
-gds          3.8 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
-lef          0.5 s        ``python -m epiguard.lef``
+gds          3.9 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
+lef          0.4 s        ``python -m epiguard.lef``
 cdl          0.3 s        ``python -m epiguard.cdl``
-extract      2.0 s        ``signoff extract``
-lib          199.3 s      the characteriser at tt and ss, both cells
-verilog      2.1 s        ``python -m characterize verilog``
-datasheet    3.7 s        ``python -m characterize datasheet``
-decks        2.9 s        the spacing deck on both cells and the kit run, with gdstk
+extract      1.8 s        ``signoff extract``
+lib          202.2 s      the characteriser at tt and ss, both cells
+verilog      1.7 s        ``python -m characterize verilog``
+datasheet    2.7 s        ``python -m characterize datasheet``
+decks        2.5 s        the spacing deck on both cells and the kit run, with gdstk
 table        0.3 s        ``python -m epiguard.area``
-test         197.9 s      pytest (394 tests)
-signoff      19.3 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
-whole run    432 s        ``make check``; .ci/run took 7 min 41 s in all
+block        106.3 s      ``make block``: ep_cfgreg8 through OpenROAD-flow-scripts, then its slack at tt and ss
+test         243.5 s      pytest (408 tests)
+signoff      33.6 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
+whole run    599 s        ``make check``; .ci/run took 10 min 27 s in all
 ===========  ===========  =========================================================
 
-The same CI run of the 2 x 2 tables, at the commit "ep_dice_lat_1: NDICE latch from schematic
+The run before the block landed, at the commit "make check builds the datasheet before
+signoff ...", took 432 s for ``make check``, with 197.9 s for pytest (394 tests) and 19.3 s
+for signoff. The tests added with the block (tests/test_block.py, test_block_timing.py and
+test_slack.py, 15 tests with this change's last one) took 2.9 s in a run of their own on two cores. A second pytest run in the same clone,
+held to the same two cores with nothing else running, took 262.4 s, and its
+``--durations`` list puts the block's slowest test at 2.2 s and the three setups that
+characterise (the hand-deck comparisons and the latch's strike bench) at 175.5 s. So
+pytest's time moves by tens of seconds from run to run, and the block adds a few seconds
+of it. signoff grew by the routed check, whose DRC and LVS of the block ran for 31 s beside
+the other checks.
+
+A CI run of the 2 x 2 tables, at the commit "ep_dice_lat_1: NDICE latch from schematic
 to sign-off ...", gave 184.7 s for lib. The stage's time moves between runs on this machine:
 the 2 x 2 characteriser took 196.2 s and 228.4 s on two runs held to the same two cores on
 the same day, the first while other jobs ran on the other cores. The like-for-like
 comparison is the pair of runs in "Constraint search of ep_dice_lat_1" above.
 
 The characterisation time of ep_maj3_1 alone, per corner at 2 and 3 jobs, is in "Characterisation time" above.
+
+The block ep_cfgreg8
+--------------------
+
+ep_cfgreg8 (block/ep_cfgreg8/README.md) is placed and routed by ``make block`` in every CI
+run. The figures below are from the CI run of the table above, at the commit "ep_cfgreg8: the
+triplicated configuration register placed and routed ...", read from build/block/ (the flow's
+6_report.json, 2_1_floorplan.log and 5_2_route.log, and slack.txt). The flow reads the
+structural netlist of 112 instances as written. With a core utilisation of 35% it made a die
+of 125.16 x 125.16 um and a core of 89.76 x 86.94 um (7803.7 um²), 23 rows of 187 sites.
+
+==================  =====  ===================================================
+cell                count  where
+==================  =====  ===================================================
+sg13g2_dfrbp_1      24     one a copy
+sg13g2_mux2_1       24     one a copy
+ep_maj3_1           56     load and feedback voter of each copy, q voter a bit
+ep_dice_lat_1       8      readback latch a bit
+sg13g2_buf_4        9      clock trees, a root and two leaves a clock
+sg13g2_fill_1, _2   1352   fill, placed before detailed routing
+==================  =====  ===================================================
+
+The 121 cells other than fill take 2975.6 um², 38.1% of the core. The ports are left
+unbuffered, and the resizer inserted no buffer elsewhere. The detailed router ended its
+four iterations with 76, 13, 21 and 0 violations. signoff's routed check passed on the
+routed GDS in the same run: the kit's DRC found no violation, LVS matched 1988 devices,
+and both built row cells are in the block as drawn.
+
+Two runs of ``make block`` from an empty build/block/, this one and one in the working
+tree on the same day, and a third run of the flow alone on the same sources, gave the same
+6_final.def byte for byte (MD5 f6c8b033a0056b9392c3766c3d3618e8). A run at
+``NUM_CORES=8`` of an earlier configuration gave the same DEF as one at 2, so the router's
+thread count does not change the result either.
+
+Timing
+~~~~~~
+
+The three clocks are 10 ns clocks of one source in three trees (constraint.sdc), with
+inputs and outputs 2 ns from the edge. block/ep_cfgreg8/timing.tcl times the routed block
+in OpenSTA with the kit's Liberty from PDK_ROOT and ours, and the flow's SPEF at both
+corners, because the flow extracts one RC corner only. Worst slack in ns of each clock:
+
+======  ======  =====  =====  =============================================
+corner  clock   setup  hold   worst hold end
+======  ======  =====  =====  =============================================
+tt      clk_a   7.427  0.451  bit7_a_ff/D, launched by clk_c
+tt      clk_b   7.427  0.449  bit5_b_ff/D
+tt      clk_c   7.427  0.448  bit7_c_ff/D
+ss      clk_a   7.093  0.718  bit7_a_ff/D
+ss      clk_b   7.093  0.716  bit5_b_ff/D
+ss      clk_c   7.093  0.713  bit7_c_ff/D
+======  ======  =====  =====  =============================================
+
+Every worst setup end is q[1], through a flop, its bit's q voter and the 2 ns output delay.
+Every worst hold path runs from one copy's flop through another copy's feedback voter and
+mux, so it crosses from one clock tree to another. The clock latencies at the flops are
+about 0.165 ns, and the skew between trees on the worst clk_a path is 1.1 ps. Skew between
+the three clock ports outside the block is not constrained; the hold slack is the margin
+for it. rdbk is not a clock, so the readback latches' D pins and rb are not timed (8 pins
+and 8 ports), nor are the 24 open Q_N outputs; ``make block`` lists all 40.
+
+tests/test_block_timing.py recomputes the worst hold path into clk_a at tt from the
+Liberty tables in every CI run: each cell arc by bilinear lookup at the slew and load that
+OpenSTA reports, the flop's hold time from its hold_rising table, and the wires from the
+report. On this build the path is bit7_c_ff CLK to Q falling, bit7_a_fbv C to X, bit7_a_mux
+A0 to X, into bit7_a_ff/D, with OpenSTA's slack 0.4507 ns. The test holds each arc within
+3% or 3 ps and the slack within 5 ps, and it checks that taking cell_rise for cell_fall on
+the ep_maj3_1 arc, or the ss tables for the tt ones, would miss that tolerance.
+
+The kit's decks on the routed block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make block-kit`` ran the README's recipe once on the same build, outside CI, on
+2026-12-22: the kit's run_drc.py with ``--no_density --mp=2 --density_thr=1`` found no
+violation in 65 s ("KLayout DRC Check Passed"), and the kit's run_lvs.py in deep mode
+matched the routed GDS against the block CDL from ``write_cdl -include_fillers`` in 6 s
+("Congratulations! Netlists match."). The block holds no decap, so ``-include_fillers``
+only adds the fill cells, which have no devices. The density rules were not run, because
+the flow adds no metal fill.
 
 Pin access of ep_maj3_1 in a routed block (probe)
 -------------------------------------------------
@@ -169,8 +261,8 @@ ADDITIONAL_LEFS, lib/epiguard_tt.lib as ADDITIONAL_TYP_LIBS, a 160 x 160 um die 
 core, ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=config.mk NUM_CORES=4 route``. It took 26 s.
 The detailed router reported 38, 4, 1 and 0 violations in its four iterations and no pin-access
 warning; all 24 instances were still ep_maj3_1 in 5_route.odb. The probe stopped at ``route``: the
-kit's DRC and LVS were not run on its GDS. The configuration-register block ep_cfgreg8 is not
-built yet and has its row in signoff/pending.
+kit's DRC and LVS were not run on its GDS. The block ep_cfgreg8 below routes 56 ep_maj3_1
+beside the kit's cells in every CI run.
 
 ep_dice_lat_1: node pairs, spacings and area
 --------------------------------------------

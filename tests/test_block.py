@@ -13,25 +13,31 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "block" / "ep_cfgreg8" / "ep_cfgreg8.v"
 ROUTED = ROOT / "build" / "block" / "6_final.v"
 BENCH = ROOT / "tests" / "cases" / "tb_ep_cfgreg8.v"
-INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\);\s*$")
-PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+STATEMENT = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*$", re.S)
+PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
 COPY = re.compile(r"bit(\d)_([abc])_(\w+)$")
 SHARED_PORTS = {"load_a", "load_b", "load_c", "rst_n"}
+WRITTEN_COUNT = 8 * (3 * 4 + 2)
 
 
-def instances():
-    """{instance: (cell, {pin: net})} of the netlist."""
+def instances(path):
+    """{instance: (cell, {pin: net})} of a structural netlist, one statement at a time."""
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist (the routed netlist comes from `make block`)")
+    text = re.sub(r"//[^\n]*", "", path.read_text())
     found = {}
-    for line in NETLIST.read_text().splitlines():
-        match = INSTANCE.match(line)
+    for statement in text.split(";"):
+        match = STATEMENT.match(statement)
         if match and match.group(1) not in ("module", "input", "output", "wire"):
             found[match.group(2)] = (match.group(1), dict(PIN.findall(match.group(3))))
     return found
 
 
 def test_every_copy_holds_its_own_voters_mux_and_flop():
+    found = instances(NETLIST)
+    assert len(found) == WRITTEN_COUNT, sorted(found)
     roles = defaultdict(dict)
-    for name, (cell, _) in instances().items():
+    for name, (cell, _) in found.items():
         match = COPY.match(name)
         if match:
             roles[match.group(1, 2)][match.group(3)] = cell
@@ -40,21 +46,29 @@ def test_every_copy_holds_its_own_voters_mux_and_flop():
         assert cells == {"ldv": "ep_maj3_1", "fbv": "ep_maj3_1", "mux": "sg13g2_mux2_1", "ff": "sg13g2_dfrbp_1"}, copy
 
 
-def test_only_declared_nets_reach_more_than_one_copy():
+@pytest.mark.parametrize("netlist", [NETLIST, ROUTED], ids=["written", "routed"])
+def test_only_declared_nets_reach_more_than_one_copy(netlist):
+    found = instances(netlist)
+    added = {cell for name, (cell, _) in found.items() if not re.match(r"bit\d_", name)}
+    assert len(found) >= WRITTEN_COUNT and added <= {"sg13g2_buf_4", "sg13g2_buf_1"}, sorted(added)
     reach = defaultdict(set)
-    for name, (_, pins) in instances().items():
+    for name, (_, pins) in found.items():
         match = COPY.match(name)
         if match:
             for net in pins.values():
                 if net:
                     reach[net].add(match.group(1, 2))
+
+    # each clock tree, buffers included, ends at its own copy's flops
+    for clock in ("clk_a", "clk_b", "clk_c"):
+        sinks = {letter for net, copies in reach.items() if net == clock or net.endswith("_" + clock) for _, letter in copies}
+        assert sinks == {clock[-1]}, f"{clock} reaches copies {sorted(sinks)}"
+
+    # a copy's Q feeds the other copies' feedback voters of its own bit
     for net, copies in reach.items():
         letters = {letter for _, letter in copies}
         bits = {bit for bit, _ in copies}
-        if re.fullmatch(r"clk_[abc]", net):
-            assert letters == {net[-1]}, net
-        elif len(letters) > 1:
-            # a copy's Q feeds the other copies' feedback voters of its own bit
+        if len(letters) > 1:
             declared = SHARED_PORTS | {f"din[{bit}]" for bit in bits} | {f"bit{bit}_{k}_q" for bit in bits for k in "abc"}
             assert net in declared, f"{net} reaches copies {sorted(copies)}"
             assert len(bits) == 1 or net in SHARED_PORTS, net

@@ -25,9 +25,11 @@ other copies' feedback voters by design. The flow leaves the ports unbuffered so
 holds in the routed block too. rst_n reaches the flops directly, so a glitch on it clears
 all three copies; ep_tfilt_1 in each copy will filter it once the cell is drawn.
 
-The clocks are timed as one 10 ns clock in three trees (constraint.sdc). rdbk is not a
-clock, so the readback latches' D pins and rb are not timed, and `make block` lists them
-among the ends that no clock times.
+The clocks are timed as one 10 ns clock in three trees (constraint.sdc), so the paths from
+one copy's flop into another copy's feedback voter are timed across trees. Skew between
+the three clock ports outside the block is not constrained, and the hold slack is the
+margin for it. rdbk is not a clock, so the readback latches' D pins and rb are not timed,
+and `make block` lists them among the ends that no clock times.
 
 | file | holds |
 |---|---|
