@@ -128,41 +128,41 @@ Stages of ``make check``
 ------------------------
 
 Wall time of each stage of ``make check`` in a fresh clone with the shared folder beside it, as
-``bash .ci/run`` ran it with an empty HOME on this machine on 2026-12-22, at the commit
-"ep_cfgreg8: the triplicated configuration register placed and routed ...", held to two cores
-with ``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from it). The
+``bash .ci/run`` ran it with an empty HOME on this machine on 2026-12-23, at the commit
+"ep_cfgreg8: copy-sharing test on the routed netlist too ...", held to two cores with
+``taskset -c 0,1`` (``nproc`` then gives 2, and ``make`` takes its job count from it). The
 times are the lines ``make check: stage`` that the Makefile prints; the venv line is .ci/run's
 own pip install.
 
 ===========  ===========  =========================================================
 stage        2 cores      what ran
 ===========  ===========  =========================================================
-venv (pip)   28 s         a fresh venv and the pinned packages of requirements.txt
-gds          3.9 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
-lef          0.4 s        ``python -m epiguard.lef``
-cdl          0.3 s        ``python -m epiguard.cdl``
-extract      1.8 s        ``signoff extract``
-lib          202.2 s      the characteriser at tt and ss, both cells
-verilog      1.7 s        ``python -m characterize verilog``
-datasheet    2.7 s        ``python -m characterize datasheet``
-decks        2.5 s        the spacing deck on both cells and the kit run, with gdstk
+venv (pip)   42 s         a fresh venv and the pinned packages of requirements.txt
+gds          5.4 s        ``klayout -zz`` on the PCells of ep_dice_lat_1 and ep_maj3_1
+lef          0.7 s        ``python -m epiguard.lef``
+cdl          0.4 s        ``python -m epiguard.cdl``
+extract      2.9 s        ``signoff extract``
+lib          229.0 s      the characteriser at tt and ss, both cells
+verilog      2.2 s        ``python -m characterize verilog``
+datasheet    3.4 s        ``python -m characterize datasheet``
+decks        2.6 s        the spacing deck on both cells and the kit run, with gdstk
 table        0.3 s        ``python -m epiguard.area``
-block        106.3 s      ``make block``: ep_cfgreg8 through OpenROAD-flow-scripts, then its slack at tt and ss
-test         243.5 s      pytest (408 tests)
-signoff      33.6 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
-whole run    599 s        ``make check``; .ci/run took 10 min 27 s in all
+block        98.5 s       ``make block``: ep_cfgreg8 through OpenROAD-flow-scripts, then its slack at tt and ss
+test         213.4 s      pytest (409 tests)
+signoff      37.0 s       ``signoff run signoff/epiguard.toml``: SIGNOFF OPEN
+whole run    596 s        ``make check``; .ci/run took 10 min 38 s in all
 ===========  ===========  =========================================================
 
-The run before the block landed, at the commit "make check builds the datasheet before
-signoff ...", took 432 s for ``make check``, with 197.9 s for pytest (394 tests) and 19.3 s
-for signoff. The tests added with the block (tests/test_block.py, test_block_timing.py and
-test_slack.py, 15 tests with this change's last one) took 2.9 s in a run of their own on two cores. A second pytest run in the same clone,
-held to the same two cores with nothing else running, took 262.4 s, and its
-``--durations`` list puts the block's slowest test at 2.2 s and the three setups that
-characterise (the hand-deck comparisons and the latch's strike bench) at 175.5 s. So
-pytest's time moves by tens of seconds from run to run, and the block adds a few seconds
-of it. signoff grew by the routed check, whose DRC and LVS of the block ran for 31 s beside
-the other checks.
+The block adds about 2 minutes to CI: its own stage, and signoff's routed check, whose DRC
+and LVS of the block took 31 s beside the other checks. The run before the block landed, at
+the commit "make check builds the datasheet before signoff ...", took 432 s for ``make
+check``, with 197.9 s for pytest (394 tests) and 19.3 s for signoff. pytest took 243.5 s in
+the clean-clone run at the block's first commit and 213.4 s in this one. The 15 tests that
+came with the block (tests/test_block.py, test_block_timing.py and test_slack.py) took 2.9 s
+in a run of their own on two cores. A ``--durations`` run of the whole suite in the first
+clone, alone on the same two cores, took 262.4 s, 175.5 s of it in the three setups that
+characterise (the two hand-deck comparisons and the latch's strike bench), so pytest's time
+moves by tens of seconds from run to run with those setups.
 
 A CI run of the 2 x 2 tables, at the commit "ep_dice_lat_1: NDICE latch from schematic
 to sign-off ...", gave 184.7 s for lib. The stage's time moves between runs on this machine:
@@ -176,8 +176,7 @@ The block ep_cfgreg8
 --------------------
 
 ep_cfgreg8 (block/ep_cfgreg8/README.md) is placed and routed by ``make block`` in every CI
-run. The figures below are from the CI run of the table above, at the commit "ep_cfgreg8: the
-triplicated configuration register placed and routed ...", read from build/block/ (the flow's
+run. The figures below are from the CI run of the table above, read from build/block/ (the flow's
 6_report.json, 2_1_floorplan.log and 5_2_route.log, and slack.txt). The flow reads the
 structural netlist of 112 instances as written. With a core utilisation of 35% it made a die
 of 125.16 x 125.16 um and a core of 89.76 x 86.94 um (7803.7 um²), 23 rows of 187 sites.
@@ -199,9 +198,10 @@ four iterations with 76, 13, 21 and 0 violations. signoff's routed check passed 
 routed GDS in the same run: the kit's DRC found no violation, LVS matched 1988 devices,
 and both built row cells are in the block as drawn.
 
-Two runs of ``make block`` from an empty build/block/, this one and one in the working
-tree on the same day, and a third run of the flow alone on the same sources, gave the same
-6_final.def byte for byte (MD5 f6c8b033a0056b9392c3766c3d3618e8). A run at
+Three runs of ``make block`` from an empty build/block/ on the same block sources (the
+clean-clone CI runs at this change's two commits, and one in the working tree) and a run
+of the flow alone gave the same 6_final.def byte for byte (MD5
+f6c8b033a0056b9392c3766c3d3618e8). A run at
 ``NUM_CORES=8`` of an earlier configuration gave the same DEF as one at 2, so the router's
 thread count does not change the result either.
 
@@ -235,7 +235,7 @@ and 8 ports), nor are the 24 open Q_N outputs; ``make block`` lists all 40.
 tests/test_block_timing.py recomputes the worst hold path into clk_a at tt from the
 Liberty tables in every CI run: each cell arc by bilinear lookup at the slew and load that
 OpenSTA reports, the flop's hold time from its hold_rising table, and the wires from the
-report. On this build the path is bit7_c_ff CLK to Q falling, bit7_a_fbv C to X, bit7_a_mux
+report. On this DEF the path is bit7_c_ff CLK to Q falling, bit7_a_fbv C to X, bit7_a_mux
 A0 to X, into bit7_a_ff/D, with OpenSTA's slack 0.4507 ns. The test holds each arc within
 3% or 3 ps and the slack within 5 ps, and it checks that taking cell_rise for cell_fall on
 the ep_maj3_1 arc, or the ss tables for the tt ones, would miss that tolerance.
@@ -243,9 +243,10 @@ the ep_maj3_1 arc, or the ss tables for the tt ones, would miss that tolerance.
 The kit's decks on the routed block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make block-kit`` ran the README's recipe once on the same build, outside CI, on
-2026-12-22: the kit's run_drc.py with ``--no_density --mp=2 --density_thr=1`` found no
-violation in 65 s ("KLayout DRC Check Passed"), and the kit's run_lvs.py in deep mode
+``make block-kit`` ran the README's recipe once outside CI, on 2026-12-22, on a
+working-tree build of the same 6_final.def. The kit's run_drc.py with ``--no_density
+--mp=2 --density_thr=1`` found no violation in 65 s ("KLayout DRC Check Passed"), and the
+kit's run_lvs.py in deep mode
 matched the routed GDS against the block CDL from ``write_cdl -include_fillers`` in 6 s
 ("Congratulations! Netlists match."). The block holds no decap, so ``-include_fillers``
 only adds the fill cells, which have no devices. The density rules were not run, because
