@@ -128,8 +128,8 @@ $(BLOCK)/slack.txt: $(BLOCK)/6_final.odb block/ep_cfgreg8/timing.tcl epiguard/sl
 	mv $@.new $@
 
 # the kit's DRC and LVS on the routed block, outside `make check` (signoff runs its own)
-block-kit: $(BLOCK)/6_final.odb cdl
-	block/kit_decks.sh $(BLOCK) ep_cfgreg8 $(BLOCK)/kit
+block-kit: $(BLOCK)/6_final.odb build/cdl/epiguard.cdl
+	EPIGUARD_CDL=build/cdl/epiguard.cdl block/kit_decks.sh $(BLOCK) ep_cfgreg8 $(BLOCK)/kit
 
 # release views
 release: lef cdl lib verilog datasheet

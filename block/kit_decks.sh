@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # The kit's DRC (density rules off) and LVS on a routed block: kit_decks.sh RESULTS TOPCELL RUN_DIR
-# RESULTS holds the flow's 6_final.gds and 6_final.odb. Exit 0 only when DRC is clean and LVS matches.
+# RESULTS holds the flow's 6_final.gds and 6_final.odb; EPIGUARD_CDL our CDL (default cdl/epiguard.cdl).
+# Exit 0 only when DRC is clean and LVS matches.
 set -uo pipefail
 [ $# -eq 3 ] || { echo "usage: $0 RESULTS TOPCELL RUN_DIR" >&2; exit 2; }
 results=$(cd "$1" && pwd) || exit 2
@@ -10,7 +11,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 python=${PYTHON_EXE:-python3}
 tech=$PDK_ROOT/$PDK/libs.tech/klayout/tech
-cdls="$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl $root/cdl/epiguard.cdl"
+ours=$(realpath -e "${EPIGUARD_CDL:-$root/cdl/epiguard.cdl}") || exit 2
+cdls="$PDK_ROOT/$PDK/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl $ours"
 rm -rf "$run" && mkdir -p "$run"
 
 # DRC

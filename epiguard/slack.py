@@ -8,6 +8,7 @@ from decimal import Decimal, InvalidOperation
 CORNERS = ("tt", "ss")
 CLOCKS = ("clk_a", "clk_b", "clk_c")
 CHECKS = ("setup", "hold")
+KEYS = tuple((corner, clock, check) for corner in CORNERS for clock in CLOCKS for check in CHECKS)
 CLEAN, VIOLATED, CANNOT_RUN = 0, 1, 2
 
 
@@ -15,7 +16,7 @@ class CannotRun(Exception):
     """A missing, garbled or incomplete ends file."""
 
 
-def read(path, corners=CORNERS, clocks=CLOCKS):
+def read(path):
     """({(corner, clock, check): (slack ns, pin)} of the worst end, [unconstrained pins])."""
     try:
         with open(path, encoding="utf-8") as handle:
@@ -33,7 +34,7 @@ def read(path, corners=CORNERS, clocks=CLOCKS):
         if len(fields) != 6 or fields[0] != "end":
             raise CannotRun(f"{path}:{number}: cannot read the line {line!r}")
         _, corner, clock, check, text, pin = fields
-        if corner not in corners or clock not in clocks or check not in CHECKS:
+        if corner not in CORNERS or clock not in CLOCKS or check not in CHECKS:
             raise CannotRun(f"{path}:{number}: unknown corner, clock or check in {line!r}")
         try:
             slack = Decimal(text)
@@ -45,19 +46,15 @@ def read(path, corners=CORNERS, clocks=CLOCKS):
         if key not in worst or slack < worst[key][0]:
             worst[key] = (slack, pin)
 
-    missing = [" ".join(key) for key in _keys(corners, clocks) if key not in worst]
+    missing = [" ".join(key) for key in KEYS if key not in worst]
     if missing:
         raise CannotRun(f"{path}: no timed end for {', '.join(missing)}")
     return worst, loose
 
 
-def _keys(corners, clocks):
-    return [(corner, clock, check) for corner in corners for clock in clocks for check in CHECKS]
-
-
-def table(worst, loose, corners=CORNERS, clocks=CLOCKS):
+def table(worst, loose):
     rows = ["corner  clock  check   slack (ns)  end"]
-    for corner, clock, check in _keys(corners, clocks):
+    for corner, clock, check in KEYS:
         slack, pin = worst[(corner, clock, check)]
         rows.append(f"{corner:<7} {clock:<6} {check:<7} {slack:>10.3f}  {pin}")
     rows.append(f"ends that no clock times: {len(loose)}")

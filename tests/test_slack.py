@@ -25,7 +25,7 @@ def test_just_below_zero_fails(case, capsys):
 
 def test_worst_is_the_least_in_either_order(tmp_path):
     lines = ["end tt clk_a setup 0.5 first", "end tt clk_a setup 0.2 second"]
-    rest = [f"end {corner} {clock} {check} 1.0 x" for corner, clock, check in slack._keys(slack.CORNERS, slack.CLOCKS)]
+    rest = [f"end {corner} {clock} {check} 1.0 x" for corner, clock, check in slack.KEYS]
     for order in (lines, lines[::-1]):
         path = tmp_path / "ends.txt"
         path.write_text("\n".join(order + rest) + "\n")
