@@ -28,9 +28,10 @@ DECKS     := $(CELLS:%=build/decks/%.json)
 DECK_SRC  := $(wildcard epiguard/*.py)
 # the spacing minima, once the study has written them
 RULES     := $(wildcard rules/sg13g2_hardening.toml)
+TEMPLATE  := rules/sg13g2_template.toml
 
-.PHONY: all venv gds lef cdl extract lib verilog datasheet decks kit-decks table block block-kit check test signoff release clean
-all: venv gds lef cdl extract lib verilog datasheet decks table block
+.PHONY: all venv gds lef cdl extract lib verilog datasheet rules decks kit-decks table block block-kit check test signoff release clean
+all: venv gds lef cdl extract lib verilog datasheet rules decks table block
 
 venv: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt
@@ -75,7 +76,13 @@ datasheet: build/doc/datasheet.rst
 build/doc/datasheet.rst: $(LIBS) $(LEFS) characterize/datasheet.py characterize/verilog.py cells/library.toml epiguard/library.py | venv
 	$(PY) -m characterize datasheet --lib $(LIBS) --lef-dir build/lef --out $@
 
-# hardening decks on our cells, then the kit run; each report is cross-checked with gdstk
+# The row template, measured again from the kit's cells. signoff holds the committed table
+# equal to this one, and the decks read the committed table.
+rules: build/$(TEMPLATE)
+build/$(TEMPLATE): epiguard/measure_template.py epiguard/template.py epiguard/gdsio.py epiguard/kit.py | venv
+	$(PY) -m epiguard.measure_template --out $@
+
+# the decks on our cells, then the kit run; each spacing report is cross-checked with gdstk
 decks: $(DECKS) build/decks/kit/results.rst
 	@cat $(DECKS:.json=.txt)
 	@cat build/decks/kit/results.rst
@@ -86,13 +93,13 @@ decks: $(DECKS) build/decks/kit/results.rst
 # that cannot run (2).
 JUDGE := $(if $(RULES),--rules $(RULES),--unjudged "rules/sg13g2_hardening.toml is not written yet")
 
-build/decks/%.json: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.groups.toml $(DECK_SRC) $(RULES) | venv
+build/decks/%.json: build/gds/%.gds cells/$$*/$$*.spice cells/$$*/$$*.groups.toml $(DECK_SRC) $(RULES) $(TEMPLATE) | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard --path $< --topcell $* --schematic cells/$*/$*.spice --groups cells/$*/$*.groups.toml \
-	    $(JUDGE) --run_dir build/decks > /dev/null || { status=$$?; [ $$status -eq 3 ] || { [ $$status -ne 1 ] || cat build/decks/$*.txt; exit $$status; }; }
+	    $(JUDGE) --template $(TEMPLATE) --run_dir build/decks > /dev/null || { status=$$?; [ $$status -eq 3 ] || { [ $$status -ne 1 ] || cat build/decks/$*.txt; exit $$status; }; }
 	$(PY) -m epiguard.crosscheck $@ > build/decks/$*.crosscheck.txt
 
-build/decks/kit/results.rst: $(wildcard kit/*.groups.toml) $(DECK_SRC) | venv
+build/decks/kit/results.rst: $(wildcard kit/*.groups.toml) $(DECK_SRC) $(TEMPLATE) | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard.kitrun --run_dir $(@D) > /dev/null
 
@@ -143,11 +150,11 @@ release: lef cdl lib verilog datasheet
 test: venv gds extract
 	$(PY) -m pytest -q tests
 
-signoff: gds lef cdl extract lib verilog datasheet block
+signoff: gds lef cdl extract lib verilog datasheet rules block
 	signoff run signoff/epiguard.toml
 
 # Every stage runs even when one before it fails, so that one CI run shows both verdicts.
-STAGES := venv gds lef cdl extract lib verilog datasheet decks table block test signoff
+STAGES := venv gds lef cdl extract lib verilog datasheet rules decks table block test signoff
 check:
 	@rc=0; for stage in $(STAGES); do \
 	  t0=$$(date +%s.%N); $(MAKE) --no-print-directory $$stage || rc=1; \

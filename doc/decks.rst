@@ -1,20 +1,30 @@
-The hardening decks
-===================
+The decks
+=========
 
-The decks read a cell's GDS, its schematic and its node-group file, and say whether the cell is
-hardened as drawn. The first one built is the node-pair spacing deck. The guard-ring,
-common-mode, template and area decks will share its extraction and its command line.
+The decks read a cell's GDS and say whether the cell is hardened and fits the row as drawn.
+Two are built. The node-pair spacing deck measures how far apart the storage nodes of a cell
+are, and the template deck checks that a cell abuts sg13g2_stdcell. The guard-ring and
+common-mode decks will share their extraction and command line. Both decks run on every cell
+we build in ``make decks``, and a finding on one of our cells stops ``make``.
 
 Running a deck
 --------------
 
-The command line has the shape of the kit's run_drc.py. This is the command that ``make decks``
-runs on ep_dice_lat_1::
+The command line has the shape of the kit's run_drc.py. ``--groups`` (with ``--schematic``)
+runs the spacing deck and ``--template`` runs the template deck. This is what ``make decks``
+runs on ep_dice_lat_1, both decks in one pass::
 
     python -m epiguard --path build/gds/ep_dice_lat_1.gds --topcell ep_dice_lat_1 \
         --schematic cells/ep_dice_lat_1/ep_dice_lat_1.spice \
         --groups cells/ep_dice_lat_1/ep_dice_lat_1.groups.toml \
-        --unjudged "rules/sg13g2_hardening.toml is not written yet" --run_dir build/decks
+        --unjudged "rules/sg13g2_hardening.toml is not written yet" \
+        --template rules/sg13g2_template.toml --run_dir build/decks
+
+The template deck alone needs neither a schematic nor a group file, so it runs on any row cell,
+a kit cell included::
+
+    python -m epiguard --path $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+        --topcell sg13g2_dfrbp_1 --template rules/sg13g2_template.toml --run_dir build/decks/kit
 
 The spacing minima will be in rules/sg13g2_hardening.toml, which the critical-charge study has not
 written yet. Once it exists, ``--rules rules/sg13g2_hardening.toml`` takes the place of
@@ -25,15 +35,25 @@ The command writes three files into the run folder:
 ===============  ==============================================================================
 file             contents
 ===============  ==============================================================================
-CELL.lyrdb       a marker database; open it over the layout in KLayout's marker browser. Each
-                 measured pair is one item holding the measured segment, both nodes' drain
-                 diffusions and a line with the figure and the verdict, or the reason why it
-                 was not judged.
-CELL.json        every node with one seed point inside each of its diffusion pieces, every
-                 measured pair with its distance, segment, minimum and verdict (dbu), the exit
-                 status, and what was left unjudged and why
-CELL.txt         the short table that the command also prints
+CELL.lyrdb       a KLayout marker database. Each measured pair of the spacing deck is one item
+                 holding the measured segment, both nodes' drain diffusions and a line with the
+                 figure and the verdict, or the reason why it was not judged. Each rule that the
+                 template deck finds broken is one item holding the shape it measured and a
+                 line with the measured value and the range allowed.
+CELL.json        the spacing deck's nodes (one seed point inside each diffusion piece) and pairs
+                 with distance, segment, minimum and verdict (dbu); every template rule with its
+                 text, value, range and verdict; the exit status, and what was left unjudged
+                 and why
+CELL.txt         the short tables that the command also prints, and the exit status
 ===============  ==============================================================================
+
+To see the markers over the layout, open both in KLayout::
+
+    klayout build/gds/ep_dice_lat_1.gds -m build/decks/ep_dice_lat_1.lyrdb
+
+The marker browser opens with one category a deck (``spacing``, ``template``) and one
+sub-category a pair or a rule, and selecting an item shows its shapes over the layout. The
+marker browser (Tools, Marker Browser) also loads a database into a layout that is already open.
 
 The exit status is what the kit run and ``make`` act on. It is the first of these that applies:
 
@@ -41,7 +61,7 @@ The exit status is what the kit run and ``make`` act on. It is the first of thes
 exit  meaning
 ====  =================================================================================
 2     a deck could not run, and the message says why
-1     a deck found a violation (a pair closer than its minimum)
+1     a deck found a violation (a pair closer than its minimum, a template rule broken)
 3     something was measured with no minimum to judge it
 0     everything measured was judged, and nothing was found
 ====  =================================================================================
@@ -52,16 +72,103 @@ next to ``unjudged``, which lists each kind of measure left without a minimum, h
 and why. The same reasons are the notes of CELL.txt and the description of CELL.lyrdb.
 
 A deck that cannot run never reports a pass. These all exit 2: a missing or unreadable GDS, a
-top cell that is not in it, a schematic that is missing or cannot be read, a group file that does
-not parse or names a node the schematic lacks, a node with no drain diffusion, a cross-reference
-that leaves a schematic net or device unpaired, a rules file that is missing or does not parse,
-a minimum that is not a positive number of um (or is below one database unit), and
-``--unjudged`` with an empty reason.
+top cell that is not in it, a cell without one rectangle on prBoundary, a schematic that is
+missing or cannot be read, a group file that does not parse or names a node the schematic lacks,
+a node with no drain diffusion, a cross-reference that leaves a schematic net or device unpaired,
+a rules file or template table that is missing, does not parse or lacks a value, a minimum that
+is not a positive number of um (or is below one database unit), a range whose minimum is above
+its maximum, ``--unjudged`` with an empty reason, and a command that names no deck.
+
+The rule tables
+---------------
+
+Two tables hold every number that the decks judge by, and neither is written by hand.
+
+============================  ====================================  ==============================
+table                         written by                            read by
+============================  ====================================  ==============================
+rules/sg13g2_template.toml    ``python -m epiguard.measure_template``  the template deck
+                              (``make rules`` into build/rules/)
+rules/sg13g2_hardening.toml   the critical-charge study (not run     the spacing deck
+                              yet)
+============================  ====================================  ==============================
+
+The template table is measured from every cell of sg13g2_stdcell, from the kit's GDS and LEF
+under $PDK_ROOT. Its header names the generator, the kit's revision, the cell count and the
+klayout version. The row height and site width come from the LEF's CoreSite, and every cell's
+boundary must match its LEF SIZE and sit in whole sites, or the generator stops with exit 2.
+Every other figure is a range, least to greatest over the 84 cells, and a comment names a cell
+at each end::
+
+    [nwell]
+    layer = [31, 0]
+    past_left_um = [0.24, 0.3]  # least in sg13g2_a21o_1, greatest in sg13g2_slgcp_1
+    bottom_um = [1.595, 1.75]  # least in sg13g2_dlhq_1, greatest in sg13g2_a21o_1
+
+The table is committed. ``make`` measures it again into build/rules/sg13g2_template.toml, and
+signoff's rebuilt check fails when the two differ, so a new kit release shows up as a changed
+table rather than as findings on our cells. The committed table is never rewritten by the build.
+To take a new kit, run the generator with ``--out rules/sg13g2_template.toml`` and commit the
+difference. tests/test_measure_template.py reads the kit again a second way, with gdstk for
+the NWell and pSD extents and the LEF's pin rectangles for the rails, and compares every range
+of the committed table.
+
+Template QA
+-----------
+
+A cell that breaks the row template either will not abut its neighbours or leaves a well or
+implant notch at the seam. The deck checks these rules, each against the committed table:
+
+=====================  ==========================================================================
+rule                   passes when
+=====================  ==========================================================================
+row.origin             the prBoundary rectangle starts at the table's origin (0, 0)
+row.height             its height is the row's 3.78 um
+row.width              its width is a whole number of 0.48 um sites
+rails.NET.width        Metal1 covers the cell's whole width in a band around the rail's centre
+rails.NET.centre       line, and that band's width and centre line are inside their ranges
+rails.NET.pin          the pin layer (8/2) covers the whole rail
+rails.NET.label        a text NET on the label layer (8/25) lies over the rail
+nwell.EDGE, psd.EDGE   the layer reaches past the left and right sides, and its bottom and top
+                       lie, inside the ranges (the extent of all its shapes)
+taps.VDD, taps.VSS     an n-tap lies under the VDD rail and a p-tap under the VSS rail, and the
+                       extraction puts each on its rail's net
+taps.nwell, taps.pwell every NWell piece is on VDD and the substrate is on VSS
+=====================  ==========================================================================
+
+A rail the deck cannot find (no Metal1 across the cell at the centre line) is a finding of its
+own, ``rails.NET``, as is a cell without NWell or pSD. The taps are judged on the extraction
+below, which joins a tap to its well and names nets from the labels, as the kit's LVS does. A
+VDD label that is missing therefore also leaves the n-tap and NWell on an unnamed net, and the
+deck names all three.
+
+A cell drawn with its NWell 5 nm too high and its substrate tap lifted onto a pad labelled A
+(one of the drawn cases of tests/test_template.py) prints::
+
+    template deck on tcell (rules/sg13g2_template.toml)
+      nwell.bottom           NWell bottom 1.755 um, outside [1.595, 1.75]
+      taps.VSS               p-tap under the VSS rail on A
+      taps.pwell             substrate on A
+      23 rules checked, 3 findings
+    tcell: exit status 1
+
+tests/test_template.py runs the deck on all 84 cells of sg13g2_stdcell, and each passes. Its
+drawn row cells (tests/cases/draw_template.py) put each figure one 5 nm grid step outside each
+end of its range, which fails, and at the end itself, which passes. Other cases move the width
+and the height one grid step, move the origin, and leave out a pin, a label, a tap under either
+rail, or tie the substrate tap to another net. Each finding is checked by name.
+
+Note that an edge is the extent of all shapes of the layer. A pSD piece that stops short of a
+side passes as long as another piece reaches past it, and a Metal1 rail that overhangs the
+boundary is not measured past it (the VSS rail of the kit's sg13g2_nor3_2 overhangs its right
+side by 5 nm).
 
 Extraction
 ----------
 
-epiguard/netlist.py runs one LayoutToNetlist pass, and every deck starts from it. Devices are
+epiguard/netlist.py runs one LayoutToNetlist pass, and every deck starts from it. The template
+deck reads it before the cross-reference below, because the cross-reference purges the nets that
+carry no device, such as the rails of a fill cell. Devices are
 derived as the kit's LVS derives them. sg13_lv_nmos is GatPoly over Activ outside pSD, NWell and
 nSD, and sg13_lv_pmos is GatPoly over Activ under pSD inside NWell. Source and drain are the
 Activ pieces beside a gate. Activ, GatPoly, Cont, Metal1 to Metal5 and Via1 to Via4 are
@@ -151,7 +258,7 @@ cell have no minimum at all, so a kit cell exits 3 as well.
 
 Until the rules file exists, ``make decks`` runs the deck with ``--unjudged REASON`` and accepts
 exit 3 from our cells. The open item stands in signoff/pending
-(``epiguard_decks:spacing:minimum``). ep_dice_lat_1 prints::
+(``epiguard_decks:spacing:minimum``). The spacing part of ep_dice_lat_1's table reads::
 
     spacing deck on ep_dice_lat_1 (dice)
       kind     node             node                   um   min um  verdict
@@ -160,7 +267,7 @@ exit 3 from our cells. The open item stands in signoff/pending
       pair     Q1               Q2                  1.590        -  report
       ...
       note: 6 pair spacings unjudged: rules/sg13g2_hardening.toml is not written yet
-      0 findings, 6 unjudged, status 3
+      0 findings, 6 unjudged
 
 The gdstk cross-check
 ---------------------
@@ -175,11 +282,12 @@ doc/results.rst), and tests/test_decks.py runs it on the drawn pair, split and L
 The kit run
 -----------
 
-``make decks`` also runs the spacing deck on fourteen of the kit's flip-flops and latches, with
-the kit's CDL as the schematic and the group files in kit/. Each file names the two feedback
+``make decks`` also runs the spacing and template decks on fourteen of the kit's flip-flops and
+latches, with the kit's CDL as the schematic, the group files in kit/ and the template table. Each file names the two feedback
 nodes of every latch of its cell, and tests/test_kit_groups.py holds that each named pair does
 form a feedback loop in the CDL. The spacings are reported, not judged, because these cells are
-not hardened. The run accepts exit 0, 1 and 3 from each cell, and any other status (2 above all)
+not hardened. The template column counts the template deck's findings, and the findings
+themselves are listed under the table. The run accepts exit 0, 1 and 3 from each cell, and any other status (2 above all)
 fails it. It also fails when a cell's CELL.json holds another status than the deck returned,
 which would mean a report left over from an earlier run. ``make kit-decks`` writes the
 table into doc/results.rst, and a test fails when the committed table differs from a fresh run.

@@ -57,8 +57,10 @@ when only the bookkeeping suffers.
      - medium
      - Each edge is stored as its range over all kit cells, with a test one grid step
        outside each end.
-     - In part. tests/test_layout.py (test_no_nsd_and_row_template) holds our cells'
-       NWell inside the measured range. The template deck is not built yet.
+     - rules/sg13g2_template.toml, written by ``python -m epiguard.measure_template``,
+       holds each edge as its range over the 84 kit cells. tests/test_template.py runs the
+       template deck on every kit cell, each passing, and on drawn cells one grid step
+       outside each end of each range, which fail, and at each end, which pass.
    * - R5
      - tied_clocks planted in the layout only stops the cross-reference with an error,
        which signoff counts as no catch.
@@ -70,7 +72,7 @@ when only the bookkeeping suffers.
      - nSD drawn over NMOS makes the kit's LVS drop every NMOS.
      - high
      - nSD is never drawn. The decks derive devices as the kit's LVS does.
-     - tests/test_layout.py (test_no_nsd_and_row_template) finds no nSD shape in any
+     - tests/test_layout.py (test_no_nsd_one_flat_cell) finds no nSD shape in any
        GDS the PCells write. tests/test_cdl.py runs the kit's KLayout LVS on
        ep_maj3_1 and ep_dice_lat_1 against the CDL that epiguard.cdl writes. The decks
        derive devices as the kit's LVS does (epiguard/netlist.py) and cross-reference

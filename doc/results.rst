@@ -380,34 +380,38 @@ has not run yet.
 
 .. kit-run begin: written by `make kit-decks` (python -m epiguard.kitrun); the block is rewritten whole
 
-Storage-node spacing of the kit's flip-flops and latches
---------------------------------------------------------
+The decks on the kit's flip-flops and latches
+---------------------------------------------
 
-The spacing deck ran on the kit's own cells, from sg13g2_stdcell.gds with sg13g2_stdcell.cdl as
-the schematic (sg13g2_stdcell rev0.1.4, klayout 0.30.12 from PyPI), and the group
-files in kit/ naming each latch's two feedback nodes. Each figure is the least distance in um
-between the drain diffusions of the named nodes. Nothing is judged, because these cells are
-not hardened. Two nodes on either side of one transmission gate measure 0.13 um, the gate
-length (net4 and net5 of the dfrbp cells). The gdstk column is the largest difference of the
-independent gdstk computation from the deck over every pair of the cell, in dbu.
+The spacing and template decks ran on the kit's own cells, from sg13g2_stdcell.gds with
+sg13g2_stdcell.cdl as the schematic (sg13g2_stdcell rev0.1.4, klayout 0.30.12 from
+PyPI), the group files in kit/ naming each latch's two feedback nodes, and
+rules/sg13g2_template.toml. Each spacing is the least distance in um between the drain diffusions
+of the named nodes. No spacing is judged, because these cells are not hardened. Two nodes on
+either side of one transmission gate measure 0.13 um, the gate length (net4 and net5 of the
+dfrbp cells). The gdstk column is the largest difference of the independent gdstk computation
+from the deck over every pair of the cell, in dbu. The template column counts the template
+deck's findings on the cell.
 
-==================  ====================  ==========  ===============  =====
-cell                latch or master loop  slave loop  master to slave  gdstk
-==================  ====================  ==========  ===============  =====
-sg13g2_dfrbp_1      0.230                 1.215       0.130            0.0
-sg13g2_dfrbp_2      0.230                 1.120       0.130            0.0
-sg13g2_dfrbpq_1     0.230                 1.215       0.130            0.0
-sg13g2_dfrbpq_2     0.230                 1.120       0.130            0.0
-sg13g2_sdfbbp_1     1.140                 1.547       1.555            0.0
-sg13g2_sdfrbp_1     0.230                 1.120       0.130            0.0
-sg13g2_sdfrbp_2     0.230                 1.120       0.130            0.0
-sg13g2_sdfrbpq_1    0.230                 1.120       0.130            0.0
-sg13g2_sdfrbpq_2    0.230                 1.120       0.130            0.0
-sg13g2_dlhq_1       0.795                 -           -                0.0
-sg13g2_dlhr_1       1.060                 -           -                0.0
-sg13g2_dlhrq_1      1.060                 -           -                0.0
-sg13g2_dllr_1       1.120                 -           -                0.0
-sg13g2_dllrq_1      1.070                 -           -                0.0
-==================  ====================  ==========  ===============  =====
+==================  ====================  ==========  ===============  =====  ========
+cell                latch or master loop  slave loop  master to slave  gdstk  template
+==================  ====================  ==========  ===============  =====  ========
+sg13g2_dfrbp_1      0.230                 1.215       0.130            0.0    0
+sg13g2_dfrbp_2      0.230                 1.120       0.130            0.0    0
+sg13g2_dfrbpq_1     0.230                 1.215       0.130            0.0    0
+sg13g2_dfrbpq_2     0.230                 1.120       0.130            0.0    0
+sg13g2_sdfbbp_1     1.140                 1.547       1.555            0.0    0
+sg13g2_sdfrbp_1     0.230                 1.120       0.130            0.0    0
+sg13g2_sdfrbp_2     0.230                 1.120       0.130            0.0    0
+sg13g2_sdfrbpq_1    0.230                 1.120       0.130            0.0    0
+sg13g2_sdfrbpq_2    0.230                 1.120       0.130            0.0    0
+sg13g2_dlhq_1       0.795                 -           -                0.0    0
+sg13g2_dlhr_1       1.060                 -           -                0.0    0
+sg13g2_dlhrq_1      1.060                 -           -                0.0    0
+sg13g2_dllr_1       1.120                 -           -                0.0    0
+sg13g2_dllrq_1      1.070                 -           -                0.0    0
+==================  ====================  ==========  ===============  =====  ========
+
+The template deck found nothing on these cells.
 
 .. kit-run end

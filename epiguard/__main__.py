@@ -1,53 +1,68 @@
-"""python -m epiguard: the hardening decks on one cell; exit 0 clean, 1 findings, 2 could not run, 3 unjudged."""
+"""python -m epiguard: the decks on one cell; exit 0 clean, 1 findings, 2 could not run, 3 unjudged."""
 
 import argparse
 import sys
 from pathlib import Path
 
 from epiguard import groups as group_file
-from epiguard import netlist, report, spacing
+from epiguard import netlist, report, spacing, template
 from epiguard.netlist import DeckError
 
 CLEAN, FINDINGS, CANNOT_RUN, UNJUDGED = 0, 1, 2, 3
 
 
 def run(args):
-    # inputs
+    # which decks, and their inputs
+    spacing_deck = args.groups is not None
+    if not spacing_deck and args.template is None:
+        raise DeckError("nothing to run: give --groups and --schematic for the spacing deck, "
+                        "--template for the template deck, or both")
+    if spacing_deck and args.schematic is None:
+        raise DeckError("the spacing deck needs --schematic beside --groups")
+    if not spacing_deck and (args.schematic or args.rules or args.unjudged is not None):
+        raise DeckError("--schematic, --rules and --unjudged go with the spacing deck, which runs with --groups")
     reason = None
     if args.unjudged is not None:
         reason = args.unjudged.strip()
         if not reason:
             raise DeckError("--unjudged needs the reason why no minimum applies")
-    groups = group_file.load(args.groups)
+    groups = group_file.load(args.groups) if spacing_deck else None
     rules = spacing.read_rules(args.rules) if args.rules is not None else None
-    if not Path(args.schematic).is_file():
+    if spacing_deck and not Path(args.schematic).is_file():
         raise DeckError(f"schematic {args.schematic} does not exist")
 
-    # extraction and spacing deck
+    # one extraction; the template deck reads it before the cross-reference purges it
     extraction = netlist.extract(args.path, args.topcell)
-    netlist.cross_reference(extraction, args.schematic)
-    nets = group_file.resolve(groups, extraction)
-    diffusion, measures = spacing.run(extraction, groups, nets, rules, reason)
+    checks = None
+    if args.template is not None:
+        checks = template.check(extraction, template.read_table(args.template, extraction.layout.dbu))
+    diffusion, measures = {}, []
+    if spacing_deck:
+        netlist.cross_reference(extraction, args.schematic)
+        nets = group_file.resolve(groups, extraction)
+        diffusion, measures = spacing.run(extraction, groups, nets, rules, reason)
 
     # status, findings first
     unjudged = spacing.unjudged(measures)
-    if any(measure.verdict == "fail" for measure in measures):
+    if any(measure.verdict == "fail" for measure in measures) or template.findings(checks or []):
         status = FINDINGS
     else:
         status = UNJUDGED if unjudged else CLEAN
 
     # report files
-    text = report.write(args.run_dir, args.path, extraction, groups, diffusion, measures, unjudged, status)
+    text = report.write(args.run_dir, args.path, extraction, groups, diffusion, measures, unjudged, status,
+                        checks, args.template)
     print(text, end="")
     return status
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m epiguard", description="epiguard hardening decks on one cell")
+    parser = argparse.ArgumentParser(prog="python -m epiguard", description="epiguard decks on one cell")
     parser.add_argument("--path", required=True, help="GDS file")
     parser.add_argument("--topcell", required=True, help="cell to check")
-    parser.add_argument("--schematic", required=True, help="SPICE or CDL netlist holding the cell")
-    parser.add_argument("--groups", required=True, help="node-group TOML file")
+    parser.add_argument("--schematic", help="SPICE or CDL netlist holding the cell, for the spacing deck")
+    parser.add_argument("--groups", help="node-group TOML file; runs the spacing deck")
+    parser.add_argument("--template", help="row template table (rules/sg13g2_template.toml); runs the template deck")
     parser.add_argument("--rules", help="rules TOML with the spacing minima (rules/sg13g2_hardening.toml)")
     parser.add_argument("--unjudged", metavar="REASON",
                         help="the reason printed for every pair or copy that the rules leave without a minimum")

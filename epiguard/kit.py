@@ -1,6 +1,7 @@
 """IHP SG13G2 as our cells and tools use it: layers, the row template and where the kit lies."""
 
 import os
+import re
 from pathlib import Path
 
 NAME = "ihp-sg13g2"
@@ -57,3 +58,10 @@ def root():
 def stdcell(*parts):
     """A file of the kit's sg13g2_stdcell library, such as stdcell("lef", "sg13g2_stdcell.lef")."""
     return root().joinpath("libs.ref", "sg13g2_stdcell", *parts)
+
+
+def stdcell_revision():
+    """sg13g2_stdcell's revision from its release notes, or None when they hold none."""
+    notes = stdcell("doc", "ReleaseNotes.txt")
+    found = re.search(r"Revision\s*:\s*(\S+)", notes.read_text()) if notes.is_file() else None
+    return found.group(1) if found else None

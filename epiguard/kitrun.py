@@ -1,8 +1,7 @@
-"""The kit run: the spacing deck on the kit's flip-flops and latches, cross-checked, as a results table."""
+"""The kit run: the spacing and template decks on the kit's flip-flops and latches, as a results table."""
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -10,11 +9,12 @@ import klayout.db as db
 
 from epiguard import __main__ as deck
 from epiguard import crosscheck
-from epiguard.kit import KitError, stdcell
+from epiguard.kit import KitError, stdcell, stdcell_revision
 
 BEGIN = ".. kit-run begin"
 END = ".. kit-run end"
-RULE = "==================  ====================  ==========  ===============  ====="
+RULE = "==================  ====================  ==========  ===============  =====  ========"
+TEMPLATE = "rules/sg13g2_template.toml"
 CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1",
          "sg13g2_sdfrbp_1", "sg13g2_sdfrbp_2", "sg13g2_sdfrbpq_1", "sg13g2_sdfrbpq_2", "sg13g2_dlhq_1",
          "sg13g2_dlhr_1", "sg13g2_dlhrq_1", "sg13g2_dllr_1", "sg13g2_dllrq_1")
@@ -29,18 +29,17 @@ class KitRunError(Exception):
 
 
 def revision():
-    notes = stdcell("doc", "ReleaseNotes.txt")
-    found = re.search(r"Revision\s*:\s*(\S+)", notes.read_text()) if notes.is_file() else None
-    if not found:
-        raise KitRunError(f"no revision line in {notes}")
-    return found.group(1)
+    found = stdcell_revision()
+    if found is None:
+        raise KitRunError(f"no revision line in {stdcell('doc', 'ReleaseNotes.txt')}")
+    return found
 
 
-def run_cell(cell, groups, run_dir):
-    """Deck and cross-check on one kit cell: (report, cross-check rows)."""
+def run_cell(cell, groups, run_dir, table=TEMPLATE):
+    """Spacing and template decks and the cross-check on one kit cell: (report, cross-check rows)."""
     gds, cdl = stdcell("gds", "sg13g2_stdcell.gds"), stdcell("cdl", "sg13g2_stdcell.cdl")
     code = deck.main(["--path", str(gds), "--topcell", cell, "--schematic", str(cdl),
-                      "--groups", str(groups), "--run_dir", str(run_dir)])
+                      "--groups", str(groups), "--template", str(table), "--run_dir", str(run_dir)])
     if code not in ACCEPTED:
         raise KitRunError(f"the deck could not run on {cell} (exit {code})")
     path = Path(run_dir) / f"{cell}.json"
@@ -63,23 +62,25 @@ def _least(report, first_group, second_group):
     return min(found) * dbu
 
 
-def section(results, kit_revision):
+def section(results, kit_revision, table=TEMPLATE):
     """The reStructuredText block between the markers."""
     lines = [f"{BEGIN}: written by `make kit-decks` (python -m epiguard.kitrun); the block is rewritten whole",
              "",
-             "Storage-node spacing of the kit's flip-flops and latches",
-             "--------------------------------------------------------",
+             "The decks on the kit's flip-flops and latches",
+             "---------------------------------------------",
              "",
-             "The spacing deck ran on the kit's own cells, from sg13g2_stdcell.gds with sg13g2_stdcell.cdl as",
-             f"the schematic (sg13g2_stdcell {kit_revision}, klayout {db.__version__} from PyPI), and the group",
-             "files in kit/ naming each latch's two feedback nodes. Each figure is the least distance in um",
-             "between the drain diffusions of the named nodes. Nothing is judged, because these cells are",
-             "not hardened. Two nodes on either side of one transmission gate measure 0.13 um, the gate",
-             "length (net4 and net5 of the dfrbp cells). The gdstk column is the largest difference of the",
-             "independent gdstk computation from the deck over every pair of the cell, in dbu.",
+             "The spacing and template decks ran on the kit's own cells, from sg13g2_stdcell.gds with",
+             f"sg13g2_stdcell.cdl as the schematic (sg13g2_stdcell {kit_revision}, klayout {db.__version__} from",
+             "PyPI), the group files in kit/ naming each latch's two feedback nodes, and",
+             f"{table}. Each spacing is the least distance in um between the drain diffusions",
+             "of the named nodes. No spacing is judged, because these cells are not hardened. Two nodes on",
+             "either side of one transmission gate measure 0.13 um, the gate length (net4 and net5 of the",
+             "dfrbp cells). The gdstk column is the largest difference of the independent gdstk computation",
+             "from the deck over every pair of the cell, in dbu. The template column counts the template",
+             "deck's findings on the cell.",
              "",
              RULE,
-             "cell                latch or master loop  slave loop  master to slave  gdstk",
+             "cell                latch or master loop  slave loop  master to slave  gdstk  template",
              RULE]
     for cell, report, rows in results:
         difference = max((abs(row.difference) for row in rows), default=0.0)
@@ -89,8 +90,14 @@ def section(results, kit_revision):
             cells = [f"{_least(report, 'master', 'master'):.3f}",
                      f"{_least(report, 'slave', 'slave'):.3f}",
                      f"{_least(report, 'master', 'slave'):.3f}"]
-        lines.append(f"{cell:18}  {cells[0]:20}  {cells[1]:10}  {cells[2]:15}  {difference:.1f}")
-    lines += [RULE, "", END]
+        lines.append(f"{cell:18}  {cells[0]:20}  {cells[1]:10}  {cells[2]:15}  {difference:<5.1f}  "
+                     f"{report['template']['findings']}")
+    lines += [RULE, ""]
+    broken = [f"* {cell}: {check['name']}, {check['text']}" for cell, report, _ in results
+              for check in report["template"]["checks"] if check["verdict"] == "fail"]
+    lines += (["The template deck's findings:", ""] + broken if broken
+              else ["The template deck found nothing on these cells."])
+    lines += ["", END]
     return "\n".join(lines) + "\n"
 
 
@@ -113,6 +120,7 @@ def main(argv=None):
     parser.add_argument("--kit-groups", default="kit", help="folder of the kit cells' group files")
     parser.add_argument("--run_dir", default="build/decks/kit")
     parser.add_argument("--doc", help="results page whose kit-run block is rewritten")
+    parser.add_argument("--template", default=TEMPLATE, help="row template table for the template deck")
     args = parser.parse_args(argv)
 
     try:
@@ -128,11 +136,11 @@ def main(argv=None):
         # deck and cross-check per cell
         results, disagree = [], []
         for cell in CELLS:
-            report, rows = run_cell(cell, files[cell], args.run_dir)
+            report, rows = run_cell(cell, files[cell], args.run_dir, args.template)
             results.append((cell, report, rows))
             disagree += [f"{cell} {'/'.join(row.nodes)}: deck {row.deck}, gdstk {row.gdstk}"
                          for row in rows if not row.agree]
-        block = section(results, revision())
+        block = section(results, revision(), args.template)
     except (KitRunError, KitError, crosscheck.CrosscheckError) as err:
         print(f"kitrun: {err}", file=sys.stderr)
         return 2

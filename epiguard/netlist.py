@@ -72,7 +72,8 @@ def _is_below(circuit, top):
 class Extraction:
     """The extracted cell: the L2N object, its S/D diffusion layers, and the schematic's names for its nets and devices."""
 
-    def __init__(self, layout, cell, lvs, diffusion):
+    def __init__(self, gds, layout, cell, lvs, diffusion):
+        self.gds = gds
         self.layout = layout
         self.cell = cell
         self.lvs = lvs
@@ -170,14 +171,15 @@ def extract(gds, topcell):
     extracted = lvs.netlist()
     extracted.combine_devices()
     extracted.make_top_level_pins()
-    extracted.purge()
-    return Extraction(layout, cell, lvs, (nsd_fet, psd_fet))
+    return Extraction(gds, layout, cell, lvs, (nsd_fet, psd_fet))
 
 
 def cross_reference(extraction, schematic_path):
     """Pair every schematic net and device with its layout twin; DeckError names what stays unpaired."""
     top = extraction.cell.name
     lvs = extraction.lvs
+    # Purging drops nets without devices, which the template deck still needs before this.
+    lvs.netlist().purge()
     lvs.reference = read_schematic(schematic_path, top)
     lvs.compare(db.NetlistComparer())
     xref = lvs.xref()

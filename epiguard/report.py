@@ -18,13 +18,15 @@ def notes_of(unjudged):
             for entry in unjudged]
 
 
-def write(run_dir, gds, extraction, groups, diffusion, measures, unjudged, status):
-    """Write the three files; returns the text table."""
+def write(run_dir, gds, extraction, groups, diffusion, measures, unjudged, status, checks=None, table_path=None):
+    """Write the three files; returns the text table. `groups` is None when the spacing deck
+    did not run, and `checks` None when the template deck did not."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cell = extraction.cell.name
     dbu = extraction.layout.dbu
-    findings = sum(measure.verdict == "fail" for measure in measures)
+    failed_checks = [entry for entry in checks or [] if not entry.passed]
+    findings = sum(measure.verdict == "fail" for measure in measures) + len(failed_checks)
     notes = notes_of(unjudged)
 
     # marker database
@@ -34,45 +36,84 @@ def write(run_dir, gds, extraction, groups, diffusion, measures, unjudged, statu
     database.generator = "python -m epiguard"
     database.description = "; ".join([f"status {status}"] + notes)
     marker_cell = database.create_cell(cell)
-    category = database.create_category("spacing")
-    category.description = "least distance between the drain diffusions of two storage nodes"
-    for measure in measures:
-        sub = database.create_category(category, f"{measure.kind}: {measure.nodes[0]} / {measure.nodes[1]}")
-        sub.description = _line(measure, dbu)
-        item = database.create_item(marker_cell.rdb_id(), sub.rdb_id())
-        start, end = measure.segment
-        item.add_value(db.DEdge(start[0] * dbu, start[1] * dbu, end[0] * dbu, end[1] * dbu))
-        for node in measure.nodes:
-            for polygon in diffusion[node].merged().each():
-                item.add_value(polygon.to_dtype(dbu))
-        item.add_value(_line(measure, dbu))
+    if groups is not None:
+        category = database.create_category("spacing")
+        category.description = "least distance between the drain diffusions of two storage nodes"
+        for measure in measures:
+            sub = database.create_category(category, f"{measure.kind}: {measure.nodes[0]} / {measure.nodes[1]}")
+            sub.description = _line(measure, dbu)
+            item = database.create_item(marker_cell.rdb_id(), sub.rdb_id())
+            start, end = measure.segment
+            item.add_value(db.DEdge(start[0] * dbu, start[1] * dbu, end[0] * dbu, end[1] * dbu))
+            for node in measure.nodes:
+                for polygon in diffusion[node].merged().each():
+                    item.add_value(polygon.to_dtype(dbu))
+            item.add_value(_line(measure, dbu))
+    if checks is not None:
+        category = database.create_category("template")
+        category.description = f"row template of {table_path}; one marker for each rule the cell breaks"
+        for entry in failed_checks:
+            sub = database.create_category(category, entry.name)
+            sub.description = entry.text
+            item = database.create_item(marker_cell.rdb_id(), sub.rdb_id())
+            for shape in entry.shapes:
+                item.add_value(shape.to_dtype(dbu))
+            item.add_value(entry.text)
     database.save(str(run_dir / f"{cell}.lyrdb"))
 
     # JSON report
     report = {
         "cell": cell,
         "gds": str(gds),
-        "groups": str(groups.path),
-        "kind": groups.kind,
         "dbu_um": dbu,
         "status": status,
         "findings": findings,
         "unjudged": unjudged,
         "notes": notes,
-        "storage": groups.storage,
-        "spacing": {
-            "nodes": {node: {"seeds": [list(point) for point in seeds(region)]} for node, region in diffusion.items()},
-            "pairs": [{"kind": measure.kind, "nodes": list(measure.nodes), "distance_dbu": round(measure.distance, 3),
-                       "segment": [list(measure.segment[0]), list(measure.segment[1])],
-                       "minimum_dbu": measure.minimum, "verdict": measure.verdict} for measure in measures],
-        },
     }
+    if groups is not None:
+        report.update({
+            "groups": str(groups.path),
+            "kind": groups.kind,
+            "storage": groups.storage,
+            "spacing": {
+                "nodes": {node: {"seeds": [list(point) for point in seeds(region)]}
+                          for node, region in diffusion.items()},
+                "pairs": [{"kind": measure.kind, "nodes": list(measure.nodes),
+                           "distance_dbu": round(measure.distance, 3),
+                           "segment": [list(measure.segment[0]), list(measure.segment[1])],
+                           "minimum_dbu": measure.minimum, "verdict": measure.verdict} for measure in measures],
+            },
+        })
+    if checks is not None:
+        report["template"] = {
+            "table": str(table_path),
+            "findings": len(failed_checks),
+            "checks": [{"name": entry.name, "text": entry.text, "verdict": entry.verdict,
+                        "value_dbu": entry.value, "allowed_dbu": list(entry.allowed) if entry.allowed else None}
+                       for entry in checks],
+        }
     (run_dir / f"{cell}.json").write_text(json.dumps(report, indent=1) + "\n")
 
     # text table
-    text = table(cell, groups.kind, measures, dbu, notes, status)
+    parts = []
+    if groups is not None:
+        parts.append(table(cell, groups.kind, measures, dbu, notes))
+    if checks is not None:
+        parts.append(template_table(cell, table_path, checks))
+    parts.append(f"{cell}: exit status {status}\n")
+    text = "".join(parts)
     (run_dir / f"{cell}.txt").write_text(text)
     return text
+
+
+def template_table(cell, table_path, checks):
+    failed = [entry for entry in checks if not entry.passed]
+    lines = [f"template deck on {cell} ({table_path})"]
+    for entry in failed:
+        lines.append(f"  {entry.name:22} {entry.text}")
+    lines.append(f"  {len(checks)} rules checked, {len(failed)} finding{'s' if len(failed) != 1 else ''}")
+    return "\n".join(lines) + "\n"
 
 
 def _line(measure, dbu):
@@ -83,7 +124,7 @@ def _line(measure, dbu):
     return f"{measure.nodes[0]} to {measure.nodes[1]}: {_um(measure.distance, dbu)} um, {judged}"
 
 
-def table(cell, kind, measures, dbu, notes, status):
+def table(cell, kind, measures, dbu, notes):
     lines = [f"spacing deck on {cell} ({kind})"]
     if not measures:
         lines.append("  no storage nodes: nothing to measure")
@@ -97,5 +138,5 @@ def table(cell, kind, measures, dbu, notes, status):
         lines.append(f"  note: {note}")
     failed = sum(measure.verdict == "fail" for measure in measures)
     left = sum(measure.minimum is None for measure in measures)
-    lines.append(f"  {failed} finding{'s' if failed != 1 else ''}, {left} unjudged, status {status}")
+    lines.append(f"  {failed} finding{'s' if failed != 1 else ''}, {left} unjudged")
     return "\n".join(lines) + "\n"

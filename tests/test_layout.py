@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT
+from epiguard import __main__ as deck
 from pcells import tech
 import epiguard_lib
 
@@ -31,20 +32,21 @@ def test_same_source_same_bytes(tmp_path, name):
 
 
 @pytest.mark.parametrize("name", BUILT)
-def test_no_nsd_and_row_template(tmp_path, name):
+def test_no_nsd_one_flat_cell(tmp_path, name):
     _, layout = build(tmp_path, name)
     assert [c.name for c in layout.each_cell()] == [name], "one flat top cell named after the cell"
     top = layout.top_cell()
     nsd = layout.find_layer(*tech.LAYERS["nSD"])
     assert nsd is None or top.shapes(nsd).is_empty(), "nSD drawn: the kit's LVS would drop those devices"
-    boundary = db.Region(top.shapes(layout.find_layer(*tech.LAYERS["prBoundary"]))).bbox()
-    assert boundary.left == 0 and boundary.bottom == 0
-    assert boundary.height() == tech.ROW_HEIGHT
-    assert boundary.width() % tech.SITE_WIDTH == 0
-    nwell = db.Region(top.shapes(layout.find_layer(*tech.LAYERS["NWell"]))).bbox()
-    # NWell within the kit cells' range
-    assert 240 <= -nwell.left <= 300 and 240 <= nwell.right - boundary.right <= 300
-    assert 1595 <= nwell.bottom <= 1750
+
+
+# the PCell's own output, before make; `make decks` runs the same deck on build/gds
+@pytest.mark.parametrize("name", BUILT)
+def test_template_deck_passes(tmp_path, name):
+    gds, _ = build(tmp_path, name)
+    code = deck.main(["--path", str(gds), "--topcell", name, "--template", str(ROOT / "rules" / "sg13g2_template.toml"),
+                      "--run_dir", str(tmp_path / "run")])
+    assert code == 0, (tmp_path / "run" / f"{name}.txt").read_text()
 
 
 @pytest.mark.parametrize("name", BUILT)

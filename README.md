@@ -17,10 +17,11 @@ to show that the cells work in a real block.
 
 | command | what it does |
 |---|---|
-| `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog, the datasheet), runs the hardening decks on them and on the kit's flip-flops and latches, prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference), and builds the block |
-| `make decks` | the spacing deck on every built cell and on fourteen kit cells, each report cross-checked with gdstk (build/decks/); it accepts exit 0 and 3 on our cells, and 0, 1 and 3 on the kit's |
+| `make` | makes the venv `.venv` from requirements.txt if it is missing, builds every view of the built cells into build/ (gds, lef, cdl, extract, lib, verilog, the datasheet), measures the row template again from the kit (build/rules/), runs the decks on the built cells and on the kit's flip-flops and latches, prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference), and builds the block |
+| `make decks` | the spacing and template decks on every built cell and on fourteen kit cells, each spacing report cross-checked with gdstk (build/decks/); it accepts exit 0 and 3 on our cells, and 0, 1 and 3 on the kit's |
 | `make kit-decks` | the kit run, with its table written into doc/results.rst |
-| `python -m epiguard --path GDS --topcell CELL --schematic SPICE --groups TOML [--rules TOML] [--unjudged REASON] --run_dir DIR` | the decks on one cell: CELL.lyrdb, CELL.json and CELL.txt. The exit status is the first that applies: 2 could not run, 1 a finding, 3 something measured with no minimum to judge it, 0 everything judged and clean (doc/decks.rst) |
+| `python -m epiguard --path GDS --topcell CELL [--schematic SPICE --groups TOML [--rules TOML] [--unjudged REASON]] [--template TOML] --run_dir DIR` | the decks on one cell: `--groups` runs the spacing deck, `--template rules/sg13g2_template.toml` the template deck. It writes CELL.lyrdb (open it with `klayout GDS -m CELL.lyrdb`), CELL.json and CELL.txt. The exit status is the first that applies: 2 could not run, 1 a finding, 3 something measured with no minimum to judge it, 0 everything judged and clean (doc/decks.rst) |
+| `python -m epiguard.measure_template --out TOML` | measures the row template over every cell of the kit's sg13g2_stdcell; rules/sg13g2_template.toml is its committed output, and `make rules` writes build/rules/sg13g2_template.toml for signoff to compare |
 | `python -m characterize datasheet` | writes doc/datasheet.rst from lib/ and lef/; `make` writes build/doc/datasheet.rst from the rebuilt views |
 | `make block` | places and routes ep_cfgreg8 (block/ep_cfgreg8/) with OpenROAD-flow-scripts from `$FLOW_HOME` on `nproc` cores into build/block/, then prints the worst setup and hold slack of each clock at tt and ss; it fails on a negative slack |
 | `make block-kit` | the kit's DRC (density rules off) and LVS on the routed block, as in "Using the cells in a block" below; not part of `make check` |
@@ -37,9 +38,9 @@ fails. The Makefile finds the kit through PDK_ROOT.
 
 The project needs the machine's `signoff` command, which is its sign-off. It runs the
 kit's DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arc,
-specification, rebuilt-view, goal and fault checks, and on the routed block the kit's DRC,
-LVS and the use of every row cell as drawn. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+specification, rebuilt-view (the release views and the template table), goal and fault
+checks, and on the routed block the kit's DRC, LVS and the use of every row cell as
+drawn. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in signoff/pending with its reason, and no release is made while that file holds
 a row. The specification's part of the configuration, signoff/epiguard.limits.toml, is
 locked and never edited.
@@ -116,13 +117,14 @@ The PyPI packages, pinned, are in requirements.txt.
 | cells/NAME/ | one cell: NAME.py (the PCell), NAME.spice (schematic), NAME.v (functional model), NAME.groups.toml (node groups for the decks), README.md |
 | cells/pcells/ | shared PCell parts: the row template and design rules, drawing primitives |
 | characterize/ | the ngspice characteriser, the Liberty and Verilog writers |
-| epiguard/ | the decks' package: the kit's layers and row (kit.py), extraction and name cross-reference (netlist.py), node groups, the spacing deck, its gdstk cross-check, the kit run, the SPICE reader, the LEF and CDL writers, the per-cell table |
+| epiguard/ | the decks' package: the kit's layers and row (kit.py), extraction and name cross-reference (netlist.py), node groups, the spacing deck, its gdstk cross-check, the template deck and its table's generator, the kit run, the SPICE reader, the LEF and CDL writers, the per-cell table |
 | kit/ | node-group files of the kit's flip-flops and latches, for the kit run |
 | seu/benches/ | charge-injection testbenches: strike.inc (the strike current pulse, defined once), the quick strike bench of ep_dice_lat_1 at tt and ss (run by tests/test_seu_bench.py) and the generic DICE core |
+| rules/ | sg13g2_template.toml, the row template measured from the kit's cells by `python -m epiguard.measure_template` |
 | lef/, cdl/, lib/, verilog/ | committed release views |
 | block/ | ep_cfgreg8/ (netlist, SDC, flow configuration, hooks, timing script) and kit_decks.sh |
 | signoff/ | epiguard.toml, the locked epiguard.limits.toml, pending |
-| tests/ | pytest; tests/cases/ for inputs we write, with draw_cases.py drawing the small layouts of the deck tests |
+| tests/ | pytest; tests/cases/ for inputs we write, with draw_cases.py and draw_template.py drawing the small layouts of the deck tests |
 | doc/ | cells.rst (where each circuit comes from), datasheet.rst (generated), decks.rst, design_review.rst and results.rst |
 
 ## Cells
