@@ -378,6 +378,33 @@ figures are for the generic core. ep_dice_lat_1's own strike results are those o
 bench (doc/cells.rst), and its critical charges wait for the critical-charge study, which
 has not run yet.
 
+The row template against the kit and our cells
+----------------------------------------------
+
+``python -m epiguard.measure_template`` measured all 84 cells of sg13g2_stdcell (rev0.1.4)
+into rules/sg13g2_template.toml in 0.4 s (the ``rules`` stage of the clean-clone run at the
+commit "Template deck: the row template measured from every cell of sg13g2_stdcell ...",
+held to two cores). Every cell is 3.78 um high on whole 0.48 um sites, and every rail is 0.44
+um wide on y = 0 and y = 3.78 um. The ranges that vary are these, with a cell at each end:
+
+==================  ===============  =================================
+edge                range (um)       least, greatest
+==================  ===============  =================================
+NWell past left     0.24 to 0.30     sg13g2_a21o_1, sg13g2_slgcp_1
+NWell past right    0.24 to 0.30     sg13g2_a21o_1, sg13g2_dlhq_1
+NWell bottom        1.595 to 1.75    sg13g2_dlhq_1, sg13g2_a21o_1
+pSD past left       0.065 to 0.30    sg13g2_buf_1, sg13g2_ebufn_2
+pSD past right      0.07 to 0.30     sg13g2_a21o_1, sg13g2_ebufn_2
+==================  ===============  =================================
+
+NWell tops out at 4.17 um and pSD runs from -0.18 to 3.6 um in every cell. In the same run,
+tests/test_template.py ran the template deck on the 84 cells and each passed ("template deck:
+84 of 84 sg13g2_stdcell cells pass"). ``make decks`` ran it on ep_dice_lat_1 and ep_maj3_1,
+23 rules each and no finding. Both are drawn at NWell 0.24 um past each side from 1.75 to
+4.17 um and pSD 0.07 um past each side, the values most kit cells use (cells/pcells/tech.py).
+The same run took 569 s for ``make check``, 194.4 s of it in pytest (497 tests), and ended
+SIGNOFF OPEN with the rebuilt check passing 9 of 9, the template table among them.
+
 .. kit-run begin: written by `make kit-decks` (python -m epiguard.kitrun); the block is rewritten whole
 
 The decks on the kit's flip-flops and latches

@@ -126,6 +126,24 @@ def test_broken_template_is_found(tmp_path, changes, expected):
     assert failed == expected
 
 
+# An edge is the extent of every piece of the layer, whichever piece reaches further.
+@pytest.mark.parametrize("tap_past, pmos_past", [(70, 305), (305, 70)])
+def test_edge_takes_the_piece_that_reaches_further(tmp_path, tap_past, pmos_past):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_template.draw(layout, "tcell")
+    psd = layout.layer(14, 0)
+    cell.shapes(psd).clear()
+    cell.shapes(psd).insert(db.Box(-tap_past, -180, 1990, 180))
+    cell.shapes(psd).insert(db.Box(-pmos_past, 1760, 1990, 3600))
+    gds = tmp_path / "tcell.gds"
+    layout.write(str(gds))
+    code, failed, report = run(tmp_path, gds)
+    checked = {entry["name"]: entry for entry in report["template"]["checks"]}
+    assert code == 1 and failed == {"psd.past_left"}
+    assert checked["psd.past_left"]["value_dbu"] == 305
+
+
 def test_wrong_tap_net_is_named(tmp_path):
     _, _, report = run(tmp_path, drawn(tmp_path, VSS_tap_on="A"))
     texts = {entry["name"]: entry["text"] for entry in report["template"]["checks"]}
