@@ -8,6 +8,7 @@ import numpy as np
 
 from epiguard import kit
 from epiguard import library as cell_list
+from epiguard.lef import read_sizes
 
 from . import verilog
 from .errors import CharacteriseError
@@ -243,28 +244,28 @@ def function_text(library, cell_name):
 
 def macros(path, names, kind="the"):
     """{name: Macro} of the named MACROs of a LEF file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{kind} LEF file {path} is missing")
-    text = path.read_text(errors="replace")
-    found = {}
+    _, found = read_sizes(path, CharacteriseError, f"{kind} LEF file")
+    result = {}
     for name in names:
-        block = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text)
-        size = block and re.search(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1])
-        site = block and re.search(r"(?m)^\s*SITE\s+(\S+)\s*;", block[1])
-        if not size or not site:
+        width, height, site = found.get(name, (None, None, None))
+        if width is None or site is None:
             raise CharacteriseError(f"{path} has no MACRO {name} with a SIZE and a SITE")
-        found[name] = Macro(float(size[1]), float(size[2]), site[1])
-    return found
+        result[name] = Macro(_size(width, path, name), _size(height, path, name), site)
+    return result
 
 
 def site_width(path, name):
-    text = Path(path).read_text(errors="replace")
-    block = re.search(rf"(?ms)^\s*SITE\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", text)
-    size = block and re.search(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block[1])
-    if not size:
+    sites, _ = read_sizes(path, CharacteriseError)
+    if name not in sites:
         raise CharacteriseError(f"{path} defines no SITE {name} with a SIZE")
-    return float(size[1]), float(size[2])
+    return tuple(_size(value, path, name) for value in sites[name])
+
+
+def _size(text, path, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise CharacteriseError(f"{path}: the SIZE of {name} holds {text!r}, not a number") from None
 
 
 def sites(macro, width, cell_name):

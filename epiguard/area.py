@@ -3,11 +3,10 @@
 import argparse
 import json
 import os
-import re
 import sys
 from decimal import Decimal
 
-from epiguard import gdsio, kit, library, spice
+from epiguard import gdsio, kit, lef, library, spice
 
 SITE_WIDTH_UM = Decimal(kit.SITE_WIDTH) * Decimal(str(kit.DBU_UM))
 ROW_HEIGHT_UM = Decimal(kit.ROW_HEIGHT) * Decimal(str(kit.DBU_UM))
@@ -24,16 +23,9 @@ def _um(value):
 
 def kit_sizes(path):
     """SIZE (width, height) in um of every MACRO of a LEF file."""
-    if not os.path.isfile(path):
-        raise CannotRun(f"kit LEF {path} does not exist")
-    with open(path, encoding="utf-8", errors="replace") as handle:
-        text = handle.read()
-    sizes = {}
-    for match in re.finditer(r"^[ \t]*MACRO[ \t]+(\S+)[ \t]*$(.*?)^[ \t]*END[ \t]+\1[ \t]*$", text, re.M | re.S):
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(2), re.M)
-        if size:
-            sizes[match.group(1)] = (Decimal(size.group(1)), Decimal(size.group(2)))
-    return sizes
+    _, macros = lef.read_sizes(path, CannotRun, "kit LEF")
+    return {name: (Decimal(width), Decimal(height)) for name, (width, height, _) in macros.items()
+            if width is not None}
 
 
 def reference_of(cell, references, sizes, kit_lef):

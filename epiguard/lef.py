@@ -1,7 +1,9 @@
-"""LEF 5.8 abstract of one row cell, from its flat GDS and the ports of its schematic."""
+"""LEF 5.8 abstract of one row cell, from its flat GDS and the ports of its schematic, and
+the sizes that a LEF file gives its sites and macros."""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 from decimal import Decimal
@@ -16,6 +18,30 @@ DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 class LefError(Exception):
     """An input that the LEF cannot be written from; the message says which and why."""
+
+
+# reading
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+MACRO_SITE = re.compile(r"^\s*SITE\s+(\S+)\s*;", re.M)
+
+
+def read_sizes(path, error, kind="LEF file"):
+    """({site: (width, height)}, {macro: (width, height, site)}) of a LEF file, the numbers as
+    written. A site without a SIZE is left out, and a macro's missing SIZE or SITE is None."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{kind} {path} is missing")
+    text = path.read_text(errors="replace")
+    sites = {}
+    for name, body in re.findall(r"^\s*SITE\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        size = SIZE.search(body)
+        if size:
+            sites[name] = size.groups()
+    macros = {}
+    for name, body in re.findall(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        size, site = SIZE.search(body), MACRO_SITE.search(body)
+        macros[name] = (*(size.groups() if size else (None, None)), site.group(1) if site else None)
+    return sites, macros
 
 
 def schematic_devices(path, cell):

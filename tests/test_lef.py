@@ -354,3 +354,18 @@ def test_kit_cells_give_the_kits_abstract(macro):
                 assert float(ours_value) == pytest.approx(float(their_value), abs=5e-5), pin
         assert (ours[pin][3] ^ shapes).is_empty(), pin
     assert (our_obs ^ their_obs).is_empty()
+
+
+# reading sizes back
+def test_read_sizes_of_sites_and_macros(tmp_path):
+    path = tmp_path / "sizes.lef"
+    path.write_text("SITE CoreSite\n  CLASS CORE ;\n  SIZE 0.48 BY 3.78 ;\nEND CoreSite\n"
+                    "SITE NoSize\n  CLASS CORE ;\nEND NoSize\n"
+                    "MACRO a_1\n  SIZE 1.92 BY 3.78 ;\n  SITE CoreSite ;\nEND a_1\n"
+                    "MACRO b_1\n  SIZE 0.96 BY 3.78 ;\nEND b_1\n"
+                    "MACRO c_1\n  SITE CoreSite ;\nEND c_1\nEND LIBRARY\n")
+    sites, macros = lef.read_sizes(path, RuntimeError)
+    assert sites == {"CoreSite": ("0.48", "3.78")}
+    assert macros == {"a_1": ("1.92", "3.78", "CoreSite"), "b_1": ("0.96", "3.78", None), "c_1": (None, None, "CoreSite")}
+    with pytest.raises(RuntimeError, match="none.lef is missing"):
+        lef.read_sizes(tmp_path / "none.lef", RuntimeError)

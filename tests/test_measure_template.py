@@ -85,11 +85,11 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
     assert generate(tmp_path, tmp_path / "none.gds", lef)[0] == 2
     assert "none.gds does not exist" in capsys.readouterr().err
     assert generate(tmp_path, gds, tmp_path / "none.lef")[0] == 2
-    assert "none.lef does not exist" in capsys.readouterr().err
+    assert "none.lef is missing" in capsys.readouterr().err
     no_site = tmp_path / "nosite.lef"
     no_site.write_text(re.sub(r"SITE CoreSite\n.*?END CoreSite\n", "", lef.read_text(), count=1, flags=re.S))
     assert generate(tmp_path, gds, no_site)[0] == 2
-    assert "defines no SITE with a SIZE" in capsys.readouterr().err
+    assert "defines 0 SITEs with a SIZE, not one" in capsys.readouterr().err
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a GDS file")
     assert generate(tmp_path, garbled, lef)[0] == 2
