@@ -7,6 +7,7 @@ import klayout.db as db
 from epiguard.gdsio import boundary
 from epiguard.groups import read_toml
 from epiguard.netlist import DeckError
+from epiguard.spacing import seeds
 
 RAILS = ("VDD", "VSS")
 # keys of each table section; the generator's notes (site name, cell count) included
@@ -203,7 +204,7 @@ def check(extraction, table):
                         frame.height() == table.height, frame.height(), (table.height, table.height), [frame]))
     sites = frame.width() / table.site_width
     checks.append(Check("row.width", f"width {_um(frame.width(), dbu)} um, {sites:g} site{'s' if sites != 1 else ''} "
-                        f"of {_um(table.site_width, dbu)} um", frame.width() % table.site_width == 0 and frame.width() > 0,
+                        f"of {_um(table.site_width, dbu)} um", frame.width() % table.site_width == 0,
                         frame.width(), None, [frame]))
 
     # rails, their pins and labels
@@ -272,23 +273,11 @@ def check(extraction, table):
 
 def _net_name(lvs, layer, piece):
     """Name of the net that one piece of a layer is on; '' for an unnamed net."""
-    point = _inside(piece)
-    net = lvs.probe_net(layer, point)
+    ((x, y),) = seeds(db.Region(piece))
+    net = lvs.probe_net(layer, db.Point(round(x), round(y)))
     if net is None:
         return ""
     return net.name or ""
-
-
-def _inside(polygon):
-    """A point strictly inside a polygon: the centre of its largest convex part, on the grid."""
-    parts = db.Region(polygon).decompose_convex_to_region()
-    largest = max(parts.each(), key=lambda part: part.area())
-    return largest.bbox().center() if largest.is_box() else _vertex_mean(largest)
-
-
-def _vertex_mean(polygon):
-    points = list(polygon.each_point_hull())
-    return db.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
 
 
 def _names(names):

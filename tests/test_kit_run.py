@@ -79,6 +79,18 @@ def test_kit_cells_exit_3_for_their_unjudged_storage_spacings(tmp_path):
     assert [entry["kind"] for entry in report["unjudged"]] == ["storage"]
 
 
+# A kit cell outside a tightened table is a finding that the run reports and accepts.
+def test_template_findings_on_kit_cells_are_listed(tmp_path, capsys):
+    table = tmp_path / "table.toml"
+    text = Path("rules/sg13g2_template.toml").read_text()
+    table.write_text(text.replace("bottom_um = [1.595, 1.75]", "bottom_um = [1.6, 1.75]"))
+    assert kitrun.main(["--run_dir", str(tmp_path / "run"), "--template", str(table)]) == 0
+    block = (tmp_path / "run" / "results.rst").read_text()
+    assert "sg13g2_dlhq_1       0.795                 -           -                0.0    1" in block
+    assert "* sg13g2_dlhq_1: nwell.bottom, NWell bottom 1.595 um, outside [1.6, 1.75]" in block
+    assert block.count("\n* ") == 1
+
+
 def test_update_replaces_only_the_block(tmp_path):
     doc = tmp_path / "results.rst"
     doc.write_text(f"Results\n=======\n\n{kitrun.BEGIN}: old\n\nold table\n\n{kitrun.END}\n\nLater section\n")
