@@ -84,21 +84,20 @@ The rule tables
 
 Two tables hold every number that the decks judge by, and neither is written by hand.
 
-============================  ====================================  ==============================
-table                         written by                            read by
-============================  ====================================  ==============================
-rules/sg13g2_template.toml    ``python -m epiguard.measure_template``  the template deck
+============================  ==========================================  =================
+table                         written by                                  read by
+============================  ==========================================  =================
+rules/sg13g2_template.toml    ``python -m epiguard.measure_template``     the template deck
                               (``make rules`` into build/rules/)
-rules/sg13g2_hardening.toml   the critical-charge study (not run     the spacing deck
-                              yet)
-============================  ====================================  ==============================
+rules/sg13g2_hardening.toml   the critical-charge study (not run yet)     the spacing deck
+============================  ==========================================  =================
 
 The template table is measured from every cell of sg13g2_stdcell, from the kit's GDS and LEF
 under $PDK_ROOT. Its header names the generator, the kit's revision, the cell count and the
 klayout version. The row height and site width come from the LEF's CoreSite, and every cell's
 boundary must match its LEF SIZE and sit in whole sites, or the generator stops with exit 2.
 Every other figure is a range, least to greatest over the 84 cells, and a comment names a cell
-at each end::
+at each end where the cells differ::
 
     [nwell]
     layer = [31, 0]
@@ -119,22 +118,24 @@ Template QA
 A cell that breaks the row template either will not abut its neighbours or leaves a well or
 implant notch at the seam. The deck checks these rules, each against the committed table:
 
-=====================  ==========================================================================
-rule                   passes when
-=====================  ==========================================================================
-row.origin             the prBoundary rectangle starts at the table's origin (0, 0)
-row.height             its height is the row's 3.78 um
-row.width              its width is a whole number of 0.48 um sites
-rails.NET.width        Metal1 covers the cell's whole width in a band around the rail's centre
-rails.NET.centre       line, and that band's width and centre line are inside their ranges
-rails.NET.pin          the pin layer (8/2) covers the whole rail
-rails.NET.label        a text NET on the label layer (8/25) lies over the rail
-nwell.EDGE, psd.EDGE   the layer reaches past the left and right sides, and its bottom and top
-                       lie, inside the ranges (the extent of all its shapes)
-taps.VDD, taps.VSS     an n-tap lies under the VDD rail and a p-tap under the VSS rail, and the
-                       extraction puts each on its rail's net
-taps.nwell, taps.pwell every NWell piece is on VDD and the substrate is on VSS
-=====================  ==========================================================================
+==================================  ================================================================
+rule                                passes when
+==================================  ================================================================
+row.origin                          the prBoundary rectangle starts at the table's origin (0, 0)
+row.height                          its height is the row's 3.78 um
+row.width                           its width is a whole number of 0.48 um sites
+rails.NET.width, rails.NET.centre   Metal1 covers the cell's whole width in a band around the
+                                    rail's centre line, and the band's width and centre line
+                                    are inside their ranges
+rails.NET.pin                       the pin layer (8/2) covers the whole rail
+rails.NET.label                     a text NET on the label layer (8/25) lies over the rail
+nwell.EDGE, psd.EDGE                the extent of all the layer's shapes reaches past the left
+                                    and right sides, and has its bottom and top, inside the
+                                    ranges
+taps.VDD, taps.VSS                  an n-tap lies under the VDD rail and a p-tap under the VSS
+                                    rail, and the extraction puts each on its rail's net
+taps.nwell, taps.pwell              every NWell piece is on VDD and the substrate is on VSS
+==================================  ================================================================
 
 A rail the deck cannot find (no Metal1 across the cell at the centre line) is a finding of its
 own, ``rails.NET``, as is a cell without NWell or pSD. The taps are judged on the extraction
