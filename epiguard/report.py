@@ -7,6 +7,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from epiguard.spacing import seeds
+from epiguard.template import findings as findings_of
 
 
 def _um(value, dbu):
@@ -25,7 +26,7 @@ def write(run_dir, gds, extraction, groups, diffusion, measures, unjudged, statu
     run_dir.mkdir(parents=True, exist_ok=True)
     cell = extraction.cell.name
     dbu = extraction.layout.dbu
-    failed_checks = [entry for entry in checks or [] if not entry.passed]
+    failed_checks = findings_of(checks or [])
     findings = sum(measure.verdict == "fail" for measure in measures) + len(failed_checks)
     notes = notes_of(unjudged)
 
@@ -108,7 +109,7 @@ def write(run_dir, gds, extraction, groups, diffusion, measures, unjudged, statu
 
 
 def template_table(cell, table_path, checks):
-    failed = [entry for entry in checks if not entry.passed]
+    failed = findings_of(checks)
     lines = [f"template deck on {cell} ({table_path})"]
     for entry in failed:
         lines.append(f"  {entry.name:22} {entry.text}")
