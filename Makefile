@@ -129,6 +129,7 @@ seu: $(EXTRACTED) build/extracted/sg13g2_dlhq_1.spice | venv
 SEU_SRC := $(wildcard seu/*.py) seu/collection.toml cells/ep_dice_lat_1/ep_dice_lat_1.groups.toml kit/sg13g2_dlhq_1.groups.toml
 spacing: build/rules/sg13g2_hardening.toml
 build/rules/sg13g2_hardening.toml: rules/sg13g2_hardening.toml $(SEU_SRC) $(GDS) $(EXTRACTED) build/extracted/sg13g2_dlhq_1.spice | venv
+	@mkdir -p build/seu
 	$(PY) -m seu.minimum --out $@ --brackets rules/sg13g2_hardening.toml --keep-run --work build/seu/spacing > build/seu/spacing.txt \
 	    || { cat build/seu/spacing.txt; exit 1; }
 spacing-table: $(SEU_SRC) $(GDS) $(EXTRACTED) | venv

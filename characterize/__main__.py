@@ -1,4 +1,4 @@
-"""The characteriser's command line: python -m characterize lib | verilog | bench | datasheet."""
+"""The characteriser's command line: python -m characterize lib | verilog | bench | tfilt | datasheet."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, combinational, corners, datasheet, describe, latch, layout, liberty, netlist, verilog
+from . import bench, combinational, corners, datasheet, describe, filter, latch, layout, liberty, netlist, verilog
 from .errors import CharacteriseError
 
 
@@ -66,6 +66,18 @@ def run_bench(args):
     print(bench.run(Path(args.deck), Path(args.netlists), Path(args.work)), end="")
 
 
+def run_filter_bench(args):
+    """ep_tfilt_1 against the kit-gate filter, one bench run of each at each corner."""
+    lines = [f"netlist {Path(args.netlists) / 'ep_tfilt_1.spice'}; filter {filter.KIT_FILTER.name} of kit cells"]
+    for name in args.corner:
+        found = filter.compare(args.netlists, Path(args.work) / name, args.limits, name)
+        for cell, figures in found.items():
+            low, high = figures["reject_ps"]
+            lines.append(f"{name} {cell}: reject_ps rests low {low:.1f}, rests high {high:.1f}; delay_ps {figures['delay_ps']:.1f}")
+    (Path(args.work) / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def write_datasheet(args):
     if args.lib:
         paths, given = [Path(path) for path in args.lib], f"--lib {' '.join(args.lib)}"
@@ -108,6 +120,12 @@ def parser():
     three.add_argument("--limits", default=str(bench.LIMITS), help="the limits file that defines the tt corner")
     three.add_argument("--write-deck", action="store_true", help="write the deck afresh, and run nothing")
     three.set_defaults(run=run_bench)
+    five = commands.add_parser("tfilt", help="run the filter bench on ep_tfilt_1 and on the kit-gate filter")
+    five.add_argument("--netlists", required=True, help="folder of ep_tfilt_1.spice")
+    five.add_argument("--work", required=True, help="folder for the runs")
+    five.add_argument("--corner", nargs="+", default=["tt"], help="[[corner]] names of the limits file (default: tt)")
+    five.add_argument("--limits", default="signoff/epiguard.limits.toml", help="the limits file that defines the corners")
+    five.set_defaults(run=run_filter_bench)
     four = commands.add_parser("datasheet", help="write the datasheet of the built cells from their Liberty and LEF files")
     sources = four.add_mutually_exclusive_group()
     sources.add_argument("--lib-dir", default="lib", help="folder of epiguard_CORNER.lib or CORNER/epiguard_CORNER.lib (default: lib)")

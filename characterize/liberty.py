@@ -151,7 +151,7 @@ def write(path, library, results, netlists):
     for name, value in (("input_threshold_pct", grid.INPUT_PCT), ("output_threshold_pct", grid.OUTPUT_PCT),
                         ("slew_lower_threshold_pct", grid.SLEW_LOWER_PCT), ("slew_upper_threshold_pct", grid.SLEW_UPPER_PCT)):
         thresholds += [f"  {name}_fall : {value:g};", f"  {name}_rise : {value:g};"]
-    states = "\n".join(f" {result.cell.name} {arc.pin} to {arc.output}: {'; '.join(arc.states)}" for result in results for arc in result.arcs)
+    states = "\n".join(f" {result.cell.name} {arc.pin} to {arc.output}: {'; '.join(arc.states) or 'no side input'}" for result in results for arc in result.arcs)
     latches = LATCHES.format(prelude=latch.PRELUDE_SLEW_S * 1e12, close=latch.CLOSE_S * 1e9, data=latch.DATA_S * 1e9, lead=latch.LEAD_S * 1e9,
                              resolution=latch.RESOLUTION_S * 1e12, share=latch.RESOLUTION_SHARE * 100, stored=latch.STORED * 100, check=latch.CHECK_S * 1e9,
                              glitch=latch.GLITCH * 100) if any(result.cell.kind == "latch" for result in results) else ""

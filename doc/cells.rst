@@ -20,22 +20,22 @@ Devices and the sentence each comes from
 ==================  ==================================================================  ===========================================
 devices             sentence of Section 2                                               in ep_dice_lat_1
 ==================  ==================================================================  ===========================================
-Q1 to Q4            "Though it has four sensitive nodes: Q1, Q2, Q3 and Q4, the          the four storage nodes
+Q1 to Q4            "Though it has four sensitive nodes: Q1, Q2, Q3 and Q4, the         the four storage nodes
                     recovery process is very fast"
-P11/N11, P21/N21    "Connect P12, N12 with P11 and N11 respectively in series, connect   the interlock devices of Q1 and Q3
+P11/N11, P21/N21    "Connect P12, N12 with P11 and N11 respectively in series, connect  the interlock devices of Q1 and Q3
                     P22, N22 with P21 and N21 respectively."
-P12/N12, P22/N22    the same sentence, and "It can prevent the write state from the      clocked devices, off while GATE is high
+P12/N12, P22/N22    the same sentence, and "It can prevent the write state from the     clocked devices, off while GATE is high
                     strife of the stored state."
-N51, N61            "Connect PMOS transistor P51 and P61 in parallel with N51 and N61    NMOS of the write gates into Q1 and Q3
+N51, N61            "Connect PMOS transistor P51 and P61 in parallel with N51 and N61   NMOS of the write gates into Q1 and Q3
                     respectively"
-P51, P61            the same sentence: "it will reduce the static power dissipation      PMOS of the write gates, so each is a
+P51, P61            the same sentence: "it will reduce the static power dissipation     PMOS of the write gates, so each is a
                     and the loss of threshold"                                          transmission gate
 (no N71, N81)       "In order to reduce the write transistor, take out N71 and N81."    Q2 and Q4 have no write device
-P1, N1              "So the P6, N6, P7, N7, P8, and N8 are all taken out. There is only  the input driver, DN = !D
-                    P1 and N1 needed."
-P31/N31, P41/N41    none: the text names no device of Q2 and Q4                          the interlock devices of Q2 and Q4
-PC, NC              none                                                                 the clock inverter, GN = !GATE
-PO, NO              none                                                                 the output inverter, Q = !Q1
+P1, N1              "So the P6, N6, P7, N7, P8, and N8 are all taken out. There is      the input driver, DN = !D
+                    only P1 and N1 needed."
+P31/N31, P41/N41    none: the text names no device of Q2 and Q4                         the interlock devices of Q2 and Q4
+PC, NC              none                                                                the clock inverter, GN = !GATE
+PO, NO              none                                                                the output inverter, Q = !Q1
 ==================  ==================================================================  ===========================================
 
 Choices the text leaves open
@@ -89,3 +89,32 @@ by the other struck node, as on the generic DICE core in doc/results.rst. The sa
 schematic's ``.include`` pointed at build/extracted/ep_dice_lat_1.spice from ``signoff extract``
 gave the same verdict in every row at both corners (run on 2026-12-22, outside CI). The critical
 charges are left to the critical-charge study, which has not run yet.
+
+ep_tfilt_1
+----------
+
+ep_tfilt_1's guard gate is the one of "Three design improvements for CMOS latches hardened
+against SEU", Section 2 (The Guard-gates DICE): "The guard-gate based designs avoid such a short
+circuit by disconnecting the output from the power supply and ground during the presence of an
+SET." The section gives no schematic of the gate in the text we hold, so the gate is drawn as the
+two-input C-element that disconnects its output so: two PMOS in series from VDD and two NMOS in
+series to VSS, one of each pair gated by A and the other by AD, A delayed. Y is driven only while
+A and AD agree, and holds its charge while they differ.
+
+Choices the text leaves open
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay. The paper's latch guards against a strike on its own nodes, so its guard gates take
+two storage nodes. A filter needs one input and a delayed copy of it, so AD comes from a delay
+element of four inverters, the middle two of L = 0.5 um. The window must be at least 300 ps at
+tt and the delay at most 1000 ps at ss; ss/tt of the inverter chain is about 1.6, so L was chosen
+on the schematic (a sweep of 0.5, 0.55, 0.6 and 0.7 um on 2026-12-23, outside the repository)
+where the two margins came out about equal. The extracted cell gives 23% at both ends
+(cells/ep_tfilt_1/README.md).
+
+The order of each stack. The A devices sit at the rails and the AD devices at Y, so an edge of A
+couples into the stacks' inner nodes J and K, which are not stored, rather than into Y.
+
+No keeper. Y holds only for as long as A and AD differ, at most the window; a keeper would fight
+every edge of Y and slow it. A strike on Y itself while it floats is not filtered; a strike on Y
+while it is driven is the guard gate's to restore, as in any inverter.

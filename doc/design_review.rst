@@ -28,11 +28,12 @@ when only the bookkeeping suffers.
      - high
      - dont_touch on the ep_* instances in a PRE_GLOBAL_PLACE hook, and a test that every
        row cell is in 6_final.odb.
-     - block/ep_cfgreg8/hooks/dont_touch.tcl marks the 64 ep_* instances of ep_cfgreg8,
-       and signoff's routed check (items uses/ep_maj3_1 and uses/ep_dice_lat_1) finds both
-       built row cells, as drawn, in the routed block in every CI run. ep_tfilt_1 is not
-       drawn yet, so the case that the finding names is not run; its rows stand in
-       signoff/pending (``epiguard:routed:ep_tfilt_1`` among them).
+     - block/ep_cfgreg8/hooks/dont_touch.tcl marks the 88 ep_* instances of ep_cfgreg8
+       (the flow log of ``make block`` prints the count), the 24 ep_tfilt_1 among them, and
+       signoff's routed check (items uses/ep_maj3_1, uses/ep_dice_lat_1 and
+       uses/ep_tfilt_1) finds the three built row cells, as drawn, in the routed block in
+       every CI run. tests/test_block.py holds that each copy of each bit keeps its
+       ep_tfilt_1 in the routed netlist.
    * - R2
      - The pair minimum was set with equal charge on both nodes, and one minimum served
        the TMR copies too, so both came out too small.
@@ -256,7 +257,11 @@ when only the bookkeeping suffers.
        passes the 300 ps row if only the larger is printed.
      - high
      - reject_ps is printed for each polarity and resting level, so the narrowest binds.
-     - Not built yet (``epiguard:spec:tfilt_reject``).
+     - characterize/benches/tfilt.sp, signoff's [[bench]] tfilt, prints reject_ps once for
+       the copy that rests low (high pulse) and once for the copy that rests high (low
+       pulse), and signoff judges each value. tests/test_tfilt.py runs the same deck on a
+       behavioural filter with windows of 400 and 280 ps in both orders, and 295 and 305
+       ps, and finds the narrower one printed and below the row each time.
    * - R25
      - The study grew to about 270 bisections, which would take CI to 75 to 82 minutes.
      - medium
@@ -295,7 +300,8 @@ when only the bookkeeping suffers.
      - medium
      - One routed row for each unbuilt cell. The change that draws a cell adds it to the
        block and drops its row.
-     - signoff/pending holds ``epiguard:routed:CELL`` for each of the seven unbuilt cells.
+     - signoff/pending holds ``epiguard:routed:CELL`` for each of the six unbuilt cells;
+       the change that drew ep_tfilt_1 put one in each copy of each bit and dropped its row.
        signoff names that item after the cell alone while the cell has no layout, and
        uses/CELL once it has one, so the row takes the name signoff prints today.
        tests/test_library.py holds a routed row for every unbuilt cell and none for a
@@ -308,12 +314,11 @@ when only the bookkeeping suffers.
      - Each copy holds its own mux, load voter, feedback voter and filter, and the
        copies' Q nets are declared voter inputs in the block's group file.
      - block/ep_cfgreg8/ep_cfgreg8.v gives each copy its own load voter, feedback voter,
-       mux and flop. tests/test_block.py holds that only din, load_a, load_b, load_c,
+       mux, filter (ep_tfilt_1 between rst_n and the flop's RESET_B) and flop. tests/test_block.py holds that only din, load_a, load_b, load_c,
        rst_n and the copies' Q nets reach more than one copy, and runs a testbench in
        which an upset copy is outvoted and written back, on the netlist as written and as
        routed. The block's group file and the common-mode deck on the routed GDS wait for
-       the deck (``epiguard_decks:fault:tied_clocks`` and its neighbours). The filter
-       waits for ep_tfilt_1.
+       the deck (``epiguard_decks:fault:tied_clocks`` and its neighbours).
    * - R30
      - The pair minimum lands before the copy minimum, so a cell with [copies] meets a
        rules file without copy_min_um and the deck stops with exit 2, as it did for

@@ -41,6 +41,65 @@ The bench walks from one side state to the next, so an edge's floating inner nod
 previous edges left; the characteriser instead starts every edge from its DC operating point, as
 signoff does. For ep_maj3_1 both give the same worst delays here.
 
+ep_tfilt_1 against a filter of kit cells
+----------------------------------------
+
+The smallest filter of kit cells with at least ep_tfilt_1's window is sg13g2_dlygate4sd3_1, which
+makes AD, A delayed, and a majority of A, AD and X with X fed back, X = A·AD + X·(A + AD), of two
+sg13g2_nand2_1 and one sg13g2_o21ai_1 (characterize/benches/kit_tfilt.spice). Each product term of
+the majority is one gate input, so no single input change glitches X. The two-cell majority that
+the area report finds from true inputs, sg13g2_xnor2_1 steering sg13g2_mux2_1, was not used: with
+its select taken from A xnor AD, the mux passes the input it steers for as long as the xnor takes
+to turn, at one of the two edges of every pulse (reasoned from the function, not simulated). With
+sg13g2_dlygate4sd1_1 or sg13g2_dlygate4sd2_1 the windows at tt were 191 and 249 ps, and 243 and
+307 ps, below ep_tfilt_1's and, for the narrower one, below the specification's 300 ps (the same
+bench in a scratch folder on 2026-12-23), so sg13g2_dlygate4sd3_1 is the smallest delay gate that
+serves.
+
+Both filters run through the same bench deck, characterize/benches/tfilt.sp, which signoff runs on
+ep_tfilt_1 as [[bench]] tfilt: two copies, one resting low and struck by a high pulse, one
+resting high and struck by a low one, each on 23.4 fF with edges of 18.6 ps (20-80%). The window
+is the widest pulse after which X stayed within 10% of its rail, found by 12 halvings between 40
+and 1500 ps; the delay is the slower of the four 50%-to-50% edges of a 3 ns pulse. ep_tfilt_1 is
+its extracted netlist, build/extracted/ep_tfilt_1.spice; the kit's cells come from the kit's
+sg13g2_stdcell.spice through its .spiceinit.
+
+Command, after ``make extract``, on 2026-12-23 (55 s wall time on two cores)::
+
+    .venv/bin/python -m characterize tfilt --netlists build/extracted --work build/tfilt --corner tt ss
+
+======  ==========  =====================  =====================  ==========
+corner  filter      window, rests low      window, rests high     delay
+                    (high pulse)           (low pulse)            (slower edge)
+======  ==========  =====================  =====================  ==========
+tt      ep_tfilt_1  370.1 ps               384.3 ps               478.3 ps
+tt      kit cells   427.5 ps               484.5 ps               628.1 ps
+ss      ep_tfilt_1  581.4 ps               614.9 ps               771.1 ps
+ss      kit cells   672.7 ps               765.4 ps               998.3 ps
+======  ==========  =====================  =====================  ==========
+
+By LEF, ep_tfilt_1 is 8.16 x 3.78 um (17 sites, 30.84 um², build/lef/ep_tfilt_1.lef) and the
+kit filter 16.3296 + 2 x 7.2576 + 9.072 = 39.92 um² (22 sites, the kit's sg13g2_stdcell.lef):
+ep_tfilt_1 takes 23% less area. Its narrower window is 57 ps (13%) shorter than the kit filter's
+at tt and its delay 150 ps (24%) shorter. Per picosecond of narrower window, the kit filter
+costs 1.47 ps of delay and ep_tfilt_1 1.29 ps. At ss the kit filter's delay, 998.3 ps, sits 1.7
+ps inside the specification's 1000 ps. The two windows of each filter differ by 4% (ours) and
+13% (the kit's); the reset of ep_cfgreg8 rests high, so its low-pulse window is the one that
+guards it.
+
+The bench's window is checked by a second simulation in tests/test_tfilt.py: one pulse a run in
+a deck of its own, 10 ps narrower and 10 ps wider than the bench's figure, for both resting levels
+at tt. In the pytest run of 2026-12-23 X moved 0.9% and 1.6% of the supply at 10 ps inside and
+62% and 51% at 10 ps outside. The delay element's A to AD delay in the extracted cell, 329 ps
+rising and 338 ps falling at tt, was within 2% of a hand-written deck of its four inverters
+(tests/cases/tfilt_delay_element.sp, 322 and 332 ps), and each window is 1.12 and 1.14 times the
+delay of the edge that starts its pulse.
+
+Characterisation of ep_tfilt_1 took 15.3 s at tt and 13.3 s at ss with --jobs 3 (the times that
+``python -m characterize lib --cells ep_tfilt_1`` printed on 2026-12-23, beside other work on the
+machine's other cores): one transient per input slew, with a copy of the cell for each edge of A
+on each load, and one DC run.
+
 Characterisation time
 ---------------------
 
@@ -184,23 +243,44 @@ The block ep_cfgreg8
 --------------------
 
 ep_cfgreg8 (block/ep_cfgreg8/README.md) is placed and routed by ``make block`` in every CI
-run. The flow reads the structural netlist of 112 instances as written. With a core
-utilisation of 35% it makes a die of 125.16 x 125.16 um and a core of 89.76 x 86.94 um
-(7803.7 um²), 23 rows of 187 sites.
+run. The flow reads the structural netlist of 136 instances as written. With a core
+utilisation of 35% it makes a die of 136.21 x 136.21 um and a core of 100.80 x 98.28 um
+(9906.6 um²), 26 rows of 210 sites. The figures of this section's first table and of "With
+the filters" below come from ``make block`` in the working tree of the change that drew
+ep_tfilt_1, on 2026-12-23, DEF MD5 9cc3326b416087448c485a82ac458ad3 in two runs; the later
+tables are from the runs before it, as each says.
 
 ==================  =====  ===================================================
 cell                count  where
 ==================  =====  ===================================================
 sg13g2_dfrbp_1      24     one a copy
 sg13g2_mux2_1       24     one a copy
+ep_tfilt_1          24     one a copy, between rst_n and the flop's RESET_B
 ep_maj3_1           56     load and feedback voter of each copy, q voter a bit
 ep_dice_lat_1       8      readback latch a bit
 sg13g2_buf_4        9      clock trees, a root and two leaves a clock
-sg13g2_fill_1, _2   1354   fill, placed before detailed routing
+sg13g2_fill_1, _2   1738   fill, placed before detailed routing
 ==================  =====  ===================================================
 
-The 121 cells other than fill take 2975.6 um², 38.1% of the core. The ports are left
-unbuffered, and the resizer inserts no buffer elsewhere.
+The 145 cells other than fill take 3716 um², 38% of the core (the flow's report). The ports
+are left unbuffered, and the resizer inserts no buffer elsewhere.
+
+With the filters
+~~~~~~~~~~~~~~~~
+
+Each copy of each bit takes rst_n through its own ep_tfilt_1, placed in that copy's band like
+the rest of the copy (40 cells a band), so a strike on a filter or on its output clears one
+copy, which the other two outvote. The 24 filters (740 um²) grew the die from 125.16 to
+136.21 um a side at the same utilisation. The bands moved to 18.90 to 45.36 um (a), 52.92 to
+79.38 um (b) and 86.94 to 117.18 um (c), seven, seven and eight rows. The least gaps between
+copies of one bit are 7.560 um between cells (bit0_a_fbv, bit0_b_mux), 16.340 um between
+flop drains (bit1_b_ff, bit1_c_ff) and 7.560 um between buffers of two trees
+(clkbuf_0_clk_b, clkbuf_1_1__f_clk_a). The wire length after routing is 6366 um, and the
+detailed router took 6 iterations (121, 11, 4, 2, 2 and 0 violations). The worst setup
+slack is 7.393 ns at tt and 7.040 ns at ss (q[4]), and the worst hold between two trees
+0.461 ns at tt (clk_c launching into clk_b, bit6_b_ff/D) and 0.735 ns at ss. signoff's
+routed check found ep_tfilt_1 as drawn in the block and the routed GDS clean in the kit's
+DRC and LVS (2324 devices) in the ``signoff run`` of that tree.
 
 Copies in bands
 ~~~~~~~~~~~~~~~

@@ -224,10 +224,10 @@ def main(argv=None):
         return 2
     sys.stdout.write(table(rows))
     print("\n".join(lines))
-    # a cell whose kit reference is the voter: the typed reference must cost what the search found
+    # a cell whose kit reference is the voter (voter = true in the cell list): the typed reference
+    # must cost what the search found
     for row in rows:
-        parts = references.get(row["cell"]) or ()
-        if row["reference_area_um2"] is not None and all(cell != FLOP for _, cell in parts) and len(parts) > 1 \
+        if cells.get(row["cell"], {}).get("voter") and row["reference_area_um2"] is not None \
                 and row["reference_area_um2"] != best.area:
             row["faults"].append(f"{row['cell']}: its kit reference {row['reference']} ({row['reference_area_um2']:.4f} "
                                  f"um2) is not the smallest kit voter ({best.area:.4f} um2)")

@@ -13,7 +13,8 @@ class LibraryError(Exception):
 
 
 def load(path=LIBRARY):
-    """{cell: {"built": bool, "replaces": ((count, kit cell), ...), "note": str}} in the file's order."""
+    """{cell: {"built": bool, "replaces": ((count, kit cell), ...), "note": str, "voter": bool}} in the
+    file's order; voter marks a cell whose kit reference is the smallest kit voter."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -25,16 +26,18 @@ def load(path=LIBRARY):
     for name, entry in table.items():
         if not isinstance(entry, dict) or not isinstance(entry.get("built"), bool):
             raise LibraryError(f"{path}: [{name}] needs built = true or false")
-        if unknown := set(entry) - {"built", "replaces", "note"}:
+        if unknown := set(entry) - {"built", "replaces", "note", "voter"}:
             raise LibraryError(f"{path}: [{name}] has unknown keys {', '.join(sorted(unknown))}")
         if not isinstance(entry.get("note", ""), str):
             raise LibraryError(f"{path}: [{name}] note is a string")
+        if not isinstance(entry.get("voter", False), bool):
+            raise LibraryError(f"{path}: [{name}] voter is true or false")
         replaces = entry.get("replaces", [])
         if not all(isinstance(part, list) and len(part) == 2 and isinstance(part[0], int) and part[0] > 0
                    and isinstance(part[1], str) for part in replaces):
             raise LibraryError(f"{path}: [{name}] replaces is a list of [count, kit cell]")
         cells[name] = {"built": entry["built"], "replaces": tuple((count, cell) for count, cell in replaces),
-                       "note": entry.get("note", "")}
+                       "note": entry.get("note", ""), "voter": entry.get("voter", False)}
     if not cells:
         raise LibraryError(f"{path} lists no cell")
     return cells

@@ -74,8 +74,8 @@ def test_references_from_kit_lef(tmp_path):
     make_cell(tmp_path, "ep_tmr_dfrbp_1", 96 * 480)
     make_cell(tmp_path, "ep_dice_lat_1", 20 * 480)
     make_cell(tmp_path, "ep_dice_dfrbp_1", 30 * 480)
-    make_cell(tmp_path, "ep_tfilt_1", 4 * 480)
-    proc = run_area(tmp_path, "ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_tfilt_1")
+    make_cell(tmp_path, "ep_hit_lat_1", 4 * 480)
+    proc = run_area(tmp_path, "ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_hit_lat_1")
     assert proc.returncode == 0, proc.stderr
     # three dfrbp_1 and the voter
     assert row(proc.stdout, "ep_tmr_dfrbp_1").split()[6:] == [
@@ -84,10 +84,10 @@ def test_references_from_kit_lef(tmp_path):
     # 20 sites x 0.48 um x 3.78 um = 36.288 um2 against the kit LEF's 8.16 x 3.78 um = 30.8448 um2
     assert row(proc.stdout, "ep_dice_lat_1").split()[4:] == ["36.2880", "2", "sg13g2_dlhq_1", "30.8448", "1.176"]
     assert row(proc.stdout, "ep_dice_dfrbp_1").split()[-3:] == ["sg13g2_dfrbp_1", "52.6176", "1.034"]
-    assert row(proc.stdout, "ep_tfilt_1").split()[-3:] == ["none", "-", "-"]
+    assert row(proc.stdout, "ep_hit_lat_1").split()[-3:] == ["none", "-", "-"]
     # order kept
     cells = [line.split()[0] for line in proc.stdout.splitlines()[2:] if line.startswith("ep_")]
-    assert cells == ["ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_tfilt_1"]
+    assert cells == ["ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_hit_lat_1"]
 
 
 def test_one_dbu_off_the_site_grid_fails(tmp_path):
@@ -163,3 +163,22 @@ def test_kit_sizes_read_the_kits_lef():
     sizes = area.kit_sizes(kit.stdcell("lef", "sg13g2_stdcell.lef"))
     assert sizes["sg13g2_nand2_1"] == (area.Decimal("1.92"), area.Decimal("3.78"))
     assert "CatenaDesignType" not in sizes  # a PROPERTYDEFINITIONS line, no macro
+
+
+@pytest.mark.parametrize("voter, faulted", [(True, True), (False, False)], ids=["marked-voter", "not-a-voter"])
+def test_only_a_marked_voter_must_cost_the_smallest_kit_voter(tmp_path, voter, faulted):
+    """A cell whose reference is two kit cells that are no voter (a filter's) is no fault unless the
+    cell list marks it voter = true; marked, the 39.92 um2 reference is not the 18.144 um2 voter."""
+    make_cell(tmp_path, "ep_tfilt_1", 17 * 480, devices=14)
+    listing = tmp_path / "library.toml"
+    listing.write_text("[ep_tfilt_1]\nbuilt = true\n"
+                       'replaces = [[1, "sg13g2_dlygate4sd3_1"], [2, "sg13g2_nand2_1"], [1, "sg13g2_o21ai_1"]]\n'
+                       + ("voter = true\n" if voter else ""))
+    proc = subprocess.run([sys.executable, "-m", "epiguard.area", "--gds-dir", str(tmp_path / "gds"), "--cells-dir",
+                           str(tmp_path / "cells"), "--library", str(listing)], cwd=REPO, capture_output=True,
+                          text=True, timeout=120)
+    fault = ("fault: ep_tfilt_1: its kit reference sg13g2_dlygate4sd3_1 + 2 x sg13g2_nand2_1 + sg13g2_o21ai_1 "
+             "(39.9168 um2) is not the smallest kit voter (18.1440 um2)")
+    assert (fault in proc.stdout.splitlines()) == faulted, proc.stdout
+    assert row(proc.stdout, "ep_tfilt_1").split()[-2:] == ["39.9168", "0.773"], proc.stdout
+    assert proc.returncode == (1 if faulted else 0), proc.stdout + proc.stderr

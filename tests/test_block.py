@@ -22,7 +22,7 @@ STATEMENT = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*$", re.S)
 PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
 COPY = re.compile(r"bit(\d)_([abc])_(\w+)$")
 SHARED_PORTS = {"load_a", "load_b", "load_c", "rst_n"}
-WRITTEN_COUNT = 8 * (3 * 4 + 2)
+WRITTEN_COUNT = 8 * (3 * 5 + 2)
 
 
 def instances(path):
@@ -38,9 +38,12 @@ def instances(path):
     return found
 
 
-def test_every_copy_holds_its_own_voters_mux_and_flop():
-    found = instances(NETLIST)
-    assert len(found) == WRITTEN_COUNT, sorted(found)
+@pytest.mark.parametrize("netlist", [NETLIST, ROUTED], ids=["written", "routed"])
+def test_every_copy_holds_its_own_voters_mux_filter_and_flop(netlist):
+    """As written, and after routing, where no filter (X = A) may have been removed as a buffer."""
+    found = instances(netlist)
+    if netlist == NETLIST:
+        assert len(found) == WRITTEN_COUNT, sorted(found)
     roles = defaultdict(dict)
     for name, (cell, _) in found.items():
         match = COPY.match(name)
@@ -48,7 +51,8 @@ def test_every_copy_holds_its_own_voters_mux_and_flop():
             roles[match.group(1, 2)][match.group(3)] = cell
     assert len(roles) == 24
     for copy, cells in roles.items():
-        assert cells == {"ldv": "ep_maj3_1", "fbv": "ep_maj3_1", "mux": "sg13g2_mux2_1", "ff": "sg13g2_dfrbp_1"}, copy
+        assert cells == {"ldv": "ep_maj3_1", "fbv": "ep_maj3_1", "mux": "sg13g2_mux2_1", "rstf": "ep_tfilt_1",
+                         "ff": "sg13g2_dfrbp_1"}, copy
 
 
 @pytest.mark.parametrize("netlist", [NETLIST, ROUTED], ids=["written", "routed"])
@@ -86,7 +90,7 @@ def test_testbench_passes_in_icarus(tmp_path, netlist):
             pytest.fail(f"{tool} is not on PATH")
     models = kit.stdcell("verilog")
     sources = [models / "sg13g2_udp.v", models / "sg13g2_stdcell.v", ROOT / "verilog" / "ep_maj3_1.v",
-               ROOT / "verilog" / "ep_dice_lat_1.v", netlist, BENCH]
+               ROOT / "verilog" / "ep_dice_lat_1.v", ROOT / "verilog" / "ep_tfilt_1.v", netlist, BENCH]
     for source in sources:
         assert source.is_file(), f"{source} does not exist (the routed netlist comes from `make block`)"
 

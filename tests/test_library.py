@@ -54,6 +54,7 @@ def test_make_reads_the_same_list():
     ("[ep_maj3_1]\nbuilt = true\nreplaces = [['sg13g2_nand2_1', 1]]\n", "list of \\[count, kit cell\\]"),
     ("[ep_maj3_1\nbuilt = true\n", "cannot read"),
     ("[ep_maj3_1]\nbuilt = true\nnote = 3\n", "note is a string"),
+    ("[ep_maj3_1]\nbuilt = true\nvoter = 1\n", "voter is true or false"),
 ])
 def test_garbled_list_fails(tmp_path, text, message):
     path = tmp_path / "library.toml"

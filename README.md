@@ -25,6 +25,7 @@ to show that the cells work in a real block.
 | `make collection` | the charge-collection model (`python -m seu.collection`) on the drains of ep_dice_lat_1's node Q1: its media, its closed-form check, the charge against distance at 1, 10 and 40 MeV cm²/mg, the sensitivity table, plots and a PWL example in build/seu/ (doc/seu_study.rst) |
 | `python -m epiguard --path GDS --topcell CELL [--schematic SPICE --groups TOML [--rules TOML] [--unjudged REASON]] [--template TOML] --run_dir DIR` | the decks on one cell: `--groups` runs the spacing deck, `--template rules/sg13g2_template.toml` the template deck. It writes CELL.lyrdb (open it with `klayout GDS -m CELL.lyrdb`), CELL.json and CELL.txt. The exit status is the first that applies: 2 could not run, 1 a finding, 3 something measured with no minimum to judge it, 0 everything judged and clean (doc/decks.rst) |
 | `python -m epiguard.measure_template --out TOML` | measures the row template over every cell of the kit's sg13g2_stdcell; rules/sg13g2_template.toml is its committed output, and `make rules` writes build/rules/sg13g2_template.toml for signoff to compare |
+| `python -m characterize tfilt --netlists build/extracted --work DIR [--corner tt ss]` | the filter bench (characterize/benches/tfilt.sp, which signoff runs as [[bench]] tfilt) on ep_tfilt_1 and on the smallest filter of kit cells (characterize/benches/kit_tfilt.spice): each one's window at both resting levels and its delay, about 55 s for tt and ss on two cores (doc/results.rst) |
 | `python -m characterize datasheet` | writes doc/datasheet.rst from lib/ and lef/; `make` writes build/doc/datasheet.rst from the rebuilt views |
 | `make block` | places and routes ep_cfgreg8 (block/ep_cfgreg8/) with OpenROAD-flow-scripts from `$FLOW_HOME` on `nproc` cores into build/block/. It then prints each copy's band and the least gaps between copies of one bit, and the worst setup and hold slack at tt and ss of each clock, of each launching and capturing clock and of the outputs. It fails on a cell outside its copy's band or on a negative slack |
 | `make block-kit` | the kit's DRC (density rules off) and LVS on the routed block, as in "Using the cells in a block" below; not part of `make check` |
@@ -183,4 +184,5 @@ The PyPI packages, pinned, are in requirements.txt.
 |---|---|---|
 | ep_dice_lat_1 | transparent-high D latch with an NDICE core, in place of sg13g2_dlhq_1 | built |
 | ep_maj3_1 | X = A.B + B.C + C.A, drive 1 | built |
-| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tfilt_1, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the remaining latches, voter, filter and flip-flops of the library | not built yet; each has its rows in signoff/pending |
+| ep_tfilt_1 | guard-gate transient filter, X = A once A has held for its window (at least 300 ps), drive 1 | built; signoff's [[bench]] tfilt judges its window and delay |
+| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the remaining latches, voter and flip-flops of the library | not built yet; each has its rows in signoff/pending |

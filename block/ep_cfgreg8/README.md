@@ -1,29 +1,32 @@
 # ep_cfgreg8
 
 An 8-bit configuration register, triplicated down to its voters, built from sg13g2_dfrbp_1,
-sg13g2_mux2_1, ep_maj3_1 and ep_dice_lat_1. Each bit has three copies (a, b and c) on their
-own clocks. A copy holds its own flop, its own mux of din and the fed-back value, its own
-ep_maj3_1 voting the three loads into the mux select, and its own ep_maj3_1 voting the three
-copies' Q into the fed-back value. A copy that is upset is therefore outvoted on q and
+sg13g2_mux2_1, ep_maj3_1, ep_tfilt_1 and ep_dice_lat_1. Each bit has three copies (a, b and c)
+on their own clocks. A copy holds its own flop, its own mux of din and the fed-back value, its
+own ep_maj3_1 voting the three loads into the mux select, its own ep_maj3_1 voting the three
+copies' Q into the fed-back value, and its own ep_tfilt_1 between rst_n and the flop's
+RESET_B. A copy that is upset is therefore outvoted on q and
 written back at its next clock edge. One more ep_maj3_1 a bit drives q, and an ep_dice_lat_1
 holds q on rb while rdbk is low.
 
 | port | direction | use |
 |---|---|---|
 | clk_a, clk_b, clk_c | input | clocks of copies a, b and c, each with its own tree |
-| rst_n | input | asynchronous reset of every flop, low active |
+| rst_n | input | asynchronous reset of every flop, low active, through each copy's filter |
 | load_a, load_b, load_c | input | triplicated write enable, voted in each copy |
 | din[7:0] | input | write data |
 | q[7:0] | output | voted register value |
 | rb[7:0] | output | readback copy of q, transparent while rdbk is high |
 | rdbk | input | readback latch enable |
 
-Instances are named bitN_K_ROLE for copy K of bit N (roles ldv, fbv, mux and ff), and bitN_qv
+Instances are named bitN_K_ROLE for copy K of bit N (roles ldv, fbv, mux, rstf and ff), and bitN_qv
 and bitN_rb for the bit's output voter and readback latch. The only nets that reach more
 than one copy are din, load_a, load_b, load_c, rst_n and the copies' Q nets, which feed the
 other copies' feedback voters by design. The flow leaves the ports unbuffered so that this
-holds in the routed block too. rst_n reaches the flops directly, so a glitch on it clears
-all three copies; ep_tfilt_1 in each copy will filter it once the cell is drawn.
+holds in the routed block too. Each copy's ep_tfilt_1 passes rst_n to its flop only once it has
+held for the filter window (at least 300 ps by the specification), so a shorter glitch on
+rst_n clears no copy, and a strike on one copy's filter clears that copy alone, which the
+other two outvote.
 
 A strike that reaches two copies of a bit outvotes the third as surely as a shared net
 does, so the copies are placed apart. Each copy's cells and the buffers of its clock tree
