@@ -45,7 +45,7 @@ build/gds/%.gds: cells/$$*/$$*.py $(PCELLS)
 	klayout -zz -r cells/make_gds.py -rd cell=$* -rd out=$@
 
 lef: $(LEFS)
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py epiguard/spice.py epiguard/kit.py | venv
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice epiguard/lef.py epiguard/spice.py epiguard/kit.py epiguard/library.py cells/library.toml | venv
 	@mkdir -p $(@D)
 	$(PY) -m epiguard.lef --gds $< --cell $* --schematic cells/$*/$*.spice --out $@
 
@@ -111,7 +111,7 @@ build/decks/kit/results.rst: $(wildcard kit/*.groups.toml) $(DECK_SRC) $(TEMPLAT
 kit-decks: build/decks/kit/results.rst
 	$(PY) -m epiguard.kitrun --run_dir build/decks/kit --doc doc/results.rst
 
-table: $(GDS) | venv
+table: $(GDS) $(DECKS) | venv
 	@$(PY) -m epiguard.area --gds-dir build/gds
 
 # The critical-charge study of ep_dice_lat_1 and sg13g2_dlhq_1 at tt and ss, outside `make
@@ -191,7 +191,7 @@ release: lef cdl lib verilog datasheet
 	cp build/doc/datasheet.rst doc/
 
 # tests read GDS and netlists
-test: venv gds extract
+test: venv gds extract lib
 	$(PY) -m pytest -q tests
 
 signoff: gds lef cdl extract lib verilog datasheet rules spacing block

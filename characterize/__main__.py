@@ -1,4 +1,4 @@
-"""The characteriser's command line: python -m characterize lib | verilog | bench | tfilt | datasheet."""
+"""The characteriser's command line: python -m characterize lib | verilog | bench | tfilt | tmr | datasheet."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, combinational, corners, datasheet, describe, filter, latch, layout, liberty, netlist, verilog
+from . import bench, combinational, corners, datasheet, describe, filter, flop, latch, layout, liberty, netlist, tmr_bench, verilog
 from .errors import CharacteriseError
 
 
@@ -33,7 +33,7 @@ def lib(args):
     prepared = []
     for cell in cells:  # inputs first, then runs
         if cell.kind == "flip_flop":
-            raise CharacteriseError(f"{cell.name} is a flip_flop: the characteriser builds only combinational cells and latches so far")
+            flop.roles(cell)
         if cell.kind == "latch":
             latch.roles(cell)
         found = netlist.read(Path(args.netlists) / f"{cell.name}.spice", cell)
@@ -41,7 +41,7 @@ def lib(args):
         prepared.append((cell, found, area))
     work, results = Path(args.work), []
     for cell, found, area in prepared:
-        builder = latch if cell.kind == "latch" else combinational
+        builder = {"latch": latch, "flip_flop": flop}.get(cell.kind, combinational)
         result = builder.characterise(cell, found, corner, area, work, args.jobs)
         (work / cell.name / "measured.json").write_text(json.dumps(result.measured, indent=1, sort_keys=True) + "\n")
         results.append(result)
@@ -74,6 +74,16 @@ def run_filter_bench(args):
         for cell, figures in found.items():
             low, high = figures["reject_ps"]
             lines.append(f"{name} {cell}: reject_ps rests low {low:.1f}, rests high {high:.1f}; delay_ps {figures['delay_ps']:.1f}")
+    (Path(args.work) / "figures.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def run_tmr_bench(args):
+    """CLK to Q of ep_tmr_dfrbp_1 against three sg13g2_dfrbp_1 and the kit voter, one bench run."""
+    found = tmr_bench.run(args.netlists, args.work, args.limits, args.corner, kit_netlists=args.kit_netlists)
+    kit = f"the kit cells from {args.kit_netlists}" if args.kit_netlists else "the kit cells from sg13g2_stdcell.spice"
+    lines = [f"netlist {Path(args.netlists) / (tmr_bench.CELL + '.spice')}, {kit}; bench {tmr_bench.DECK.name} at {args.corner}",
+             *[f"{name} {value:.1f}" for name, value in found.items()]]
     (Path(args.work) / "figures.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -126,6 +136,14 @@ def parser():
     five.add_argument("--corner", nargs="+", default=["tt"], help="[[corner]] names of the limits file (default: tt)")
     five.add_argument("--limits", default="signoff/epiguard.limits.toml", help="the limits file that defines the corners")
     five.set_defaults(run=run_filter_bench)
+    six = commands.add_parser("tmr", help="run CLK to Q of ep_tmr_dfrbp_1 against three sg13g2_dfrbp_1 and the kit voter")
+    six.add_argument("--netlists", required=True, help="folder of ep_tmr_dfrbp_1.spice")
+    six.add_argument("--work", required=True, help="folder for the run")
+    six.add_argument("--kit-netlists", help="folder of extracted sg13g2_dfrbp_1, sg13g2_nand2_1 and sg13g2_a22oi_1 "
+                     "(default: the kit's sg13g2_stdcell.spice)")
+    six.add_argument("--corner", default="tt", help="a [[corner]] name of the limits file (default: tt)")
+    six.add_argument("--limits", default="signoff/epiguard.limits.toml", help="the limits file that defines the corners")
+    six.set_defaults(run=run_tmr_bench)
     four = commands.add_parser("datasheet", help="write the datasheet of the built cells from their Liberty and LEF files")
     sources = four.add_mutually_exclusive_group()
     sources.add_argument("--lib-dir", default="lib", help="folder of epiguard_CORNER.lib or CORNER/epiguard_CORNER.lib (default: lib)")

@@ -202,10 +202,14 @@ def figures(library, cell_name, timed=True):
             if power.get("when") is not None or not related:
                 continue
             label = f"{related} to {name}"
+            # a clear or preset arc moves its output one way, and has that edge's table alone
+            present = [table for table in ("rise_power", "fall_power") if power.get_groups(table)] or ["rise_power", "fall_power"]
+            if len(present) == 1:
+                label = f"{label}, {present[0].removesuffix('_power')}"
             if label in energies:
                 raise CharacteriseError(f"{library.path}: {cell_name} has more than one internal_power {label}; the datasheet reads one")
             energies[label] = tuple(one_table(library, power, table, cell_name, f"internal_power {label}") * library.energy_fj
-                                    for table in ("rise_power", "fall_power"))
+                                    for table in present)
         for timing in pin.get_groups("timing") if timed else ():
             kind, related = verilog.timing_type(timing), related_of(timing)
             if timing.get("when") is not None:
@@ -214,11 +218,17 @@ def figures(library, cell_name, timed=True):
                 label = f"{related} to {name}" if kind == "combinational" else f"{related} {kind.removesuffix('_edge')} to {name}"
                 where = delays
                 pair = [one_table(library, timing, table, cell_name, label) * library.time_ps for table in ("cell_rise", "cell_fall")]
-            elif kind.startswith(("setup_", "hold_")):
+            elif kind in ("clear", "preset"):
+                table = "cell_fall" if kind == "clear" else "cell_rise"
+                label = f"{related} {kind} to {name}, {table.removeprefix('cell_')}"
+                where = delays
+                pair = [one_table(library, timing, table, cell_name, label) * library.time_ps]
+            elif kind.startswith(("setup_", "hold_", "recovery_", "removal_")):
                 check, edge = kind.split("_")
-                label = f"{check} of {name} to {related} {edge}"
+                tables = [table for table in ("rise_constraint", "fall_constraint") if timing.get_groups(table)] or ["rise_constraint", "fall_constraint"]
+                label = f"{check} of {name} {'rising ' if tables == ['rise_constraint'] else ''}to {related} {edge}"
                 where = limits
-                pair = [one_table(library, timing, table, cell_name, label) * library.time_ps for table in ("rise_constraint", "fall_constraint")]
+                pair = [one_table(library, timing, table, cell_name, label) * library.time_ps for table in tables]
             elif kind == "min_pulse_width":
                 for table, level in (("rise_constraint", "high"), ("fall_constraint", "low")):
                     if timing.get_groups(table):
@@ -245,8 +255,26 @@ def function_text(library, cell_name):
     cell = cell_of(library, cell_name)
     outputs = {verilog.name_of(pin): str(pin.get("function") or "").strip('"') for pin in cell.get_groups("pin")
                if str(pin.get("direction")).strip('"') == "output"}
-    if cell.get_groups("ff"):
-        raise CharacteriseError(f"{cell_name} is a flip-flop: the datasheet describes combinational cells and latches so far")
+    flops = cell.get_groups("ff")
+    if flops:
+        states = []
+        for group in flops:
+            names = [str(name).strip('"') for name in group.args]
+            clock, data = (str(group.get(key) or "").strip('"') for key in ("clocked_on", "next_state"))
+            clear = str(group.get("clear") or "").strip('"').replace(" ", "")
+            if not re.fullmatch(r"\w+", clock) or not re.fullmatch(r"\w+", data) or (clear and not re.fullmatch(r"!\w+", clear)) or group.get("preset"):
+                raise CharacteriseError(f"{library.path}: {cell_name} is not a flip-flop the datasheet can describe "
+                                        f"(clocked_on {clock!r}, next_state {data!r}, clear {clear!r})")
+            states.append((names[0], clock, data, clear[1:]))
+        data, clears = {state[2] for state in states}, {state[3] for state in states}
+        if len(data) != 1 or len(clears) != 1:
+            raise CharacteriseError(f"{library.path}: {cell_name}'s ff groups take different data or clears")
+        taken = listed(f"{name} on {clock}" for name, clock, _, _ in states)
+        clear = next(iter(clears))
+        count = "one state" if len(states) == 1 else f"{counted(len(states))} states"
+        return (f"Positive-edge D flip-flop: {count} ({taken}) take {next(iter(data))} at their clock's rising edge"
+                + (f", and {clear} low clears {'it' if len(states) == 1 else 'them all'}" if clear else "")
+                + ". " + ", ".join(f"``{pin} = {function}``" for pin, function in outputs.items()) + " (Liberty's function).")
     latches = cell.get_groups("latch")
     if latches:
         names = [str(name).strip('"') for name in latches[0].args]
@@ -384,7 +412,8 @@ def cell_section(name, replaces, libraries, kits, lef, kit_lef, site, note=""):
     rows = [header]
     for kind in ("delays", "limits"):
         for label in getattr(ours_by_corner[corners[0]], kind):
-            row = [label + (", rise / fall" if kind == "delays" or not label.startswith("least") else "")]
+            pairs = [getattr(ours_by_corner[corner], kind).get(label) for corner in corners]
+            row = [label + (", rise / fall" if any(pair is not None and len(pair) == 2 for pair in pairs) else "")]
             for corner in corners:
                 row.append(pair_text(getattr(ours_by_corner[corner], kind).get(label)))
                 if single:
@@ -395,7 +424,8 @@ def cell_section(name, replaces, libraries, kits, lef, kit_lef, site, note=""):
     # switching energy
     rows = [header]
     for label in ours_by_corner[corners[0]].energies:
-        row = [f"{label}, rise / fall"]
+        pairs = [ours_by_corner[corner].energies.get(label) for corner in corners]
+        row = [label + (", rise / fall" if any(pair is not None and len(pair) == 2 for pair in pairs) else "")]
         for corner in corners:
             row.append(pair_text(ours_by_corner[corner].energies.get(label), 2))
             if single:

@@ -166,15 +166,17 @@ def simulate(cell, netlist, corner, trials, folder, deck, title, end, longest, c
 class Session:
     """One copy of the cell in an ngspice process in pipe mode. Each trial alters the copy's input
     sources and runs its own transient. We keep the process because reading the kit's model
-    library takes about as long as one short latch transient."""
+    library takes about as long as one short latch transient. extra lines (a flip-flop's .nodeset)
+    go into the deck after the copy."""
 
-    def __init__(self, cell, netlist, corner, folder, title, first, slots=UNLIMITED):
+    def __init__(self, cell, netlist, corner, folder, title, first, slots=UNLIMITED, extra=()):
         self.cell, self.corner, self.slots, self.count = cell, corner, slots, 0
         self.folder = spice.prepare(folder)
         (self.folder / f"{cell.name}.spice").write_text(netlist.text)
         lines = spice.header(f"{cell.name} at {corner.name}: {title} (written by python -m characterize)", corner, f"{cell.name}.spice")
         lines += [f".option {spice.OPTIONS} abstol={abstol(corner):.3g}"]
         lines += copies(cell, netlist, corner, [first.load], lambda pin, copy: f"pwl({pairs_text(self.source(first, pin))})")
+        lines += list(extra)
         (self.folder / "search.sp").write_text("\n".join(lines) + "\n.end\n")
         self.log = open(self.folder / "search.log", "w")
         self.output = [f"v({node(output, 0)})" for output in cell.outputs]

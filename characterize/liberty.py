@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import grid, latch
+from . import flop, grid, latch
 
 HEADER = """\
 /*
@@ -65,6 +65,22 @@ LATCHES = """
  low) and of the enable (when Q equals D) is the supply's energy for an edge that leaves Q alone,
  the larger over the stored level."""
 
+FLOPS = """
+
+ Flip-flops. A walk takes one unloaded copy into each state the flop can rest in, from the DC point
+ with the clear asserted, the clocks low and D at the level to store, by quick edges ({prelude:g} ps
+ slew): RESET_B rises at {release:g} ns, the clocks rise at {capture:g} ns and fall at {idle:g} ns where they
+ idle low, and D moves at {data:g} ns. Every measured copy starts at the DC point of its state, found
+ with a .nodeset of each node at the walk's voltage at {walk:g} ns and checked against it, and its
+ measured edge begins at {lead:g} ns. The clocks of a triple flop switch together in every run, so
+ each clock pin carries the same arcs and constraints. Clock to Q and Q_N is measured on the clocks
+ rising, and the clear arcs on RESET_B falling. Setup and hold of D, and recovery and removal of
+ RESET_B rising, are against the clocks rising, with the criteria of the latches, each entry a
+ bisection of at most {runs} trials. Setup and hold take the larger over the stored value before the
+ edge. Constraint tables are 2 x 2 on the slews {slews} ns. Each clock pin carries the whole energy
+ of an edge of the clocks, in its arcs and in its internal_power alone, so a sum over the three
+ clock pins counts it three times."""
+
 
 def table(kind, template, values, scale, pad):
     lines = [f"{pad}{kind} ({template}) {{", *index_lines(pad + "  "), f"{pad}  values ( \\"]
@@ -73,12 +89,19 @@ def table(kind, template, values, scale, pad):
     return lines + [f"{pad}  );", f"{pad}}}"]
 
 
+def constraint_grid(values):
+    """(template, slews) of a square constraint table: the kit's 4 x 4, or the flip-flop's 2 x 2 on its ends."""
+    if len(values) == len(grid.CONSTRAINT_SLEWS_NS):
+        return grid.CONSTRAINT_TEMPLATE, grid.CONSTRAINT_SLEWS_NS
+    return flop.TEMPLATE, flop.SLEWS_NS
+
+
 def constraint_table(kind, values, pad):
-    """A 4 x 4 table (D slew by enable slew), or one row by the enable's slew alone, in ns."""
+    """A square table (constrained slew by related slew), or one row by the enable's slew alone, in ns."""
     values = np.atleast_2d(values)
     axes = 2 if values.shape[0] > 1 else 1
-    template = grid.CONSTRAINT_TEMPLATE if axes == 2 else grid.PULSE_TEMPLATE
-    indices = [f'{pad}  index_{at} ("{row(grid.CONSTRAINT_SLEWS_NS, 1)}");' for at in range(1, axes + 1)]
+    template, slews = constraint_grid(values) if axes == 2 else (grid.PULSE_TEMPLATE, grid.CONSTRAINT_SLEWS_NS)
+    indices = [f'{pad}  index_{at} ("{row(slews, 1)}");' for at in range(1, axes + 1)]
     rows = [f'{pad}    "{row(line, 1e-9)}"' for line in values]
     lines = [f"{pad}{kind} ({template}) {{", *indices, f"{pad}  values ( \\"]
     lines += [text + (", \\" if at < len(rows) - 1 else " \\") for at, text in enumerate(rows)]
@@ -100,7 +123,8 @@ def input_lines(result, pin):
         lines.append("      }")
     if pin in result.passive:
         when, tables = result.passive[pin]
-        lines += ["      internal_power () {", f'        when : "{when}";']
+        # an input whose every edge leaves the outputs alone (a flop's D) needs no when
+        lines += ["      internal_power () {", *([f'        when : "{when}";'] if when else [])]
         for kind, values in tables.items():
             lines += passive_table(kind, values, "        ")
         lines.append("      }")
@@ -122,24 +146,28 @@ def cell_lines(result):
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.pin}";', f"        timing_sense : {arc.sense};",
                       f"        timing_type : {arc.timing_type};"]
-            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            for kind in (kind for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if kind in arc.tables):
                 lines += table(kind, grid.DELAY_TEMPLATE, arc.tables[kind], 1e-9, "        ")
             lines.append("      }")
         for arc in arcs:
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-            for kind in ("rise_power", "fall_power"):
+            for kind in (kind for kind in ("rise_power", "fall_power") if kind in arc.tables):
                 # capacitive_load_unit 1 pF times voltage_unit 1 V squared: pJ.
                 lines += table(kind, grid.POWER_TEMPLATE, arc.tables[kind], 1e-12, "        ")
             lines.append("      }")
         lines.append("    }")
+    clocks = (result.clock,) if isinstance(result.clock, str) else tuple(result.clock)
     for pin in cell.inputs:
         both, rise, fall = result.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", *["      clock : true;"] * (pin == result.clock), '      direction : "input";',
+        lines += [f"    pin ({pin}) {{", *["      clock : true;"] * (pin in clocks), '      direction : "input";',
                   f"      max_transition : {number(grid.SLEWS_NS[-1])};",
                   f"      capacitance : {number(both / 1e-12)};", f"      rise_capacitance : {number(rise / 1e-12)};",
                   f"      fall_capacitance : {number(fall / 1e-12)};", *input_lines(result, pin), "    }"]
     for state in cell.states if cell.kind == "latch" else ():
         lines += [f"    latch ({', '.join(state['names'])}) {{", f'      enable : "{state["enable"]}";', f'      data_in : "{state["data_in"]}";', "    }"]
+    for state in cell.states if cell.kind == "flip_flop" else ():
+        lines += [f"    ff ({', '.join(state['names'])}) {{", f'      clocked_on : "{state["clocked_on"]}";',
+                  f'      next_state : "{state["next_state"]}";', *[f'      {key} : "{state[key]}";' for key in ("clear", "preset") if state.get(key)], "    }"]
     return lines + ["  }"]
 
 
@@ -155,6 +183,10 @@ def write(path, library, results, netlists):
     latches = LATCHES.format(prelude=latch.PRELUDE_SLEW_S * 1e12, close=latch.CLOSE_S * 1e9, data=latch.DATA_S * 1e9, lead=latch.LEAD_S * 1e9,
                              resolution=latch.RESOLUTION_S * 1e12, share=latch.RESOLUTION_SHARE * 100, stored=latch.STORED * 100, check=latch.CHECK_S * 1e9,
                              glitch=latch.GLITCH * 100) if any(result.cell.kind == "latch" for result in results) else ""
+    if any(result.cell.kind == "flip_flop" for result in results):
+        latches += FLOPS.format(prelude=flop.PRELUDE_SLEW_S * 1e12, release=flop.RELEASE_S * 1e9, capture=flop.CAPTURE_S * 1e9,
+                                idle=flop.IDLE_S * 1e9, data=flop.DATA_S * 1e9, walk=flop.WALK_S * 1e9, lead=flop.LEAD_S * 1e9, runs=latch.RUNS,
+                                slews=" and ".join(number(slew) for slew in flop.SLEWS_NS))
     lines = [HEADER.format(library=library, cells=", ".join(result.cell.name for result in results), conditions=conditions,
                            process=corner.process, vdd=corner.vdd, temp=corner.temp, corner=corner.name, netlists=netlists,
                            models=corner.models, span=(grid.SLEW_UPPER_PCT - grid.SLEW_LOWER_PCT) / 100 / grid.SLEW_DERATE, lower=grid.SLEW_LOWER_PCT, upper=grid.SLEW_UPPER_PCT, derate=grid.SLEW_DERATE,
@@ -202,7 +234,11 @@ def write(path, library, results, netlists):
               *index_lines("    "),
               "  }"]
     slews = f'("{row(grid.CONSTRAINT_SLEWS_NS, 1)}")'
-    if any(result.constraints for result in results):
+    if any(result.cell.kind == "flip_flop" for result in results):
+        flop_slews = f'("{row(flop.SLEWS_NS, 1)}")'
+        lines += [f"  lu_table_template ({flop.TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;", f"    index_1 {flop_slews};", f"    index_2 {flop_slews};", "  }"]
+    if any(result.constraints for result in results if result.cell.kind == "latch"):
         lines += [f"  lu_table_template ({grid.CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
                   "    variable_2 : related_pin_transition;", f"    index_1 {slews};", f"    index_2 {slews};", "  }",
                   f"  lu_table_template ({grid.PULSE_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;", f"    index_1 {slews};", "  }"]

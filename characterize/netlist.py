@@ -1,4 +1,4 @@
-"""A cell's flat netlist (build/extracted/CELL.spice), checked before ngspice sees it."""
+"""A cell's netlist (build/extracted/CELL.spice, or a hierarchical schematic), checked before ngspice sees it."""
 
 import dataclasses
 from pathlib import Path
@@ -53,20 +53,35 @@ def read(path, cell):
                                 f"and the cell has {' '.join(cell.ports)}")
 
     devices, raised = 0, {}
-    for element in top.elements:
-        if element.letter == "x":
-            model = element.positional[-1] if element.positional else ""
-            if model.lower() not in MODELS:
-                raise CharacteriseError(f"the netlist {path}: {element.name} is a {model}; the characteriser loads only {', '.join(sorted(MODELS))}")
-            devices += 1
-        elif element.letter in "rc":
-            ohms_or_farads = element_value(element)
-            if len(element.positional) < 2 or ohms_or_farads is None:
-                raise CharacteriseError(f"the netlist {path} is garbled: cannot read the value of {' '.join(element.words)[:80]!r}")
-            if element.letter == "r" and ohms_or_farads < LEAST_OHMS:
-                raised[element.line] = " ".join(element.words[:3] + [f"{LEAST_OHMS}"] + element.words[4:])
-        else:
-            raise CharacteriseError(f"the netlist {path} is garbled: {' '.join(element.words)[:80]!r} is no transistor, resistor or capacitor")
+
+    def check(sub, depth):
+        nonlocal devices
+        if depth > 32:
+            raise CharacteriseError(f"the netlist {path} is garbled: subcircuits nest deeper than 32 levels below {cell.name}")
+        for element in sub.elements:
+            if element.letter == "x":
+                model = element.positional[-1] if element.positional else ""
+                child = parsed.subckts.get(model.lower())
+                if child is not None:
+                    if len(element.positional) - 1 != len(child.ports):
+                        raise CharacteriseError(f"the netlist {path} is garbled: {element.name} in {sub.name} has "
+                                                f"{len(element.positional) - 1} nodes and {child.name} has {len(child.ports)} ports")
+                    check(child, depth + 1)
+                    continue
+                if model.lower() not in MODELS:
+                    raise CharacteriseError(f"the netlist {path}: {element.name} is a {model}; the characteriser loads only "
+                                            f"{', '.join(sorted(MODELS))} and the file's own subcircuits")
+                devices += 1
+            elif element.letter in "rc":
+                ohms_or_farads = element_value(element)
+                if len(element.positional) < 2 or ohms_or_farads is None:
+                    raise CharacteriseError(f"the netlist {path} is garbled: cannot read the value of {' '.join(element.words)[:80]!r}")
+                if element.letter == "r" and ohms_or_farads < LEAST_OHMS:
+                    raised[element.line] = " ".join(element.words[:3] + [f"{LEAST_OHMS}"] + element.words[4:])
+            else:
+                raise CharacteriseError(f"the netlist {path} is garbled: {' '.join(element.words)[:80]!r} is no transistor, resistor or capacitor")
+
+    check(top, 0)
     if not devices:
         raise CharacteriseError(f"the netlist {path} is garbled: .subckt {cell.name} holds no transistor")
 

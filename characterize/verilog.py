@@ -39,6 +39,7 @@ def numbers(attribute):
 
 
 EDGES = {"rising": "posedge", "falling": "negedge"}
+CHECKS = {"setup": "hold", "recovery": "removal"}  # the two limits of one window
 
 
 def cell_group(library, cell_name):
@@ -63,7 +64,8 @@ def timing_type(timing):
 
 def paths(library, cell_name):
     """[(input, output, rise delay ns, fall delay ns, slew ns, load pF, edge, data)] at ENTRY of each
-    delay arc; edge and data are empty but for an edge arc such as GATE rising to Q."""
+    delay arc; edge and data are empty but for an edge arc such as GATE rising to Q, whose data is
+    ": D", or "-: D" for an inverted output."""
     cell = cell_group(library, cell_name)
     found = []
     for pin in cell.get_groups("pin"):
@@ -72,20 +74,29 @@ def paths(library, cell_name):
             if timing.get("when") is not None:
                 raise CharacteriseError(f"{cell_name}: the arc {related} to {name_of(pin)} has a when, which the writer does not map yet")
             arc_type = timing_type(timing)
-            if arc_type.startswith(("setup_", "hold_")) or arc_type == "min_pulse_width":
+            if arc_type.split("_")[0] in (*CHECKS, *CHECKS.values()) or arc_type == "min_pulse_width":
                 continue
-            if arc_type not in ("combinational", "rising_edge", "falling_edge"):
+            if arc_type not in ("combinational", "rising_edge", "falling_edge", "clear", "preset"):
                 raise CharacteriseError(f"{cell_name}: the arc {related} to {name_of(pin)} is {arc_type}, which the writer does not map yet")
-            edge = EDGES[arc_type.removesuffix("_edge")] if arc_type != "combinational" else ""
+            edge = EDGES[arc_type.removesuffix("_edge")] if arc_type.endswith("_edge") else ""
             data = stored_from(cell, cell_name) if edge else ""
-            delays = []
+            if data and str(pin.get("function") or "").strip('"').startswith("!"):
+                data = f"-: {data}"
+            elif data:
+                data = f": {data}"
+            delays = {}
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.get_groups(kind)
-                if not tables:
-                    raise CharacteriseError(f"{cell_name}: the arc {related} to {name_of(pin)} has no {kind}")
-                values = tables[0].get_array("values")
-                slews, loads = numbers(tables[0]["index_1"]), numbers(tables[0]["index_2"])
-                delays.append(float(values[ENTRY]))
+                if tables:
+                    values = tables[0].get_array("values")
+                    slews, loads = numbers(tables[0]["index_1"]), numbers(tables[0]["index_2"])
+                    delays[kind] = float(values[ENTRY])
+            # A clear or preset arc moves its output one way only, and that delay serves both.
+            if arc_type in ("clear", "preset") and delays:
+                delays = dict.fromkeys(("cell_rise", "cell_fall"), next(iter(delays.values())))
+            if missing := [kind for kind in ("cell_rise", "cell_fall") if kind not in delays]:
+                raise CharacteriseError(f"{cell_name}: the arc {related} to {name_of(pin)} has no {missing[0]}")
+            delays = [delays["cell_rise"], delays["cell_fall"]]
             found.append((related, name_of(pin), delays[0], delays[1], slews[ENTRY[0]], loads[ENTRY[1]], edge, data))
     if not found:
         raise CharacteriseError(f"the Liberty file's {cell_name} has no timing arc")
@@ -113,8 +124,8 @@ def at_slew(table, slew):
 
 @dataclasses.dataclass(frozen=True)
 class Window:
-    """$setuphold of data against a clock edge, in ns: data must not move between the clock edge
-    less setup and the clock edge plus hold."""
+    """$setuphold (or $recrem) of data against a clock edge, in ns: data must not move between the
+    clock edge less setup (recovery) and the clock edge plus hold (removal)."""
 
     clock_edge: str
     clock: str
@@ -122,6 +133,7 @@ class Window:
     data: str
     setup: float
     hold: float
+    check: str = "setup"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -140,7 +152,7 @@ def checks(library, cell_name, slew):
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             kind, related = timing_type(timing), str(timing["related_pin"]).strip('"')
-            if not (kind.startswith(("setup_", "hold_")) or kind == "min_pulse_width"):
+            if not (kind.split("_")[0] in (*CHECKS, *CHECKS.values()) or kind == "min_pulse_width"):
                 continue
             if timing.get("when") is not None:
                 raise CharacteriseError(f"{cell_name}: the {kind} of {name_of(pin)} has a when, which the writer does not map yet")
@@ -157,15 +169,21 @@ def checks(library, cell_name, slew):
                 pairs.setdefault(key, {})[check] = value
     windows = []
     for (clock_edge, clock, data_edge, data), limits in pairs.items():
-        if set(limits) != {"setup", "hold"}:
-            raise CharacteriseError(f"{cell_name}: {data} against {clock_edge} {clock} has a {', '.join(limits)} table but not both")
-        windows.append(Window(clock_edge, clock, data_edge, data, limits["setup"], limits["hold"]))
+        lead = next((lead for lead, lag in CHECKS.items() if set(limits) == {lead, lag}), None)
+        if lead is None:
+            raise CharacteriseError(f"{cell_name}: {data} against {clock_edge} {clock} has a {', '.join(limits)} table, "
+                                    f"not one pair of {' and '.join(f'{lead}, {lag}' for lead, lag in CHECKS.items())}")
+        windows.append(Window(clock_edge, clock, data_edge, data, limits[lead], limits[CHECKS[lead]], lead))
     return windows, widths
 
 
 def specify_lines(windows, widths):
-    lines = [f"    $setuphold ({window.clock_edge} {window.clock}, {window.data_edge} {window.data}, "
-             f"{window.setup:.3f}, {window.hold:.3f}, {NOTIFIER});" for window in windows]
+    lines = []
+    for window in windows:
+        clock, data = f"{window.clock_edge} {window.clock}", f"{window.data_edge} {window.data}"
+        # $recrem takes the released control as its reference and the clock as its data event.
+        task, first, second = ("setuphold", clock, data) if window.check == "setup" else ("recrem", data, clock)
+        lines.append(f"    ${task} ({first}, {second}, {window.setup:.3f}, {window.hold:.3f}, {NOTIFIER});")
     return lines + [f"    $width ({width.edge} {width.pin}, {width.limit:.3f}, 0, {NOTIFIER});" for width in widths]
 
 
@@ -244,12 +262,12 @@ def write(library_path, cell_name, source, out):
              f"// Each path delay is (cell_rise, cell_fall) of its arc, in ns, at the table entry index_1 = {slew:g} ns",
              f"// input slew and index_2 = {load:g} pF load (row {ENTRY[0] + 1}, column {ENTRY[1] + 1})."]
     if windows or widths:
-        lines += [f"// Setup, hold and pulse width are their tables at a slew of {slew:g} ns on both pins, in ns.",
+        lines += [f"// Setup, hold, recovery, removal and pulse width are their tables at a slew of {slew:g} ns on both pins, in ns.",
                   f"// A violation toggles {NOTIFIER}, which makes the stored value x."]
     lines += [TIMESCALE, "`celldefine"]
     specify = ["", "  specify"]
     for related, output, rise, fall, _, _, edge, data in arcs:
-        target = f"({output} : {data})" if edge else output
+        target = f"({output} {data})" if edge else output
         specify.append(f"    ({edge + ' ' if edge else ''}{related} => {target}) = ({rise:.3f}, {fall:.3f});")
     specify += specify_lines(windows, widths) + ["  endspecify"]
     if windows or widths:

@@ -440,3 +440,17 @@ From Q alone two cells still suffice: sg13g2_xnor2_1 tells whether A and B agree
 sg13g2_mux2_1 between A and C, 32.6592 um². tests/test_voter.py holds the result against the
 kit's LEF sizes by hand, picks the smaller of two voters given in either order, rejects a gate
 that is wrong on one input vector, and fails on a kit Liberty file that is missing or garbled.
+
+For ep_tmr_dfrbp_1 the report then reads the spacing deck's build/decks/ep_tmr_dfrbp_1.json
+(``--decks-dir``), takes the least distance between sensitive nodes of two copies, and prints
+the cell's sites at that spacing, the 2 sites that each 0.48 um more between neighbouring
+copies costs (one a gap between copy A and copy B and between copy B and copy C), and the
+least copy spacing up to which the cell still fits the goal's 96 sites. A missing or garbled
+deck report, or one that measured no two copies, stops the report with exit 2. In the working
+tree of the change that drew the cell it printed::
+
+    ep_tmr_dfrbp_1: 96 sites at a least copy spacing of 9.430 um (xa.A to xb.F); each 0.480 um more between neighbouring copies costs 2 sites
+      it fits 96 sites up to a least copy spacing of 9.430 um; a copy minimum above that does not fit
+
+The cell already fills the 96 sites, so any copy minimum above 9.430 um would need a wider
+floorplan. No copy minimum exists yet to judge it.

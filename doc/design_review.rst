@@ -28,11 +28,13 @@ when only the bookkeeping suffers.
      - high
      - dont_touch on the ep_* instances in a PRE_GLOBAL_PLACE hook, and a test that every
        row cell is in 6_final.odb.
-     - block/ep_cfgreg8/hooks/dont_touch.tcl marks the 88 ep_* instances of ep_cfgreg8
-       (the flow log of ``make block`` prints the count), the 24 ep_tfilt_1 among them, and
-       signoff's routed check (items uses/ep_maj3_1, uses/ep_dice_lat_1 and
-       uses/ep_tfilt_1) finds the three built row cells, as drawn, in the routed block in
-       every CI run. tests/test_block.py holds that each copy of each bit keeps its
+     - block/ep_cfgreg8/hooks/dont_touch.tcl marks the 112 ep_* instances of ep_cfgreg8
+       (the flow log of ``make block`` prints the count), the 32 ep_tfilt_1 among them;
+       the 8 ep_tmr_dfrbp_1 lose the mark for CTS alone, which must connect their clock
+       pins (hooks/cts_clock_pins.tcl), and get it back after (hooks/clock_bands.tcl).
+       signoff's routed check (items uses/ep_maj3_1, uses/ep_dice_lat_1, uses/ep_tfilt_1
+       and uses/ep_tmr_dfrbp_1) finds the four built row cells, as drawn, in the routed
+       block in every CI run. tests/test_block.py holds that each copy of each bit keeps its
        ep_tfilt_1 in the routed netlist.
    * - R2
      - The pair minimum was set with equal charge on both nodes, and one minimum served
@@ -59,7 +61,8 @@ when only the bookkeeping suffers.
        search over one and two kit cells on all eight input vectors (epiguard/voter.py):
        18.144 um\ :sup:`2`, reached by nand2_1 + a22oi_1, two a21oi_1 and two o21ai_1
        alike; tests/test_voter.py holds it against the LEF by hand and the printed bar.
-       The cell itself is pending (``epiguard:goals:ep_tmr_dfrbp_1.area_um2``).
+       ep_tmr_dfrbp_1 is 96 sites, 174.18 um\ :sup:`2` by its LEF, and signoff's goals
+       check passes the locked goal on it in every CI run.
    * - R4
      - The template table held fixed NWell and pSD edges that 16 kit cells do not meet,
        so the template deck would fail on the kit's own cells.
@@ -92,16 +95,22 @@ when only the bookkeeping suffers.
        CLK_C and OpenSTA never times D against them.
      - medium
      - Three ff groups in the triple flop's Liberty, one per clock.
-     - Not built yet (the ep_tmr_dfrbp_1 rows).
+     - ep_tmr_dfrbp_1's Liberty has three ff groups (IQA on CLK_A, IQB on CLK_B, IQC on
+       CLK_C), each clock pin ``clock : true`` with the same arcs and constraints;
+       tests/test_characterize_flop.py reads them back. In ep_cfgreg8 the trees of clk_a,
+       clk_b and clk_c each reach the 8 triple flops, and the slack report times qt
+       against every clock (``make block``).
    * - R8
      - Characterising the triple flop point by point takes about 30 min on 2 cores.
      - medium
      - One transient per input slew drives seven copies on the seven loads, and the
        constraint tables are 2 x 2.
-     - In part. The characteriser runs one transient per input slew
-       (doc/results.rst, "Characterisation time"). The latch's constraint tables are
-       4 x 4, not 2 x 2 (H1), and their search cost is R27's. The flip-flops are not
-       drawn yet.
+     - The characteriser runs one transient per input slew (doc/results.rst,
+       "Characterisation time"). The latch's constraint tables are 4 x 4, not 2 x 2 (H1),
+       and their search cost is R27's. ep_tmr_dfrbp_1's tables are 2 x 2, and each of its
+       measured copies starts at the DC point of its state rather than after a walk, which
+       halved the time steps of a transient; its time per corner on two cores is in
+       doc/results.rst, "ep_tmr_dfrbp_1: characterisation time".
    * - R9
      - About 80 bisections (nodes x states x corners) of about ten runs each at a 1 ps
        step cost far more than the plan's budget on 2 cores.
@@ -127,7 +136,11 @@ when only the bookkeeping suffers.
      - high
      - The area report gives width against copy spacing and the spacing at which the
        cell stops fitting.
-     - Not built yet. Waits for the copy minimum and ep_tmr_dfrbp_1.
+     - ``make table`` prints ep_tmr_dfrbp_1's 96 sites at its least copy spacing, 9.430 um
+       from the spacing deck, the 2 sites that each 0.48 um more between neighbouring
+       copies costs, and the spacing up to which it fits 96 sites (epiguard/area.py,
+       tests/test_area.py). No copy minimum exists yet to judge it against
+       (``epiguard_decks:spacing:minimum``).
    * - R12
      - A fault built with ``make`` cascades through extraction, characterisation and the
        block, about 45 min a fault.
@@ -141,8 +154,9 @@ when only the bookkeeping suffers.
      - Master nodes struck with CLK high, slave nodes with CLK low, and each copy read at
        its own latch output.
      - In part. The latches are struck while closed and holding and read at Q, which
-       follows the struck storage nodes (seu/bench.py). The flip-flops, whose master and
-       slave nodes need the clock states, are not drawn yet.
+       follows the struck storage nodes (seu/bench.py). ep_tmr_dfrbp_1 is drawn, but its
+       bench, which strikes master nodes with CLK high and slave nodes with CLK low
+       (seu_tmr_dfrbp), is not written yet (``epiguard:spec:tmr_dfrbp_single_node``).
    * - R14
      - A fixed pair_inside patch goes stale when the minimum moves, can round away on the
        grid, or can short the moved node.
@@ -229,14 +243,21 @@ when only the bookkeeping suffers.
      - high
      - A copy's sensitive nodes include its local clock and reset nodes, in the copy
        check and in the study that sets the copy minimum.
-     - Not built yet (``epiguard_decks:spacing:copy_sensitive_nodes``).
+     - In part. ep_tmr_dfrbp_1's group file names each copy's clock nodes CKN and CKP
+       beside its storage nodes A, B, C and F (a copy has no reset node: RESET_B gates
+       its NAND gates directly), and the spacing deck prints all 108 spacings between
+       copies. The study that sets the copy minimum is not written yet
+       (``epiguard_decks:spacing:copy_sensitive_nodes``).
    * - R22
      - The floorplan still put each copy's clock devices at its edges, which R21 rules
        out.
      - high
      - Clock and reset devices stay inside each copy. Only input and output drivers sit at
        the edges.
-     - Not built yet. Waits for ep_tmr_dfrbp_1.
+     - ep_tmr_dfrbp_1 puts each copy's clock inverters between its master and slave
+       (cells/ep_tmr_dfrbp_1/README.md); in the spacing deck's table the least spacing
+       from a clock node to a node of another copy is 12.210 um (CKN of copy A to F of copy
+       B), against 9.430 um between storage nodes.
    * - R23
      - A pair that upsets only with unequal charges leaves pair_qcrit_fc undefined, and a
        sweep in one stored state sees one carrier type only.
@@ -275,7 +296,8 @@ when only the bookkeeping suffers.
        SEU row.
      - medium
      - A work item after the triple flop owns them.
-     - No test. The items are on the project's issue list and in signoff/pending.
+     - No test. ep_tmr_dfrbp_1 is drawn; the copy minimum, the two clock faults and the
+       seu_tmr_dfrbp bench are on the project's issue list and in signoff/pending.
    * - R27
      - At the old cost of a constraint search (about 12 runs of the latch, 0.245 s
        each), 4 x 4 tables and the triple flop's 108 searches, recovery and removal

@@ -100,6 +100,43 @@ Characterisation of ep_tfilt_1 took 15.3 s at tt and 13.3 s at ss with --jobs 3 
 machine's other cores): one transient per input slew, with a copy of the cell for each edge of A
 on each load, and one DC run.
 
+ep_tmr_dfrbp_1 against three sg13g2_dfrbp_1 and the kit voter
+--------------------------------------------------------------
+
+CLK to Q of ep_tmr_dfrbp_1 against three sg13g2_dfrbp_1 whose Q and Q_N feed the smallest voter
+of kit gates (sg13g2_nand2_1 on two Q and sg13g2_a22oi_1 on the three Q_N and the nand's output),
+in one run of characterize/benches/tmr_vs_kit.sp at tt: both sides share the clock (an 18.6 ps
+edge, 20% to 80%), D and the reset, and each output drives 23.4 fF. The delays run from the
+clock's 50% to the output's 50%. Commands, after ``make extract``, on 2026-12-23, with the
+kit cells first extracted by ``signoff extract signoff/epiguard.toml CELL`` for sg13g2_dfrbp_1,
+sg13g2_nand2_1 and sg13g2_a22oi_1 (each run took about 110 s on one core)::
+
+    .venv/bin/python -m characterize tmr --netlists build/extracted --kit-netlists build/extracted --work build/tmrbench_ext
+    .venv/bin/python -m characterize tmr --netlists cells/ep_tmr_dfrbp_1 --work build/tmrbench_sch
+
+===========================================  ===============  ===============
+netlists                                     ep_tmr_dfrbp_1   kit flops + voter
+                                             rise / fall      rise / fall
+===========================================  ===============  ===============
+both extracted (``signoff extract``)         400.5 / 364.8    271.7 / 240.6
+schematics (ours, and sg13g2_stdcell.spice)  334.0 / 285.5    295.3 / 244.0
+===========================================  ===============  ===============
+
+On extracted netlists ep_tmr_dfrbp_1 is 129 ps (47%) slower rising and 124 ps (52%) slower
+falling than the kit's flops and voter. The extracted wiring adds 67 and 79 ps to its
+schematic's figures (59.9 fF in all, by signoff's pex check); the slave nodes of copies A and C
+reach the voter on a Metal2 row along the top of the cell, CC across the whole of copy B. Which
+stage takes the time was not measured. The kit's
+sg13g2_stdcell.spice carries no wiring, so the schematic row compares like with like only for
+the kit's side; the extracted row is the comparison a block sees. The tt Liberty's
+CLK_A-to-Q entry at 18.6 ps and 23.4 fF, from the same extracted netlist, is 396.9 / 366.7 ps
+(lib/epiguard_tt.lib), within 1% of the bench.
+
+By LEF, ep_tmr_dfrbp_1 is 46.08 x 3.78 um, 96 sites and 174.18 um², against the bar of three
+sg13g2_dfrbp_1 and the kit voter, 3 x 52.6176 + 18.144 = 175.9968 um² (97 sites, the kit's
+sg13g2_stdcell.lef; ``make table``): one site, 1.03%, less. The locked goal, at most 175.99 um²,
+passes in signoff's goals check.
+
 Characterisation time
 ---------------------
 
@@ -181,7 +218,59 @@ RESET_B included. Its transients cannot be timed until it is drawn. If one costs
 the latch's (it has about five times the transistors, and each trial runs a clock cycle
 longer), its searches take about 108 x 0.70 s x 9 / 2 = 5.7 minutes a corner on 2 cores at
 the cost measured above, against 23.5 minutes at the old cost, and CI grows by about 11
-minutes for tt and ss rather than 47.
+minutes for tt and ss rather than 47. The drawn cell's searches and its whole
+characterisation time are in "ep_tmr_dfrbp_1: characterisation time" below.
+
+ep_tmr_dfrbp_1: characterisation time
+-------------------------------------
+
+The triple flop is characterised by characterize/flop.py from build/extracted/ep_tmr_dfrbp_1.spice
+(92 transistors, 287 wiring capacitors). Per corner: one walk of 12 unloaded copies into the
+states the flop rests in; per input slew, one transient of the 28 copies whose edge moves the
+outputs (the clocks rising from two states and RESET_B falling from two, each on the seven
+loads) and one of the 30 unloaded copies whose edge leaves them alone; 40 constraint searches
+(2 x 2 tables of setup and hold of D from both stored values, recovery and removal of RESET_B);
+and one DC run for leakage.
+
+The times are those that ``make lib`` printed and wrote into build/char/CORNER/ep_tmr_dfrbp_1/
+measured.json on 2026-12-23, the tt library held to cores 0 and 1 and the ss library to cores
+2 and 3 at the same time (``taskset -c 0,1 make build/lib/tt/epiguard_tt.lib JOBS=2``, and ss
+likewise), each library all four built cells:
+
+======  ==============  ===========  =====================  ======================
+corner  ep_tmr_dfrbp_1  whole lib    search transients      search ngspice CPU
+======  ==============  ===========  =====================  ======================
+tt      579.0 s         830.2 s      216                    221.1 s
+ss      554.1 s         812.3 s      217                    214.2 s
+======  ==============  ===========  =====================  ======================
+
+So the lib stage of CI grows from about 3 minutes to about 27 on two cores, of which the
+triple flop takes 19. Added to the other stages of the run in "Stages of make check" below
+(728 s in all, 183.5 s of it lib), that is an estimate of about 36 minutes for ``make check``,
+before the larger block and the flop's tests and sign-off items; the limit is 60. Three changes brought the flop from 1797.9 s at tt (the first run of the
+characteriser, on the same netlist and two cores, 3246 s of CPU) to the 579 s above:
+
+- Every measured copy starts at the DC point of its state, found with a .nodeset of each node
+  at the walk's voltage, and its edge begins at 0.2 ns. Before, each copy walked into its
+  state in its own transient, and the edge came at 8 ns so that Q could reach its rail on
+  0.3 pF. A slew's transient went from 1339 to 660 time points (tt, the quickest slew) and
+  the run to 1150.8 s. Against the walked run, the 1176 delay and slew entries moved by at
+  most 1.3% (median 0.17%), the switching energies by at most 1.1%, and the constraints by at
+  most 8.6 ps, at the 2.5 ns data slew where a bisection step is 8.4 ps.
+- The copies whose edge leaves the outputs alone run in a second transient, unloaded, that
+  ends 2 ns after the input ramp rather than 10 ns.
+- The clear is measured with D at the stored value only. In the walked run at tt, RESET_B to Q
+  and to Q_N with the clocks high was the same to 0.01 ps whether D was 0 or 1 (the master's
+  transmission gate is off), and with the clocks low it was 41 to 164 ps quicker than with
+  them high at every table point, D = 1 the slower by 3.8 to 9.9 ps; the transitions of the
+  four states were within 0.2 ps. The Liberty takes the largest over the states, which is a
+  clocks-high state.
+
+The first ss run of the DC-point characteriser failed: the walk's 0.3 ns clock pulse left
+the slaves short of the stored value at ss, so the copies' DC points held the wrong state. The
+walk's clock pulse is now 1.2 ns, and the characteriser stops when a walked copy's outputs
+are not at their rails at the walk's end or a measured copy's at its edge, rather than
+retrying with a longer settle.
 
 Stages of ``make check``
 ------------------------
@@ -264,6 +353,26 @@ sg13g2_fill_1, _2   1738   fill, placed before detailed routing
 
 The 145 cells other than fill take 3716 um², 38% of the core (the flow's report). The ports
 are left unbuffered, and the resizer inserts no buffer elsewhere.
+
+With the second bank
+~~~~~~~~~~~~~~~~~~~~
+
+The change that drew ep_tmr_dfrbp_1 added a second bank of the same 8 bits to ep_cfgreg8: per
+bit an ep_maj3_1 load voter, an sg13g2_mux2_1, an ep_tfilt_1 and an ep_tmr_dfrbp_1 on qt, all in
+the strips between the bands, which it widened to 15.12 um (four rows). ``make block`` in the
+working tree of that change, on 2026-12-23 with six cores (DEF MD5
+bbfc136b7c94a3219219de83083bd84c), read 168 written instances and made a die of 160.21 x 160.21
+um with 32 rows of 260 sites; the flow reported 5487 um² of cells, 36% of the core. CTS added 15
+sg13g2_buf_4, 4 sg13g2_buf_1 and 4 sg13g2_inv_1 (dummy loads, clkloadN), each in its tree's band.
+The least gap between cells of two copies of one bit stayed the strip width, 15.120 um. All
+setup and hold slacks at tt and ss were positive, the least hold 0.464 ns at tt into bit7_b_ff;
+the qt outputs had 7.422 ns of setup slack at tt and 7.067 ns at ss.
+
+The first routed run failed the kit's DRC in signoff's routed check: twice V1.a and once V1.b,
+in three ep_tmr_dfrbp_1, where the router put a Via1 of its own over or beside a Via1 of the
+cell on a pad of D's Metal2 row. The LEF listed D's pads as pin metal but no cut. Every via cut
+of a cell now goes under OBS in its LEF (epiguard/lef.py), and the second run, whose figures are
+above, passed the routed check.
 
 With the filters
 ~~~~~~~~~~~~~~~~

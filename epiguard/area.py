@@ -5,6 +5,7 @@ import json
 import os
 import sys
 from decimal import Decimal
+from pathlib import Path
 
 from epiguard import gdsio, kit, lef, library, spice, voter
 
@@ -153,6 +154,52 @@ COPIES = 3
 GOAL_CELL, GOAL_UM2 = "ep_tmr_dfrbp_1", Decimal("175.99")
 
 
+GOAL_SITES = 96
+# copy A | voter | copy B | copy C: two gaps between neighbouring copies
+COPY_GAPS = 2
+
+
+def least_copy_spacing(deck_json):
+    """(um, first node, second node) of the least spacing between two copies' sensitive nodes that
+    the spacing deck measured, from its CELL.json."""
+    path = Path(deck_json)
+    if not path.is_file():
+        raise CannotRun(f"the spacing deck's report {path} is missing (make decks)")
+    try:
+        report = json.loads(path.read_text())
+        dbu = float(report["dbu_um"])
+        copies = [(float(pair["distance_dbu"]) * dbu, *pair["nodes"]) for pair in report["spacing"]["pairs"]
+                  if pair["kind"] == "copy"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise CannotRun(f"the spacing deck's report {path} cannot be read: {error}") from None
+    if not copies:
+        raise CannotRun(f"the spacing deck's report {path} measured no two copies")
+    return min(copies)
+
+
+def copy_fit(width_sites, least_um, goal_sites=GOAL_SITES, gaps=COPY_GAPS):
+    """The least copy spacing at which the cell still fits goal_sites, when every SITE_WIDTH_UM more
+    of copy spacing costs one site in each gap between neighbouring copies; None when it is
+    already wider."""
+    spare = goal_sites - width_sites
+    if spare < 0:
+        return None
+    return least_um + int(spare // gaps) * float(SITE_WIDTH_UM)
+
+
+def copy_fit_lines(cell, width_sites, spacing):
+    least_um, first, second = spacing
+    limit = copy_fit(width_sites, least_um)
+    lines = [f"{cell}: {width_sites} sites at a least copy spacing of {least_um:.3f} um ({first} to {second}); each "
+             f"{SITE_WIDTH_UM} um more between neighbouring copies costs {COPY_GAPS} sites"]
+    if limit is None:
+        lines.append(f"  it does not fit {GOAL_SITES} sites at this spacing")
+    else:
+        lines.append(f"  it fits {GOAL_SITES} sites up to a least copy spacing of {limit:.3f} um; a copy minimum "
+                     f"above that does not fit")
+    return lines
+
+
 def voter_report(kit_lib, sizes, built):
     """The lines of the kit-voter search and the bar, the search's voter and its figures, and
     the faults it finds (a bar the goal does not sit below)."""
@@ -208,6 +255,8 @@ def main(argv=None):
     parser.add_argument("--kit-lef", help="the kit's cell LEF (default: sg13g2_stdcell.lef under $PDK_ROOT)")
     parser.add_argument("--kit-lib", help="the kit's Liberty file whose functions the voter search reads "
                                           "(default: sg13g2_stdcell_typ_1p20V_25C.lib under $PDK_ROOT)")
+    parser.add_argument("--decks-dir", default="build/decks",
+                        help=f"folder of the spacing deck's CELL.json, for {GOAL_CELL}'s copy spacing (default: build/decks)")
     parser.add_argument("--json", metavar="FILE", help="also write the figures to FILE as JSON")
     args = parser.parse_args(argv)
     try:
@@ -219,6 +268,12 @@ def main(argv=None):
         rows = [measure(cell, args.gds_dir, args.cells_dir, references, sizes, kit_lef) for cell in names]
         kit_lib = args.kit_lib or str(kit.stdcell("lib", "sg13g2_stdcell_typ_1p20V_25C.lib"))
         lines, best, voter_faults, voter_figures = voter_report(kit_lib, sizes, names)
+        if GOAL_CELL in names:
+            row = next(r for r in rows if r["cell"] == GOAL_CELL)
+            spacing = least_copy_spacing(Path(args.decks_dir) / f"{GOAL_CELL}.json")
+            lines += copy_fit_lines(GOAL_CELL, row["sites"], spacing)
+            voter_figures["copy_spacing_um"] = round(spacing[0], 6)
+            voter_figures["copy_spacing_fits_um"] = copy_fit(row["sites"], spacing[0])
     except (CannotRun, library.LibraryError, kit.KitError) as err:
         print(f"epiguard.area: error: {err}", file=sys.stderr)
         return 2

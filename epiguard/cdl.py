@@ -30,14 +30,15 @@ def size_text(text, where):
     return f"{whole}.{fraction.ljust(2, '0')}{unit}"
 
 
-def pininfo(ports, devices, path, strict):
+def pininfo(ports, devices, path, strict, overrides=None):
     """*.PININFO with inputs, outputs, then inouts, each sorted by name, as the kit writes it.
 
-    A port that the devices leave undecided is an error in a cell and B in a subcircuit under it."""
+    overrides are the cell list's directions of the cell. A port that they and the devices leave
+    undecided is an error in a cell and B in a subcircuit under it."""
     codes = {}
     for port in ports:
         try:
-            codes[port] = PIN_CODES[lef.port_directions([port], devices, {}, path)[port][0]]
+            codes[port] = PIN_CODES[lef.port_directions([port], devices, overrides or {}, path)[port][0]]
         except lef.LefError as error:
             if strict:
                 raise CdlError(str(error)) from None
@@ -67,7 +68,7 @@ def element_line(netlist, sub, element, path):
                    f"only {' and '.join(MOS_MODELS)} and instances of the file's own subcircuits")
 
 
-def cell_blocks(cells_dir, name):
+def cell_blocks(cells_dir, name, overrides=None):
     """[(subcircuit name, its CDL text)] of one cell: the cell, then the file's subcircuits under it."""
     path = Path(cells_dir) / name / f"{name}.spice"
     if not path.is_file():
@@ -95,7 +96,7 @@ def cell_blocks(cells_dir, name):
                                f"once X is turned into M")
             ports, devices = spice.flat_devices(netlist, sub.name)
             head = [f"* {sub.name} from {name}/{path.name}", f".SUBCKT {sub.name} {' '.join(ports)}",
-                    pininfo(ports, devices, path, strict=sub is order[0])]
+                    pininfo(ports, devices, path, strict=sub is order[0], overrides=overrides if sub is order[0] else None)]
             blocks.append((sub.name, "\n".join(head + body + [".ENDS"])))
         return blocks
     except spice.SpiceError as error:
@@ -110,8 +111,16 @@ def cdl_text(cells_dir, names):
     ]
     written = {}
     out = ["\n".join(header)]
+    # the cell list's directions; a folder of test cells may hold no list, and then gives none
+    listed = {}
+    if (Path(cells_dir) / "library.toml").is_file():
+        try:
+            listed = library.load(Path(cells_dir) / "library.toml")
+        except library.LibraryError as error:
+            raise CdlError(str(error)) from None
     for name in names:
-        for sub_name, block in cell_blocks(cells_dir, name):
+        directions = listed[name]["directions"] if name in listed else {}
+        for sub_name, block in cell_blocks(cells_dir, name, directions):
             body = block.split("\n", 1)[1]
             if sub_name.lower() in written:
                 if written[sub_name.lower()] != body:

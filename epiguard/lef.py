@@ -10,7 +10,7 @@ from decimal import Decimal
 
 import klayout.db as db
 
-from epiguard import gdsio, kit, spice
+from epiguard import gdsio, kit, library, spice
 from epiguard.kit import DRAWING, METALS, PIN, RAILS, TEXT, VIAS
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
@@ -268,6 +268,18 @@ class Abstract:
                 lines.append(f"{indent}  POLYGON {coords} ;")
         return lines
 
+    def cut_lines(self, indent):
+        """OBS of every via cut in the cell, pins' included. A router that reaches a pin at one of
+        its via pads must see the cut there, or it puts its own over it (Via1 width and space)."""
+        lines = []
+        for name, number in VIAS:
+            boxes = sorted((box.left, box.bottom, box.right, box.top) for box in
+                           (cut.bbox() for cut in gdsio.region(self.layout, self.cell, number, DRAWING).merged().each()))
+            if boxes:
+                lines.append(f"{indent}LAYER {name} ;")
+                lines += [f"{indent}  RECT {self.um(l)} {self.um(b)} {self.um(r)} {self.um(t)} ;" for l, b, r, t in boxes]
+        return lines
+
     def lef_text(self):
         name = self.cell_name
         out = [
@@ -304,7 +316,7 @@ class Abstract:
             out.extend(self.geometry_lines(self.pin_shapes(port), "      "))
             out.append("    END")
             out.append(f"  END {port}")
-        obs = self.geometry_lines(self.obs_shapes(), "    ")
+        obs = self.geometry_lines(self.obs_shapes(), "    ") + self.cut_lines("    ")
         if obs:
             out.append("  OBS")
             out.extend(obs)
@@ -339,10 +351,17 @@ def main(argv=None):
     parser.add_argument("--schematic", required=True, help="SPICE file with the cell's .subckt")
     parser.add_argument("--out", required=True, help="LEF file to write")
     parser.add_argument("--direction", action="append", metavar="PORT=DIR",
-                        help="direction of a port that the schematic leaves undecided (INPUT, OUTPUT, INOUT)")
+                        help="direction of a port that the schematic leaves undecided (INPUT, OUTPUT, INOUT); "
+                             "it goes before the cell list's directions")
+    parser.add_argument("--library", default=str(library.LIBRARY),
+                        help="the cell list whose directions = {...} of the cell apply (default: cells/library.toml)")
     args = parser.parse_args(argv)
     try:
-        abstract = Abstract(args.gds, args.cell, args.schematic, _parse_overrides(args.direction))
+        try:
+            listed = library.directions(args.cell, args.library)
+        except library.LibraryError as error:
+            raise LefError(str(error)) from None
+        abstract = Abstract(args.gds, args.cell, args.schematic, listed | _parse_overrides(args.direction))
         text = abstract.lef_text()
     except LefError as err:
         print(f"epiguard.lef: error: {err}", file=sys.stderr)

@@ -78,9 +78,8 @@ def check_schematic_text(path):
         raise DeckError(f"schematic {path}: .subckt {opened[0]} of line {opened[1]} has no .ends")
 
 
-def read_schematic(path, cell):
-    """The schematic as KLayout's SPICE reader names it (upper case, no X or element letter), flattened to `cell`."""
-    check_schematic_text(path)
+def _read_top(path, cell):
+    """(netlist, the circuit of `cell`) as KLayout's SPICE reader names them, not flattened."""
     netlist = db.Netlist()
     try:
         netlist.read(str(path), db.NetlistSpiceReader(_Schematic()))
@@ -89,12 +88,33 @@ def read_schematic(path, cell):
     top = netlist.circuit_by_name(cell.upper())
     if top is None:
         raise DeckError(f"schematic {path} has no subcircuit {cell}")
+    return netlist, top
+
+
+def read_schematic(path, cell):
+    """The schematic as KLayout's SPICE reader names it (upper case, no X or element letter), flattened to `cell`."""
+    check_schematic_text(path)
+    netlist, top = _read_top(path, cell)
     for circuit in list(netlist.each_circuit()):
         if circuit.name != top.name and not _is_below(circuit, top):
             netlist.remove(circuit)
     netlist.flatten()
     netlist.combine_devices()
     return netlist
+
+
+def port_aliases(path, cell):
+    """{INSTANCE.PORT: outer net} for each port of each subcircuit instance in `cell`, as the reader
+    spells them (xa.C on net CA is A.C: CA). Flattening keeps only the outer name of such a net, so
+    a group file that names a copy's node by the copy's prefix and its port finds it through this."""
+    _, top = _read_top(path, cell)
+    aliases = {}
+    for instance in top.each_subcircuit():
+        for pin in instance.circuit_ref().each_pin():
+            net = instance.net_for_pin(pin.id())
+            if net is not None and net.name:
+                aliases[f"{instance.name}.{pin.name()}"] = net.name
+    return aliases
 
 
 def _is_below(circuit, top):
@@ -259,6 +279,9 @@ def cross_reference(extraction, schematic_path):
                         f"by symmetry only; label the nets that tell the halves apart")
     for pair in xref.each_device_pair(circuit):
         extraction.devices[pair.second().name] = pair.first()
+    for alias, net in port_aliases(schematic_path, top).items():
+        if net in extraction.nets:
+            extraction.nets.setdefault(alias, extraction.nets[net])
     return extraction
 
 

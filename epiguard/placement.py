@@ -13,10 +13,10 @@ from epiguard.gdsio import boundary
 
 COPIES = "abc"
 COPY_CELL = re.compile(r"^bit(\d+)_([abc])_\w+$")
-SHARED_CELL = re.compile(r"^bit(\d+)_(?:qv|rb)$")
+SHARED_CELL = re.compile(r"^bit(\d+)_(?:qv|rb|tldv|tmux|trstf|tmr)$")
 FLOP = "sg13g2_dfrbp_1"
 # pins at which a clock tree ends
-SINK_PINS = {"CLK", "GATE"}
+SINK_PINS = {"CLK", "CLK_A", "CLK_B", "CLK_C", "GATE"}
 RAIL_NETS = {"VDD", "VSS"}
 STRIP = re.compile(r"^\s*export\s+EPIGUARD_STRIP_UM\s*=\s*(\S+)\s*$", re.M)
 CLEAN, FOUND, CANNOT_RUN = 0, 1, 2

@@ -14,8 +14,8 @@ KEYS = tuple((corner, clock, check) for corner in CORNERS for clock in CLOCKS fo
 # register-to-register paths: between the copies, and from each copy into the readback latches
 PAIRS = tuple((corner, launch, capture, check) for corner in CORNERS for launch in REGISTER_CLOCKS
               for capture in CLOCKS for check in CHECKS)
-# output ports: the voted value and the readback
-OUTPUTS = tuple((corner, ports, check) for corner in CORNERS for ports in ("q", "rb") for check in CHECKS)
+# output ports: the voted value, the readback and the ep_tmr_dfrbp_1 bank
+OUTPUTS = tuple((corner, ports, check) for corner in CORNERS for ports in ("q", "rb", "qt") for check in CHECKS)
 CLEAN, VIOLATED, CANNOT_RUN = 0, 1, 2
 
 

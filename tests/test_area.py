@@ -4,6 +4,7 @@ import json
 import os
 import subprocess
 import sys
+from decimal import Decimal
 
 import klayout.db as db
 import pytest
@@ -36,9 +37,11 @@ def make_cell(root, cell, width_dbu, height_dbu=3780, devices=2, boundary=True):
     (spice_dir / f"{cell}.spice").write_text("\n".join(lines))
 
 
-def run_area(root, *cells, json_file=None):
+def run_area(root, *cells, json_file=None, decks_dir=None):
     cmd = [sys.executable, "-m", "epiguard.area", "--gds-dir", str(root / "gds"),
            "--cells-dir", str(root / "cells"), "--cells", *cells]
+    if decks_dir:
+        cmd += ["--decks-dir", str(decks_dir)]
     if json_file:
         cmd += ["--json", str(json_file)]
     return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
@@ -75,8 +78,14 @@ def test_references_from_kit_lef(tmp_path):
     make_cell(tmp_path, "ep_dice_lat_1", 20 * 480)
     make_cell(tmp_path, "ep_dice_dfrbp_1", 30 * 480)
     make_cell(tmp_path, "ep_hit_lat_1", 4 * 480)
-    proc = run_area(tmp_path, "ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_hit_lat_1")
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    deck_report(decks / "ep_tmr_dfrbp_1.json", [9430, 12210])
+    proc = run_area(tmp_path, "ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_hit_lat_1", decks_dir=decks)
     assert proc.returncode == 0, proc.stderr
+    assert ("ep_tmr_dfrbp_1: 96 sites at a least copy spacing of 9.430 um (xa.N0 to xb.N0); each 0.480 um more "
+            "between neighbouring copies costs 2 sites") in proc.stdout.splitlines(), proc.stdout
+    assert "  it fits 96 sites up to a least copy spacing of 9.430 um; a copy minimum above that does not fit" in proc.stdout
     # three dfrbp_1 and the voter
     assert row(proc.stdout, "ep_tmr_dfrbp_1").split()[6:] == [
         "3", "x", "sg13g2_dfrbp_1", "+", "sg13g2_nand2_1", "+", "sg13g2_a22oi_1", "175.9968", "0.990"]
@@ -86,7 +95,7 @@ def test_references_from_kit_lef(tmp_path):
     assert row(proc.stdout, "ep_dice_dfrbp_1").split()[-3:] == ["sg13g2_dfrbp_1", "52.6176", "1.034"]
     assert row(proc.stdout, "ep_hit_lat_1").split()[-3:] == ["none", "-", "-"]
     # order kept
-    cells = [line.split()[0] for line in proc.stdout.splitlines()[2:] if line.startswith("ep_")]
+    cells = [line.split()[0] for line in proc.stdout.splitlines()[2:] if line.startswith("ep_") and "sites at" not in line]
     assert cells == ["ep_tmr_dfrbp_1", "ep_dice_lat_1", "ep_dice_dfrbp_1", "ep_hit_lat_1"]
 
 
@@ -182,3 +191,35 @@ def test_only_a_marked_voter_must_cost_the_smallest_kit_voter(tmp_path, voter, f
     assert (fault in proc.stdout.splitlines()) == faulted, proc.stdout
     assert row(proc.stdout, "ep_tfilt_1").split()[-2:] == ["39.9168", "0.773"], proc.stdout
     assert proc.returncode == (1 if faulted else 0), proc.stdout + proc.stderr
+
+
+def deck_report(path, distances_dbu):
+    """A spacing deck's CELL.json holding copy measures of the given distances."""
+    pairs = [{"kind": "copy", "nodes": [f"xa.N{k}", f"xb.N{k}"], "distance_dbu": d, "segment": [[0, 0], [d, 0]],
+              "minimum_dbu": None, "verdict": None} for k, d in enumerate(distances_dbu)]
+    path.write_text(json.dumps({"dbu_um": 0.001, "spacing": {"nodes": {}, "pairs": pairs}}))
+    return path
+
+
+@pytest.mark.parametrize("distances", [[2345, 4100], [4100, 2345]], ids=["least-first", "least-last"])
+def test_least_copy_spacing_in_either_order(tmp_path, distances):
+    least, first, second = area.least_copy_spacing(deck_report(tmp_path / "ep_tmr_dfrbp_1.json", distances))
+    assert least == pytest.approx(2.345) and first.endswith(str(distances.index(2345)))
+
+
+@pytest.mark.parametrize("sites, fits", [(96, 2.0), (95, 2.0), (94, 2.48), (97, None)],
+                         ids=["at-the-goal", "one-spare", "two-spare", "one-past"])
+def test_copy_fit_against_96_sites(sites, fits):
+    """Two gaps between neighbouring copies grow one site each per 0.48 um of spacing."""
+    found = area.copy_fit(Decimal(sites), 2.0)
+    assert found == (None if fits is None else pytest.approx(fits))
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"dbu_um": 0.001, "spacing": {"pairs": []}}'],
+                         ids=["missing", "garbled", "no-copies"])
+def test_a_missing_or_garbled_deck_report_cannot_run(tmp_path, text):
+    path = tmp_path / "ep_tmr_dfrbp_1.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(area.CannotRun):
+        area.least_copy_spacing(path)

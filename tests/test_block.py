@@ -22,7 +22,7 @@ STATEMENT = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*$", re.S)
 PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
 COPY = re.compile(r"bit(\d)_([abc])_(\w+)$")
 SHARED_PORTS = {"load_a", "load_b", "load_c", "rst_n"}
-WRITTEN_COUNT = 8 * (3 * 5 + 2)
+WRITTEN_COUNT = 8 * (3 * 5 + 2 + 4)
 
 
 def instances(path):
@@ -59,7 +59,8 @@ def test_every_copy_holds_its_own_voters_mux_filter_and_flop(netlist):
 def test_only_declared_nets_reach_more_than_one_copy(netlist):
     found = instances(netlist)
     added = {cell for name, (cell, _) in found.items() if not re.match(r"bit\d_", name)}
-    assert len(found) >= WRITTEN_COUNT and added <= {"sg13g2_buf_4", "sg13g2_buf_1"}, sorted(added)
+    # the flow adds clock buffers, and CTS dummy loads (clkloadN) that are buffers or inverters
+    assert len(found) >= WRITTEN_COUNT and added <= {"sg13g2_buf_4", "sg13g2_buf_1", "sg13g2_inv_1"}, sorted(added)
     reach = defaultdict(set)
     for name, (_, pins) in found.items():
         match = COPY.match(name)
@@ -90,7 +91,8 @@ def test_testbench_passes_in_icarus(tmp_path, netlist):
             pytest.fail(f"{tool} is not on PATH")
     models = kit.stdcell("verilog")
     sources = [models / "sg13g2_udp.v", models / "sg13g2_stdcell.v", ROOT / "verilog" / "ep_maj3_1.v",
-               ROOT / "verilog" / "ep_dice_lat_1.v", ROOT / "verilog" / "ep_tfilt_1.v", netlist, BENCH]
+               ROOT / "verilog" / "ep_dice_lat_1.v", ROOT / "verilog" / "ep_tfilt_1.v",
+               ROOT / "verilog" / "ep_tmr_dfrbp_1.v", netlist, BENCH]
     for source in sources:
         assert source.is_file(), f"{source} does not exist (the routed netlist comes from `make block`)"
 

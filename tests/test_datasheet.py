@@ -75,6 +75,24 @@ def test_figures_are_the_table_entries(page):
         entry(kit_text, "sg13g2_dlhq_1", "D", "GATE", "setup_falling", "rise_constraint", 0), abs=0.05)
 
 
+def test_flop_rows_are_the_table_entries(page):
+    """The triple flop: a clock arc, the one-sided clear and preset arcs, and recovery, each at its
+    entry of the tt Liberty; and the sentence that its three ff groups give."""
+    ours = LIBS[0].read_text()
+    cells = row(page, "ep_tmr_dfrbp_1", "timing", "CLK_B rising to Q, rise / fall")
+    assert float(cells[0].split(" / ")[1]) == pytest.approx(entry(ours, "ep_tmr_dfrbp_1", "Q", "CLK_B", "rising_edge", "cell_fall", 1), abs=0.05)
+    cells = row(page, "ep_tmr_dfrbp_1", "timing", "RESET_B clear to Q, fall")
+    assert " / " not in cells[0]
+    assert float(cells[0]) == pytest.approx(entry(ours, "ep_tmr_dfrbp_1", "Q", "RESET_B", "clear", "cell_fall", 1), abs=0.05)
+    cells = row(page, "ep_tmr_dfrbp_1", "timing", "RESET_B preset to Q_N, rise")
+    assert float(cells[0]) == pytest.approx(entry(ours, "ep_tmr_dfrbp_1", "Q_N", "RESET_B", "preset", "cell_rise", 1), abs=0.05)
+    cells = row(page, "ep_tmr_dfrbp_1", "timing", "recovery of RESET_B rising to CLK_C rising")
+    assert float(cells[0]) == pytest.approx(entry(ours, "ep_tmr_dfrbp_1", "RESET_B", "CLK_C", "recovery_rising", "rise_constraint", 0), abs=0.05)
+    words = " ".join(page.split())
+    assert ("Positive-edge D flip-flop: three states (IQA on CLK_A, IQB on CLK_B and IQC on CLK_C) take D at their "
+            "clock's rising edge, and RESET_B low clears them all.") in words
+
+
 def power_entry(text, cell, pin, related, table, column):
     """values[0][column] of an internal_power table without a when, in fJ (pJ in the files), by regular expressions."""
     block = re.search(rf"(?s)\bcell \(\"?{cell}\"?\) {{(.*?)\n  }}", text)

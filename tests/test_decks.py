@@ -412,6 +412,16 @@ def test_hierarchical_schematic_flattens_with_reader_names():
     assert {"A.N1", "B.P1"} <= {device.name for device in top.each_device()}
 
 
+def test_port_of_a_copy_names_the_outer_net():
+    """A copy's node that is one of its ports (xa's Q on QA) flattens to the outer name; the alias
+    keeps the copy's name for it, and a cell without such an instance has none."""
+    aliases = netlist.port_aliases(CASES / "copies.spice", "copies")
+    assert aliases["A.Q"] == "QA" and aliases["C.Q"] == "QC" and aliases["B.D"] == "D"
+    assert netlist.port_aliases(CASES / "copies.spice", "stage") == {}
+    with pytest.raises(DeckError, match="has no subcircuit nocell"):
+        netlist.port_aliases(CASES / "copies.spice", "nocell")
+
+
 # kit cells
 def test_sdfbbp_1_cross_references_fully_with_d_on_metal2():
     gds, cdl = stdcell("gds", "sg13g2_stdcell.gds"), stdcell("cdl", "sg13g2_stdcell.cdl")

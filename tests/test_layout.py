@@ -52,7 +52,10 @@ def test_template_deck_passes(tmp_path, name):
 @pytest.mark.parametrize("name", BUILT)
 def test_every_port_labelled(tmp_path, name):
     _, layout = build(tmp_path, name)
-    ports = open(f"{ROOT}/cells/{name}/{name}.spice").read().split(".subckt", 1)[1].split("\n", 1)[0].split()[1:]
+    # the cell's own .subckt line; a hierarchical schematic defines its subcircuits first
+    heads = [line.split() for line in open(f"{ROOT}/cells/{name}/{name}.spice").read().splitlines()
+             if line.lower().startswith(".subckt")]
+    ports = next(words[2:] for words in heads if words[1] == name)
     texts = {s.text.string for s in layout.top_cell().shapes(layout.find_layer(*tech.LAYERS["Metal1.text"])).each()}
     assert set(ports) == texts
 

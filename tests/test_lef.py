@@ -192,6 +192,8 @@ def test_pin_reaches_metal2_through_via1(tmp_path):
     assert "LAYER Metal2 ;\n        RECT 1 2.5 1.34 3.1 ;" in x
     # Metal2 without a via is OBS
     assert "LAYER Metal2 ;\n      RECT 0.1 2.5 0.5 3.1 ;" in obs_block(text)
+    # the pin's own via cut is OBS too, so that a router puts no via of its own over it
+    assert "LAYER Via1 ;\n      RECT 1.18 2.6 1.32 2.74 ;" in obs_block(text)
 
 
 def test_direction_override(tmp_path):
@@ -317,9 +319,13 @@ def kit_pins(text, macro):
     body = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}", text, re.M | re.S).group(1)
 
     def rects(block):
+        # metal only: our OBS also lists the via cuts, which the kit's LEF leaves out
         found = db.Region()
-        for match in re.finditer(r"RECT (\S+) (\S+) (\S+) (\S+) ;", block):
-            found.insert(db.Box(*(round(float(v) * 1000) for v in match.groups())))
+        for layer, shapes in re.findall(r"LAYER (\S+) ;(.*?)(?=LAYER|\Z)", block, re.S):
+            if layer.startswith("Via"):
+                continue
+            for match in re.finditer(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shapes):
+                found.insert(db.Box(*(round(float(v) * 1000) for v in match.groups())))
         return found.merged()
 
     pins = {}

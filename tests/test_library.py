@@ -55,6 +55,8 @@ def test_make_reads_the_same_list():
     ("[ep_maj3_1\nbuilt = true\n", "cannot read"),
     ("[ep_maj3_1]\nbuilt = true\nnote = 3\n", "note is a string"),
     ("[ep_maj3_1]\nbuilt = true\nvoter = 1\n", "voter is true or false"),
+    ("[ep_maj3_1]\nbuilt = true\ndirections = { X = 'OUT' }\n", "directions maps ports to INPUT, OUTPUT, INOUT"),
+    ("[ep_maj3_1]\nbuilt = true\ndirections = ['X']\n", "directions maps ports"),
 ])
 def test_garbled_list_fails(tmp_path, text, message):
     path = tmp_path / "library.toml"
@@ -69,3 +71,13 @@ def test_garbled_list_fails(tmp_path, text, message):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(library.LibraryError, match="does not exist"):
         library.load(tmp_path / "none.toml")
+
+
+def test_listed_directions_reach_the_cdl_and_the_lef():
+    """The triple flop's D and Q take the list's directions in the CDL; a cell without any takes none."""
+    assert library.directions("ep_tmr_dfrbp_1") == {"D": "INPUT", "Q": "OUTPUT"}
+    assert library.directions("ep_maj3_1") == {}
+    from epiguard import cdl
+    text = cdl.cdl_text(ROOT / "cells", ["ep_tmr_dfrbp_1"])
+    info = next(line for line in text.splitlines() if line.startswith("*.PININFO") and "CLK_A" in line)
+    assert info.split()[1:] == ["CLK_A:I", "CLK_B:I", "CLK_C:I", "D:I", "RESET_B:I", "Q:O", "Q_N:O", "VDD:B", "VSS:B"]

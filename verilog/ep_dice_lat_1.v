@@ -3,7 +3,7 @@
 // build/lib/tt/epiguard_tt.lib (library epiguard_tt). Do not edit: rebuild it.
 // Each path delay is (cell_rise, cell_fall) of its arc, in ns, at the table entry index_1 = 0.0966 ns
 // input slew and index_2 = 0.0234 pF load (row 2, column 2).
-// Setup, hold and pulse width are their tables at a slew of 0.0966 ns on both pins, in ns.
+// Setup, hold, recovery, removal and pulse width are their tables at a slew of 0.0966 ns on both pins, in ns.
 // A violation toggles notifier, which makes the stored value x.
 `timescale 1ns/1ps
 `celldefine

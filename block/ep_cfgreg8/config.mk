@@ -27,11 +27,12 @@ export ADDITIONAL_SLOW_LIBS = $(PROJECT_DIR)/build/lib/ss/epiguard_ss.lib
 export CORE_UTILIZATION = 35
 
 # Copies a, b and c in bands of whole rows, bottom to top, with a strip between neighbouring
-# bands for the cells that every copy shares (hooks/bands.tcl). Two rows give the strips 748
-# sites for the 248 of the q voters and readback latches, so the strips and the bands (about
-# 40% full) are about as dense as the core, and a strip of whole rows takes a cell of any
-# width.
-export EPIGUARD_STRIP_UM     = 7.56
+# bands for the cells that every copy shares (hooks/bands.tcl). Four rows a strip give the two
+# strips 2080 sites (rows of 260 sites in the routed run of the change that added the second
+# bank) for the 1296 of the q voters, the readback latches and the second bank's load voters,
+# muxes, filters and triple flops, 62% full, and a strip of whole rows takes a cell of any
+# width, the 96-site triple flop included.
+export EPIGUARD_STRIP_UM     = 15.12
 export POST_FLOORPLAN_TCL    = $(BLOCK_DIR)/hooks/bands.tcl
 export POST_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/hooks/strips_release.tcl
 export POST_CTS_TCL          = $(BLOCK_DIR)/hooks/clock_bands.tcl
@@ -48,6 +49,9 @@ export PRE_GLOBAL_PLACE_TCL = $(BLOCK_DIR)/hooks/dont_touch.tcl
 
 # Trees on the three copies' clocks only, eight flops a clock in one cluster. rdbk is a clock
 # too, of eight readback latches, and CTS would stop at their dont_touch GATE pins (ODB-0370).
+# The triple flops' clock pins are sinks of all three trees, so their mark comes off for CTS
+# (hooks/cts_clock_pins.tcl) and goes back after it (hooks/clock_bands.tcl).
+export PRE_CTS_TCL = $(BLOCK_DIR)/hooks/cts_clock_pins.tcl
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
                   -sink_clustering_size 8 -clk_nets {clk_a clk_b clk_c}
 

@@ -21,7 +21,7 @@ set_input_delay [expr {$period * $io_pct}] -clock clk_a $data_in
 set_input_delay [expr {$period * $io_pct}] -clock clk_b -add_delay $data_in
 set_input_delay [expr {$period * $io_pct}] -clock clk_c -add_delay $data_in
 
-set data_out [get_ports {q[*]}]
+set data_out [get_ports {q[*] qt[*]}]
 set_output_delay [expr {$period * $io_pct}] -clock clk_a $data_out
 set_output_delay [expr {$period * $io_pct}] -clock clk_b -add_delay $data_out
 set_output_delay [expr {$period * $io_pct}] -clock clk_c -add_delay $data_out

@@ -55,9 +55,9 @@ foreach corner {tt ss} {
 
 # worst path to each group of output ports
 foreach corner {tt ss} {
-  foreach ports {q rb} {
+  foreach ports {q rb qt} {
     foreach {check delay} {setup max hold min} {
-      set ends [find_timing_paths -to [get_ports $ports*] -path_delay $delay -corner $corner \
+      set ends [find_timing_paths -to [get_ports "${ports}\[*\]"] -path_delay $delay -corner $corner \
                   -group_path_count 1 -endpoint_path_count 1]
       foreach end $ends {
         puts $out [format "out %s %s %s %.4f %s" $corner $ports $check \

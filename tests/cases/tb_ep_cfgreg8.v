@@ -8,12 +8,12 @@ module tb_ep_cfgreg8;
   reg load_a = 0, load_b = 0, load_c = 0;
   reg [7:0] din = 8'h00;
   reg rdbk = 0;
-  wire [7:0] q, rb;
+  wire [7:0] q, rb, qt;
   integer failures = 0;
 
   ep_cfgreg8 dut (.clk_a(clk_a), .clk_b(clk_b), .clk_c(clk_c), .rst_n(rst_n),
                   .load_a(load_a), .load_b(load_b), .load_c(load_c),
-                  .din(din), .q(q), .rb(rb), .rdbk(rdbk));
+                  .din(din), .q(q), .rb(rb), .qt(qt), .rdbk(rdbk));
 
   // three trees of one source, clk_b and clk_c a little late
   always #10 clk_a = ~clk_a;
@@ -38,6 +38,7 @@ module tb_ep_cfgreg8;
   initial begin
     #5;
     expect(q, 8'h00, "reset clears q");
+    expect(qt, 8'h00, "reset clears qt");
     rst_n = 1;
     cycle;
 
@@ -47,6 +48,7 @@ module tb_ep_cfgreg8;
     load_a = 0; load_b = 0; load_c = 0; din = 8'h00;
     cycle;
     expect(q, 8'hA5, "write with three loads");
+    expect(qt, 8'hA5, "the triple-flop bank takes the write");
 
     // one load alone is outvoted
     din = 8'h3C; load_b = 1;
@@ -54,6 +56,7 @@ module tb_ep_cfgreg8;
     load_b = 0;
     cycle;
     expect(q, 8'hA5, "one load is outvoted");
+    expect(qt, 8'hA5, "one load is outvoted in the triple-flop bank");
 
     // two loads are a majority
     din = 8'h3C; load_a = 1; load_c = 1;
@@ -61,6 +64,7 @@ module tb_ep_cfgreg8;
     load_a = 0; load_c = 0; din = 8'h00;
     cycle;
     expect(q, 8'h3C, "two loads write");
+    expect(qt, 8'h3C, "two loads write the triple-flop bank");
 
     // copy b of bit 2 stores a wrong value (its D held at 0 over one clk_b edge); q is voted
     // past it, and its own feedback voter writes it back at the next edge
@@ -94,6 +98,7 @@ module tb_ep_cfgreg8;
     rst_n = 0;
     #2;
     expect(q, 8'h00, "reset clears q");
+    expect(qt, 8'h00, "reset clears qt");
     rst_n = 1;
 
     if (failures == 0)

@@ -3,7 +3,7 @@
 # puts them wherever there is room, so each tree is walked from its port to its sinks.
 
 set block [ord::get_db_block]
-set sink_pins {CLK GATE}
+set sink_pins {CLK CLK_A CLK_B CLK_C GATE}
 
 proc tree_cells {net sink_pins} {
   set found {}
@@ -38,3 +38,13 @@ foreach copy {a b c} {
 
 detailed_placement
 check_placement -verbose
+
+# dont_touch again on every ep_* instance, those that hooks/cts_clock_pins.tcl released included
+set count 0
+foreach inst [$block getInsts] {
+  if {[string match "ep_*" [[$inst getMaster] getName]]} {
+    $inst setDoNotTouch 1
+    incr count
+  }
+}
+puts "ep_cfgreg8: dont_touch on $count ep_* instances after CTS"

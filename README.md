@@ -10,8 +10,9 @@ the kit cell it replaces, are in doc/datasheet.rst at the tt and ss corners (typ
 slow_1p08V_125C); the ff corner is not characterised yet. Measured figures, each with
 the run that made it, are in doc/results.rst. The design review's findings, and what
 covers each, are in doc/design_review.rst. The block ep_cfgreg8, an 8-bit triplicated
-configuration register of our cells and the kit's, is placed and routed in every CI run
-to show that the cells work in a real block.
+configuration register of our cells and the kit's, with a second bank of the same bits in
+ep_tmr_dfrbp_1, is placed and routed in every CI run to show that the cells work in a real
+block.
 
 ## Commands
 
@@ -26,6 +27,7 @@ to show that the cells work in a real block.
 | `python -m epiguard --path GDS --topcell CELL [--schematic SPICE --groups TOML [--rules TOML] [--unjudged REASON]] [--template TOML] --run_dir DIR` | the decks on one cell: `--groups` runs the spacing deck, `--template rules/sg13g2_template.toml` the template deck. It writes CELL.lyrdb (open it with `klayout GDS -m CELL.lyrdb`), CELL.json and CELL.txt. The exit status is the first that applies: 2 could not run, 1 a finding, 3 something measured with no minimum to judge it, 0 everything judged and clean (doc/decks.rst) |
 | `python -m epiguard.measure_template --out TOML` | measures the row template over every cell of the kit's sg13g2_stdcell; rules/sg13g2_template.toml is its committed output, and `make rules` writes build/rules/sg13g2_template.toml for signoff to compare |
 | `python -m characterize tfilt --netlists build/extracted --work DIR [--corner tt ss]` | the filter bench (characterize/benches/tfilt.sp, which signoff runs as [[bench]] tfilt) on ep_tfilt_1 and on the smallest filter of kit cells (characterize/benches/kit_tfilt.spice): each one's window at both resting levels and its delay, about 55 s for tt and ss on two cores (doc/results.rst) |
+| `python -m characterize tmr --netlists build/extracted [--kit-netlists DIR] --work DIR` | CLK to Q of ep_tmr_dfrbp_1 against three sg13g2_dfrbp_1 and the kit voter in one run of characterize/benches/tmr_vs_kit.sp at tt, the kit cells from the kit's sg13g2_stdcell.spice or, with --kit-netlists, from their `signoff extract` netlists; about 110 s on one core (doc/results.rst) |
 | `python -m characterize datasheet` | writes doc/datasheet.rst from lib/ and lef/; `make` writes build/doc/datasheet.rst from the rebuilt views |
 | `make block` | places and routes ep_cfgreg8 (block/ep_cfgreg8/) with OpenROAD-flow-scripts from `$FLOW_HOME` on `nproc` cores into build/block/. It then prints each copy's band and the least gaps between copies of one bit, and the worst setup and hold slack at tt and ss of each clock, of each launching and capturing clock and of the outputs. It fails on a cell outside its copy's band or on a negative slack |
 | `make block-kit` | the kit's DRC (density rules off) and LVS on the routed block, as in "Using the cells in a block" below; not part of `make check` |
@@ -49,7 +51,7 @@ What each deck judges today:
 | spacing (`--groups`, `--schematic`, `--rules rules/sg13g2_hardening.toml`) | the least distance between the drain diffusions of each node pair that the group file names, against the pair minimum (1.025 um, from the strike-position sweep of doc/seu_study.rst) | judges pairs; the copy minimum is not computed yet, so copies of a triple cell are measured and unjudged (exit 3) |
 | guard-ring closure (a `[[ring]]` in the group file) | each marked device's gate and drain inside one hole of a contacted tap ring on the named net, n-tap for PMOS and p-tap for NMOS (doc/decks.rst, "The guard-ring deck") | judges; no cell of ours has a ring yet, so it runs on drawn cases only |
 | common-mode (three copies sharing no net) | | not built yet |
-| area (`python -m epiguard.area`, `make table`) | width, height, sites, area and transistors of each built cell beside its kit reference, and the smallest kit voter by search with the triple flop's bar (doc/decks.rst, "The area report") | judges the site grid, the row height and a typed voter reference against the search |
+| area (`python -m epiguard.area`, `make table`) | width, height, sites, area and transistors of each built cell beside its kit reference, the smallest kit voter by search with the triple flop's bar, and the triple flop's sites against its least copy spacing from the spacing deck (doc/decks.rst, "The area report") | judges the site grid, the row height and a typed voter reference against the search |
 
 To run the decks on your own cell, make the venv once in the checkout (`make venv`) and run
 its python from there, with PDK_ROOT pointing at the folder that holds ihp-sg13g2:
@@ -100,7 +102,8 @@ A block takes lef/, lib/ and our GDS (build/gds/NAME.gds from `make gds`) beside
 kit's views. block/ep_cfgreg8/config.mk shows what OpenROAD-flow-scripts' ihp-sg13g2
 platform needs: the netlist through SYNTH_NETLIST_FILES, our views through
 ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, dont_touch
-on the ep_* instances after the power grid is connected (hooks/dont_touch.tcl), the
+on the ep_* instances after the power grid is connected (hooks/dont_touch.tcl), taken off
+the triple flops for CTS and put back after it (hooks/cts_clock_pins.tcl, clock_bands.tcl), the
 three copies in bands of their own (hooks/bands.tcl, strips_release.tcl and
 clock_bands.tcl), and fill cells before detailed routing (hooks/fill.tcl). The flow's 6_final.gds then holds
 the kit's cells and ours.
