@@ -366,12 +366,13 @@ def test_refusals(tmp_path, case, said):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    top = tmp_path_factory.mktemp("latch")
-    netlists = netlist_folder(top / "netlists")
-    out = top / "lib" / "epiguard_tt.lib"
-    done = characterize(*lib_words(netlists, boundary_gds(top / "gds", "ep_dice_lat_1", 10.56), out, top / "work"))
-    assert done.returncode == 0, done.stderr
-    return {"netlists": netlists, "out": out, "top": top, "said": done.stdout}
+    """The tt library and extracted netlist that `make lib` made (make test builds them first):
+    the tests judge the figures that the library ships, not a second characterisation."""
+    out, netlists = ROOT / "build" / "lib" / "tt" / "epiguard_tt.lib", ROOT / "build" / "extracted"
+    missing = [str(path) for path in (out, netlists / "ep_dice_lat_1.spice") if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing; make lib builds them")
+    return {"netlists": netlists, "out": out, "top": tmp_path_factory.mktemp("latch")}
 
 
 def groups(text):
@@ -456,7 +457,7 @@ def test_setup_and_hold_hold_up(built):
 def test_latch_library_reads(built):
     text = built["out"].read_text()
     cell, pins = groups(text)
-    assert float(cell["area"]) == pytest.approx(10.56 * 3.78)
+    assert float(cell["area"]) == pytest.approx(23 * 0.48 * 3.78)  # the built cell, 23 sites
     assert sorted(pins) == ["D", "GATE", "Q"] and str(pins["Q"]["function"]).strip('"') == "IQ"
     state = cell.get_groups("latch")[0]
     assert str(state["enable"]).strip('"') == "GATE" and str(state["data_in"]).strip('"') == "D"
@@ -473,9 +474,13 @@ def test_latch_library_reads(built):
     setup, hold = (values(timing(pins["D"], "GATE", kind), "rise_constraint") for kind in ("setup_falling", "hold_falling"))
     assert (setup + hold > 0).all(), "the window in which D must stand has no width"
     assert values(timing(pins["GATE"], "GATE", "min_pulse_width"), "rise_constraint").size == 4
-    assert not re.search(r"(?i)\b(19|20)\d\d\b|date|elapsed", text), "the file must not depend on when it was made"
-    read_by_tools(built["out"], 1)
-    record = json.loads((built["top"] / "work" / "ep_dice_lat_1" / "measured.json").read_text())
+    # the header, whose text the writer makes; the tables hold numbers such as 2096
+    header = text.split("library (", 1)[0]
+    assert not re.search(r"(?i)\b(19|20)\d\d\b|date|elapsed", header), "the file must not depend on when it was made"
+    copy = built["top"] / "epiguard_tt.lib"
+    shutil.copy(built["out"], copy)
+    read_by_tools(copy, len(re.findall(r"(?m)^\s*cell \(", text)))
+    record = json.loads((ROOT / "build" / "char" / "tt" / "ep_dice_lat_1" / "measured.json").read_text())
     assert record["constraint searches"] == 72, "two kinds by two D edges on 4 x 4 entries, and 2 x 4 pulses"
     assert record["constraint search transients"] >= 3 * 72
     assert record["constraint search ngspice CPU, s"] > 0
