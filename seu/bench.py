@@ -1,11 +1,12 @@
 """Strike benches on an extracted latch: one ngspice run, the strike current pulse of "Three
-design improvements for CMOS latches hardened against SEU", Section 3, on one or more storage
-nodes, and whether the latch kept its value.
+design improvements for CMOS latches hardened against SEU", Section 3, on one or more inner
+nets, and whether the latch kept its value.
 
 The latch is written with D = st while GATE is high, closes at 1 ns, and D moves to !st at
-1.5 ns, so the latch holds against its input. The strikes fall at 2.5 ns; each pulls its node
-away from the value it holds (out of a node at 1 into VSS, into a node at 0 from VDD) through a
-0 V source whose current ngspice integrates. Q is read at 6.9 ns, 4.4 ns after the strike,
+1.5 ns, so the latch holds against its input. The strikes fall at 2.5 ns; each pulls a storage
+node away from the value it holds (out of a node at 1 into VSS, into a node at 0 from VDD), and
+another net the way its diffusions can pull it (pulls_down), through a 0 V source whose current
+ngspice integrates. Q is read at 6.9 ns, 4.4 ns after the strike,
 (for a current of the charge-collection model, 0.1 ns before the run's end) and must still be
 st within 10% of the supply, or the run counts as an upset.
 """
@@ -38,26 +39,46 @@ class BenchError(Exception):
     """A bench that cannot run or whose run cannot be read: never an upset or a pass."""
 
 
+# the level an inner net holds while the latch holds against its input, from the stored D
+LEVELS = {"D": lambda st: st, "!D": lambda st: 1 - st, "0": lambda st: 0, "1": lambda st: 1}
+
+
 @dataclass(frozen=True)
 class Latch:
-    """A latch cell: its storage nodes, and the value each holds for a stored D."""
+    """A latch cell: its storage nodes, and the value each holds for a stored D; and its other
+    inner nets, each with the level (a key of LEVELS) that it holds in the bench."""
 
     name: str
     nodes: tuple
     # nodes that hold !D; the others hold D
     inverted: frozenset
+    others: tuple = ()
 
     def holds(self, node, st):
-        return 1 - st if node in self.inverted else st
+        if node in self.nodes:
+            return 1 - st if node in self.inverted else st
+        levels = dict(self.others)
+        if node not in levels:
+            raise BenchError(f"{self.name} has no inner net {node}; its nets are {', '.join(self.struck)}")
+        return LEVELS[levels[node]](st)
+
+    @property
+    def struck(self):
+        """Every inner net a strike may take: the storage nodes, then the others."""
+        return self.nodes + tuple(node for node, _ in self.others)
 
     def state(self, st):
         return "".join(str(self.holds(node, st)) for node in self.nodes)
 
 
-# The DICE latch's nodes, with Q1 = Q3 = !D (its group file: 0101 holds D = 1); the kit
-# latch's qint = D and qint_b = !D (Q is qint_b inverted), as its CDL names them.
+# The DICE latch's nodes, with Q1 = Q3 = !D (its group file: 0101 holds D = 1). In the bench D
+# has moved to !D when the strike falls, so DN holds the stored D. GN = !GATE is 1 while the
+# latch holds. Each stack node is joined to its written node (Q1 or Q3) by the series device that
+# is on in hold, and holds that node's value, weakly where the device passes it poorly.
+# The kit latch's qint = D and qint_b = !D (Q is qint_b inverted), as its CDL names them.
 LATCHES = {
-    "ep_dice_lat_1": Latch("ep_dice_lat_1", ("q1", "q2", "q3", "q4"), frozenset({"q1", "q3"})),
+    "ep_dice_lat_1": Latch("ep_dice_lat_1", ("q1", "q2", "q3", "q4"), frozenset({"q1", "q3"}),
+                           (("gn", "1"), ("dn", "D"), ("a1", "!D"), ("b1", "!D"), ("a3", "!D"), ("b3", "!D"))),
     "sg13g2_dlhq_1": Latch("sg13g2_dlhq_1", ("qint", "qint_b"), frozenset({"qint_b"})),
 }
 
@@ -86,10 +107,47 @@ def ports(netlist, cell):
     end = re.search(r"(?im)^\.ends\b", body)
     if not end:
         raise BenchError(f"netlist {path}: .subckt {cell} has no .ends")
-    # the drain, gate, source and bulk of every MOS line
-    nets = {word.lower() for line in body[:end.start()].splitlines() if line[:1] in "XxMm"
-            for word in line.split()[1:5]}
-    return names, nets
+    # the drain, gate, source and bulk of every MOS line, and which diffusions each net has
+    nets, diffusions = set(), {}
+    for line in body[:end.start()].splitlines():
+        words = line.split()
+        if line[:1] not in "XxMm" or len(words) < 6:
+            continue
+        nets.update(word.lower() for word in words[1:5])
+        kind = "pmos" if "pmos" in words[5].lower() else "nmos"
+        for word in (words[1], words[3]):
+            diffusions.setdefault(word.lower(), set()).add(kind)
+    return names, nets, diffusions
+
+
+def other_nets(latch, netlist):
+    """The inner nets of the latch in `netlist` that are neither ports nor storage nodes, in the
+    order of `latch.others`. A net that the latch gives no level, or a level whose net the netlist
+    lacks, is a BenchError, so that no net goes unstruck."""
+    names, nets, _ = ports(netlist, latch.name)
+    inner = nets - {name.lower() for name in names} - set(latch.nodes)
+    known = [node for node, _ in latch.others]
+    unknown = sorted(inner - set(known))
+    if unknown:
+        raise BenchError(f"netlist {netlist}: {latch.name} has inner nets {', '.join(unknown)} with no level in the bench")
+    missing = [node for node in known if node not in inner]
+    if missing:
+        raise BenchError(f"netlist {netlist} has no net {', '.join(missing)} in {latch.name}")
+    return known
+
+
+def pulls_down(latch, node, st, diffusions):
+    """Whether a strike on `node` pulls it down. A storage node is pulled away from the value it
+    holds. Another net is pulled as its diffusions can pull it: an NMOS diffusion collects
+    electrons and pulls its net down, a PMOS one holes and pulls it up, and a net with both is
+    pulled away from the value it holds, through the junction that is reverse biased."""
+    if node in latch.nodes or diffusions == {"nmos", "pmos"}:
+        return bool(latch.holds(node, st))
+    if diffusions == {"nmos"}:
+        return True
+    if diffusions == {"pmos"}:
+        return False
+    raise BenchError(f"{latch.name}: net {node} has no diffusion for a strike to reach")
 
 
 def deck(latch, netlist, corner, st, strikes, step, header=None, stop=STOP):
@@ -98,10 +156,10 @@ def deck(latch, netlist, corner, st, strikes, step, header=None, stop=STOP):
     charge-collection model, seu.collection.pwl); Q is read 0.1 ns before `stop` (s).
 
     header replaces the corner's model and temperature lines (signoff's $SIGNOFF_HEADER)."""
-    names, nets = ports(netlist, latch.name)
+    names, nets, diffusions = ports(netlist, latch.name)
     for node in strikes:
-        if node not in latch.nodes:
-            raise BenchError(f"{latch.name} has no storage node {node}; its nodes are {', '.join(latch.nodes)}")
+        if node not in latch.struck:
+            raise BenchError(f"{latch.name} has no storage node {node}; its nodes are {', '.join(latch.struck)}")
         if node not in nets:
             raise BenchError(f"netlist {netlist} has no net {node} in {latch.name}")
     vdd = corner.vdd
@@ -123,7 +181,7 @@ def deck(latch, netlist, corner, st, strikes, step, header=None, stop=STOP):
             amplitude = strike * 1e-15 / STRIKE_TIME
             pulse = (f"EXP(0 {amplitude:.6e} {STRIKE_AT:g} {STRIKE_RISE:g} {STRIKE_AT + STRIKE_DELAY:g} "
                      f"{STRIKE_FALL:g})")
-        if latch.holds(node, st):
+        if pulls_down(latch, node, st, diffusions.get(node, set())):
             # out of the node into VSS, through the 0 V source
             lines += [f"vs{index} xl.{node} s{index} 0", f"is{index} s{index} 0 {pulse}"]
         else:

@@ -7,6 +7,7 @@ limits file's rows dice_lat_single_node and dice_lat_pair:
 
   single_node_upsets  the upsets over every storage node, both stored states, at 10, 30, 100,
                       300 and 1000 fC, without bisection
+  other_node_upsets   the same over every other inner net: the clock, input and stack nodes
   pair_qcrit_fc       the largest, over the interlocked pairs of the group file, of the least
                       equal charge on both nodes that upsets the cell, in the state in which it
                       upsets least; a pair that upsets in neither state up to 1000 fC makes it
@@ -63,6 +64,17 @@ def main():
                                    enumerate(jobs)))
         single = sum(upsets)
 
+        # the other inner nets on the same ladder
+        others = bench.other_nets(latch, netlist)
+        jobs = [(node, st, charge) for node in others for st in (0, 1) for charge in CHARGES_FC]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            other_upsets = list(pool.map(lambda item: one(200 + item[0], item[1][1], {item[1][0]: item[1][2]}),
+                                         enumerate(jobs)))
+        struck = {}
+        for (node, st, charge), upset in zip(jobs, other_upsets):
+            if upset:
+                struck.setdefault(node, []).append(f"{charge:g} fC with D = {st} stored")
+
         # interlocked pairs, bisected in both states
         _, interlocked = qcrit.group_pairs(GROUPS)
         pairs = sorted(tuple(node.lower() for node in pair) for pair in interlocked)
@@ -81,9 +93,12 @@ def main():
         per_pair = {pair: qcrit.least(states)[1] for pair, states in least_of_pair.items()}
         _, largest = qcrit.greatest(per_pair)
         print(f"single_node_upsets = {single}")
+        print(f"other_node_upsets = {sum(other_upsets)}")
         print(f"pair_qcrit_fc = {NO_UPSET_FC if largest is None else largest:.1f}")
         for pair, charge in sorted(per_pair.items()):
             print(f"* {'+'.join(node.upper() for node in pair)}: least charge that upsets, {charge} fC")
+        for node in others:
+            print(f"* {node.upper()}: " + ("upsets at " + ", ".join(struck[node]) if node in struck else "holds"))
     except (BenchError, qcrit.RunLimit) as error:
         print(f"seu.spec: {error}", file=sys.stderr)
         return 1

@@ -108,6 +108,62 @@ def test_a_garbled_netlist_fails(tmp_path, text, message):
         bench.deck(LATCHES[DICE], tmp_path / "none.spice", qcrit.CORNERS["tt"], 1, {"q1": 10.0}, qcrit.STEP_S)
 
 
+# the other inner nets: each one has a level, and a strike pulls it as its diffusions can
+def test_every_other_inner_net_of_the_latch_is_struck():
+    latch = LATCHES[DICE]
+    others = bench.other_nets(latch, netlist(DICE))
+    names, nets, _ = bench.ports(netlist(DICE), DICE)
+    assert set(others) == nets - {name.lower() for name in names} - set(latch.nodes)
+    assert others and not set(others) & set(latch.nodes)
+
+
+def test_an_inner_net_without_a_level_fails(tmp_path):
+    path = tmp_path / f"{DICE}.spice"
+    path.write_text(netlist(DICE).read_text().replace(" b1 ", " b9 "))
+    with pytest.raises(BenchError, match="inner nets b9 with no level"):
+        bench.other_nets(LATCHES[DICE], path)
+    with pytest.raises(BenchError, match="has no inner net b9"):
+        LATCHES[DICE].holds("b9", 1)
+
+
+def test_a_level_whose_net_is_missing_fails(tmp_path):
+    path = tmp_path / f"{DICE}.spice"
+    path.write_text("\n".join(line for line in netlist(DICE).read_text().splitlines() if " a3 " not in line) + "\n")
+    with pytest.raises(BenchError, match="has no net a3"):
+        bench.other_nets(LATCHES[DICE], path)
+
+
+@pytest.mark.parametrize("node, diffusions, st, down", [
+    ("q1", {"nmos", "pmos"}, 0, True), ("q1", {"nmos", "pmos"}, 1, False),
+    ("dn", {"nmos", "pmos"}, 1, True), ("dn", {"nmos", "pmos"}, 0, False),
+    ("a1", {"pmos"}, 1, False), ("a1", {"pmos"}, 0, False),
+    ("b1", {"nmos"}, 1, True), ("b1", {"nmos"}, 0, True),
+])
+def test_the_strike_pulls_as_the_diffusions_can(node, diffusions, st, down):
+    assert bench.pulls_down(LATCHES[DICE], node, st, diffusions) is down
+
+
+def test_a_net_without_a_diffusion_cannot_be_struck():
+    with pytest.raises(BenchError, match="no diffusion"):
+        bench.pulls_down(LATCHES[DICE], "a1", 1, set())
+
+
+def test_the_stack_nodes_have_one_diffusion_and_the_others_both():
+    _, _, diffusions = bench.ports(netlist(DICE), DICE)
+    for node in bench.other_nets(LATCHES[DICE], netlist(DICE)):
+        expected = {"a": {"pmos"}, "b": {"nmos"}}.get(node[0], {"nmos", "pmos"})
+        assert diffusions[node] == expected, node
+
+
+def test_a_strike_on_a_stack_node_comes_through_its_own_diffusion():
+    # a1 holds 1 with D = 0 stored and b1 holds 0 with D = 1, but a PMOS diffusion can only pull up
+    # and an NMOS one only down
+    lines = bench.deck(LATCHES[DICE], netlist(DICE), qcrit.CORNERS["tt"], 0, {"a1": 10.0}, qcrit.STEP_S)
+    assert "vs0 s0 xl.a1 0" in lines and any(line.startswith("is0 vdd s0 ") for line in lines)
+    lines = bench.deck(LATCHES[DICE], netlist(DICE), qcrit.CORNERS["tt"], 1, {"b1": 10.0}, qcrit.STEP_S)
+    assert "vs0 xl.b1 s0 0" in lines and any(line.startswith("is0 s0 0 ") for line in lines)
+
+
 # the bisection against a hand-written deck just below and just above its result
 def _hand_deck(folder, charge):
     folder.mkdir(parents=True, exist_ok=True)
