@@ -34,7 +34,7 @@ P51, P61            the same sentence: "it will reduce the static power dissipat
 P1, N1              "So the P6, N6, P7, N7, P8, and N8 are all taken out. There is      the input driver, DN = !D
                     only P1 and N1 needed."
 P31/N31, P41/N41    none: the text names no device of Q2 and Q4                         the interlock devices of Q2 and Q4
-PC, NC              none                                                                the clock inverter, GN = !GATE
+PC1/NC1, PC3/NC3    none                                                                the clock inverters, GN1 = GN3 = !GATE
 PO, NO              none                                                                the output inverter, Q = !Q1
 ==================  ==================================================================  ===========================================
 
@@ -52,12 +52,19 @@ P21/N21 to stop the stored state fighting the write. That fight happens only on 
 nodes, so P11/N11 drive Q1 and P21/N21 drive Q3, and the 12 and 22 devices are clocked. Each
 clocked device sits next to its node (Q1, P12, a1, P11, VDD and Q1, N12, b1, N11, VSS), as in a
 clocked inverter. This also lets the layout pair P12 with N51 on one GATE column and N12 with P51
-on one GN column.
+on one GN1 column.
 
 Clock polarity and output. The latch is transparent while GATE is high, like sg13g2_dlhq_1:
-N51 and N61 take GATE, P51 and P61 take GN. One clock inverter serves both written nodes. Q is
-taken through an inverter of the kit's _1 drive from Q1, which holds !D, so Q = D. The paper's
-latch has no output stage.
+N51 and N61 take GATE. Q is taken through an inverter of the kit's _1 drive from Q1, which holds
+!D, so Q = D. The paper's latch has no output stage.
+
+One inverted clock for each written node. The inverted clock drives a write PMOS (P51, P61) and a
+clocked pull-down (N12, N22), so a hit that pulls it low while the latch holds opens that write
+path and cuts that pull-down. One clock node serving both written nodes would let DN write Q1 and
+Q3, the pair that holds the same value, with a single hit. GN1 therefore drives P51 and N12 only,
+and GN3 drives P61 and N22, from two inverters of the same size. A hit on one of them acts as a
+hit on its written node, which the DICE restores, and GN1 and GN3 pair with the other nodes as
+Q1 and Q3 do.
 
 Sizes. Every device but the output inverter is NMOS 0.53 um or PMOS 0.89 um wide. These are the
 widths that leave two gate-contact levels in the band between the strips, which the interlock
@@ -80,7 +87,8 @@ strike. tests/test_seu_bench.py runs both decks in every CI run and checks what 
 * 100 fC on each node of a pair upsets it for every pair in some state. The same-value pairs
   Q1+Q3 and Q2+Q4 upset in both states. The adjacent pairs Q1+Q2 and Q3+Q4 upset only while the
   latch holds D = 1 (Q1 to Q4 = 0101), and Q2+Q3 and Q1+Q4 only while it holds D = 0 (1010).
-  Both corners give the same list, which is the [[pair]] list of ep_dice_lat_1.groups.toml.
+  Both corners give the same list, which is the storage-node part of the [[pair]] list of
+  ep_dice_lat_1.groups.toml; the pairs with an inverted clock come from the critical-charge study.
 * The integral of each run's strike sources is the struck charge within 1%. Both corners print a
   worst deviation of 1.8e-5.
 

@@ -310,7 +310,7 @@ database units, computed edge against edge. Every ``[[pair]]`` is judged against
 ``spacing.pair_min_um`` of the rules file, and every sensitive node of one copy against every
 sensitive node of another copy against ``spacing.copy_min_um``. A spacing below its minimum is a
 finding, and a spacing equal to it passes. rules/sg13g2_hardening.toml is written by the
-strike-position sweep of seu/minimum.py and holds the pair minimum, 1.025 um, beside the same in
+strike-position sweep of seu/minimum.py and holds the pair minimum, 1.075 um, beside the same in
 dbu and the study's design LET. The tests use rules files in tests/cases/ and files they write
 with a minimum 1 dbu either side of a measured spacing, and tests/test_seu_minimum.py holds the
 deck at the committed minimum 1 dbu either side.
@@ -319,8 +319,8 @@ The rules file's [spacing] table holds the minima; a ``_dbu`` key beside one mus
 dbu of 0.001 um, and any other table (the study's [study]) is left to the study::
 
     [spacing]
-    pair_min_um = 1.025
-    pair_min_dbu = 1025
+    pair_min_um = 1.075
+    pair_min_dbu = 1075
     copy_min_um = 1.0
 
 Each minimum judges what it applies to, and a spacing whose minimum is missing is measured and
@@ -333,16 +333,25 @@ cell have no minimum at all, so a kit cell exits 3 as well.
 ``make decks`` runs the deck with ``--rules rules/sg13g2_hardening.toml`` and accepts exit 3
 from our cells, for copies unjudged until the copy minimum exists (signoff/pending,
 ``epiguard_decks:spacing:minimum``). The spacing part of ep_dice_lat_1's table, in the working
-tree of the change that added the minimum on 2026-12-23, reads::
+tree of the change that gave the latch its two inverted clocks, on 2026-12-24, reads::
 
     spacing deck on ep_dice_lat_1 (dice)
       kind     node             node                   um   min um  verdict
-      pair     Q1               Q3                  3.860    1.025  pass
-      pair     Q2               Q4                  3.679    1.025  pass
-      pair     Q1               Q2                  1.590    1.025  pass
-      pair     Q3               Q4                  1.590    1.025  pass
-      pair     Q2               Q3                  1.590    1.025  pass
-      pair     Q1               Q4                  5.830    1.025  pass
+      pair     Q1               Q3                  3.180    1.075  pass
+      pair     Q2               Q4                  3.026    1.075  pass
+      pair     Q1               Q2                  1.250    1.075  pass
+      pair     Q3               Q4                  1.250    1.075  pass
+      pair     Q2               Q3                  1.250    1.075  pass
+      pair     Q1               Q4                  4.810    1.075  pass
+      pair     GN1              GN3                 1.875    1.075  pass
+      pair     Q1               GN3                 3.510    1.075  pass
+      pair     Q3               GN1                 4.710    1.075  pass
+      pair     Q2               GN1                 2.780    1.075  pass
+      pair     Q2               GN3                 5.140    1.075  pass
+      pair     Q4               GN1                 6.340    1.075  pass
+      pair     Q4               GN3                 8.700    1.075  pass
+      pair     Q1               GN1                 1.150    1.075  pass
+      pair     Q3               GN3                 7.070    1.075  pass
       0 findings, 0 unjudged
 
 The gdstk cross-check

@@ -44,7 +44,7 @@ when only the bookkeeping suffers.
        a full strike on node 1, the copy one from a copy's weakest node at ss.
      - In part. The pair critical charges of ep_dice_lat_1 are bisected with equal and
        unequal charges at tt and ss (doc/seu_study.rst, "Critical charge"), and signoff's
-       row dice_lat_pair holds. The pair minimum (1.025 um) comes from tracks at nine
+       row dice_lat_pair holds. The pair minimum (1.075 um) comes from tracks at nine
        positions, each node taking the model's current for its own distance, so a track
        on node 1 gives it the most charge and node 2 what reaches it (seu/minimum.py,
        tests/test_seu_minimum.py). The copy minimum waits for ep_tmr_dfrbp_1
@@ -163,8 +163,8 @@ when only the bookkeeping suffers.
      - medium
      - A script damages the built GDS to 1 dbu inside the committed minimum and asserts
        that the cross-reference still completes.
-     - Not built. ep_dice_lat_1 cannot be damaged that way: other nets' transistors sit
-       between every pair's drains, so none can move 0.57 um inward without a new drawing
+     - Not built. GN1 pairs with Q1 at 1.15 um over free field, so growing GN1's NMOS drain
+       0.076 um would be such a damage, but its script is not written
        (``epiguard_decks:fault:pair_inside``). tests/test_seu_minimum.py reads the minimum
        from the committed rules file, so it cannot go stale, and holds a drawn pair 1 dbu
        inside it failing the deck and one at it and 1 dbu outside passing.
@@ -491,3 +491,8 @@ when only the bookkeeping suffers.
        the cause and the line. KLayout's method name is cut from every message it gives.
      - tests/test_decks.py (test_cannot_run_exits_2 with tests/cases/pair_noends.spice
        and tests/cases/binary.spice, and test_unreadable_gds_is_named_without_klayout_internals).
+   * - H5
+     - One hit on GN, the inverted clock of both written nodes, upset ep_dice_lat_1.
+     - high
+     - GN1 and GN3, one inverter each.
+     - seu/spec.py strikes every inner net (row dice_lat_other_nodes).

@@ -354,6 +354,20 @@ sg13g2_fill_1, _2   1738   fill, placed before detailed routing
 The 145 cells other than fill take 3716 um², 38% of the core (the flow's report). The ports
 are left unbuffered, and the resizer inserts no buffer elsewhere.
 
+With the latch's two inverted clocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change that gave ep_dice_lat_1 an inverted clock for each written node kept the cell's size
+and moved its D and GATE pins. ``make block`` in the working tree of that change, on 2026-12-24
+with four cores (DEF MD5 5ed1ae51dcf44b7e25ea6502ea161152), placed the eight readback latches in
+the strips as before. The least gap between cells of two copies of one bit stayed 15.120 um
+(bit0_a_fbv, bit0_b_ff), 20.072 um between untied flop drains and 15.120 um between buffers of
+two clock trees. All setup and hold slacks at tt and ss were positive: the least hold 0.451 ns
+at tt into bit4_b_ff, rdbk's worst setup 4.372 ns at tt and 4.006 ns at ss, and rb's worst
+setup 7.837 ns at tt and 7.743 ns at ss. signoff's routed check in that tree found
+ep_dice_lat_1 as now drawn in the block, and the routed GDS clean in the kit's DRC and LVS
+(3428 devices).
+
 With the second bank
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -570,36 +584,46 @@ beside the kit's cells in every CI run.
 ep_dice_lat_1: node pairs, spacings and area
 --------------------------------------------
 
-The NDICE latch upsets when both nodes of any of its six node pairs are struck (the quick strike
-bench in doc/cells.rst, on the schematic at tt and ss, 100 fC a node). All six are therefore
-[[pair]] entries of cells/ep_dice_lat_1/ep_dice_lat_1.groups.toml, and the layout keeps the four
-storage nodes in four separate drain columns spread along the cell. The spacing deck measured
-them on build/gds/ep_dice_lat_1.gds, and the gdstk cross-check gave the same figure to 0.0 dbu
-for every pair. Command, run on 2026-12-22 on the working tree of this change (``make decks``
-prints the same table in every CI run)::
+The NDICE latch upsets when both nodes of any of its six storage-node pairs are struck, and when
+an inverted clock is struck together with another inverted clock or a storage node (the
+critical-charge study in doc/seu_study.rst, on the extracted netlist at tt and ss). All fifteen
+such pairs are [[pair]] entries of cells/ep_dice_lat_1/ep_dice_lat_1.groups.toml, and the layout
+keeps the four storage nodes in four separate drain columns spread along the cell, with GN3's
+inverter at the left end. The spacing deck measured them on build/gds/ep_dice_lat_1.gds, and
+the gdstk cross-check gave the same figure to 0.0 dbu for every pair. Command, run on 2026-12-24
+on the working tree of this change (``make decks`` prints the same table in every CI run)::
 
     make decks
 
-========  ==================  ==========================  ==============
-pair      kind                upsets while holding        spacing (um)
-========  ==================  ==========================  ==============
-Q1 + Q3   same value          D = 0 and D = 1             3.860
-Q2 + Q4   same value          D = 0 and D = 1             3.679
-Q1 + Q2   adjacent            D = 1 (0101)                1.590
-Q3 + Q4   adjacent            D = 1 (0101)                1.590
-Q2 + Q3   adjacent            D = 0 (1010)                1.590
-Q1 + Q4   ends of the cell    D = 0 (1010)                5.830
-========  ==================  ==========================  ==============
+==========  ==================  ==========================  ==============
+pair        kind                upsets while holding        spacing (um)
+==========  ==================  ==========================  ==============
+Q1 + Q3     same value          D = 0 and D = 1             3.180
+Q2 + Q4     same value          D = 0 and D = 1             3.026
+Q1 + Q2     adjacent            D = 1 (0101)                1.250
+Q3 + Q4     adjacent            D = 1 (0101)                1.250
+Q2 + Q3     adjacent            D = 0 (1010)                1.250
+Q1 + Q4     ends of the cell    D = 0 (1010)                4.810
+GN1 + GN3   inverted clocks     D = 0 and D = 1             1.875
+Q1 + GN3    as Q1 + Q3          D = 0 and D = 1             3.510
+Q3 + GN1    as Q1 + Q3          D = 0 and D = 1             4.710
+Q2 + GN1    as Q1 + Q2          D = 1 (0101)                2.780
+Q2 + GN3    as Q2 + Q3          D = 0 (1010)                5.140
+Q4 + GN1    as Q1 + Q4          D = 0 (1010)                6.340
+Q4 + GN3    as Q3 + Q4          D = 1 (0101)                8.700
+Q1 + GN1    own written node    D = 1 (0101)                1.150
+Q3 + GN3    own written node    D = 1 (0101)                7.070
+==========  ==================  ==========================  ==============
 
-The pair minimum of rules/sg13g2_hardening.toml, 1.025 um at the design LET of 23.80
-MeV·cm²/mg (doc/seu_study.rst, "Spacing minimum"), judges them in ``make decks``: all six
-pass, the adjacent pairs by 0.565 um. For comparison, the two feedback nodes of sg13g2_dlhq_1
+The pair minimum of rules/sg13g2_hardening.toml, 1.075 um at the design LET of 23.80
+MeV·cm²/mg (doc/seu_study.rst, "Spacing minimum"), judges them in ``make decks``: all fifteen
+pass, Q1 + GN1 by 0.075 um and the adjacent pairs by 0.175 um. For comparison, the two feedback nodes of sg13g2_dlhq_1
 are 0.795 um apart (the kit run below).
 
-By ``make table`` on the same tree, ep_dice_lat_1 is 23 sites, 11.04 x 3.78 um = 41.73 um², with 22
+By ``make table`` on the same tree, ep_dice_lat_1 is 23 sites, 11.04 x 3.78 um = 41.73 um², with 24
 transistors. That is 1.353 times sg13g2_dlhq_1 (30.84 um² by the kit's LEF), inside the goal of
-1.4 times. Three gaps of 0.44 um (SPREAD in cells/ep_dice_lat_1/ep_dice_lat_1.py) spread
-the four nodes apart.
+1.4 times. GN3's inverter takes 1.02 um at the left end, and three gaps of 0.10 um (SPREAD in
+cells/ep_dice_lat_1/ep_dice_lat_1.py) spread the four nodes apart.
 
 ep_dice_lat_1 timing against sg13g2_dlhq_1
 ------------------------------------------

@@ -232,9 +232,12 @@ the same command extracts from the kit's layout with the kit's CDL names. seu/be
 each run. The latch takes D while GATE is high, closes at 1 ns, and D moves to the opposite
 value at 1.5 ns, so the latch holds against its input; Q carries 9 fF. At 2.5 ns each struck
 node takes the current pulse of the hardened-latch paper, Section 3 (EXP, rise constant
-10 ps, fall constant 200 ps from 30 ps on), whose charge is I0 x 220 ps. It pulls the node away
-from the value it holds, out of a node at 1 into VSS and into a node at 0 from VDD, through a
-0 V source. Every run asserts the integral of that source's current within 1% of its charge
+10 ps, fall constant 200 ps from 30 ps on), whose charge is I0 x 220 ps. It pulls a storage
+node away from the value it holds, out of a node at 1 into VSS and into a node at 0 from VDD,
+through a 0 V source. Another inner net is pulled as its diffusions can pull it: a net with
+only NMOS diffusions down, one with only PMOS diffusions up (the stack nodes a1, b1, a3 and b3),
+and one with both away from the value it holds (GN1, GN3 and DN, which holds the stored D once
+D has moved). Every run asserts the integral of that source's current within 1% of its charge
 and checks Q before the strike. Q is read at 6.9 ns; a Q more than 10% of the supply away from
 the stored value is an upset. Runs use the kit's .spiceinit, one ngspice thread each and one
 folder a worker.
@@ -243,10 +246,13 @@ A search bisects the charge to 0.1 fC, bounded by 40 runs. It first tries 1000 f
 study's largest charge, and when that does not upset, the ladder 10, 30, 100 and 300 fC; a
 search with no upset on any of them reports none, so a charge past 1000 fC counts as no
 upset. The ss searches start from the bracket (0.8 to 1.25 times) that the same search found
-at tt. For ep_dice_lat_1 the searches are each storage node alone and all six node pairs, with
-equal charges and with the ratios 1:0.5 and 0.5:1 (the searched charge goes to the node with
-the 1), in both stored states; for sg13g2_dlhq_1 its two storage nodes, qint and qint_b, in
-both states: 96 searches at the two corners.
+at tt. For ep_dice_lat_1 the searches are each of its eleven inner nets alone (the storage nodes
+Q1 to Q4, the inverted clocks GN1 and GN3, DN and the stack nodes a1, b1, a3 and b3) and all
+fifteen pairs of its storage nodes and inverted clocks, with equal charges and with the ratios
+1:0.5 and 0.5:1 (the searched charge goes to the node with the 1), in both stored states; for
+sg13g2_dlhq_1 its two storage nodes, qint and qint_b, in both states: 232 searches at the two
+corners. Each inverted clock opens one written node's write path, so it pairs as a storage
+node does; the stack nodes are joined to their written node in hold and are struck alone.
 
 The time step is chosen by the critical charge itself (R10): after each corner, each cell's
 weakest search is bisected again at half the step, and ``make seu`` fails when the two differ
@@ -255,40 +261,54 @@ by more than 0.1 fC. At a maximum step of 10 ps, seu/results/qcrit_step.txt read
 =======  =============  =================  ===========  ==========
 corner   cell           weakest search     10 ps (fC)   5 ps (fC)
 =======  =============  =================  ===========  ==========
-tt       ep_dice_lat_1  Q2+Q3 1:1, 1010    15.9         15.8
+tt       ep_dice_lat_1  Q2+Q3 1:1, 1010    15.7         15.8
 tt       sg13g2_dlhq_1  qint, D = 1        15.9         15.9
-ss       ep_dice_lat_1  Q2+Q3 1:1, 1010    10.0         10.0
+ss       ep_dice_lat_1  Q2+Q3 1:1, 1010    9.9          9.9
 ss       sg13g2_dlhq_1  qint, D = 1        11.3         11.2
 =======  =============  =================  ===========  ==========
 
-so the study runs at 10 ps. The run was ``make seu`` on 2026-12-23 in the working tree of the
-change that added the study, on six cores in 60 s (916 runs); the same command held to two
-cores (``taskset -c 2,3``) took 161 s and wrote the same csv files. They are committed as
-seu/results/qcrit_tt.csv and qcrit_ss.csv, with the step check; the plots are
-build/seu/qcrit_ep_dice_lat_1.png and qcrit_sg13g2_dlhq_1.png.
+so the study runs at 10 ps. The run was ``make seu`` on 2026-12-24 in the working tree of the
+change that gave ep_dice_lat_1 its two inverted clocks, held to one core (``taskset -c 4``) in
+13 min 15 s (2210 runs). The csv files are committed as seu/results/qcrit_tt.csv and
+qcrit_ss.csv, with the step check; the plots are build/seu/qcrit_ep_dice_lat_1.png and
+qcrit_sg13g2_dlhq_1.png.
 
-ep_dice_lat_1 (state: Q1 Q2 Q3 Q4; 0101 holds D = 1). No storage node alone upsets it up to
-1000 fC, in either state, at either corner (16 searches, none). Node pairs, least charge a node
+ep_dice_lat_1 (state: Q1 Q2 Q3 Q4; 0101 holds D = 1). No inner net alone upsets it up to
+1000 fC, in either state, at either corner (44 searches, none). Node pairs, least charge a node
 that upsets it, fC; "none" is no upset up to 1000 fC:
 
 ============  =====  =====  =====  =====  =====  =====  =====
 pair          state  tt     tt     tt     ss     ss     ss
                      1:1    1:0.5  0.5:1  1:1    1:0.5  0.5:1
 ============  =====  =====  =====  =====  =====  =====  =====
-Q1+Q3         1010   28.0   37.1   33.6   19.3   25.3   22.9
-Q1+Q3         0101   34.2   45.3   39.4   22.1   30.0   25.6
-Q2+Q4         1010   58.4   69.8   69.9   37.7   44.8   44.8
-Q2+Q4         0101   49.9   59.4   64.5   35.1   39.7   44.5
-Q1+Q2         0101   18.5   24.4   25.6   11.7   15.5   16.6
-Q3+Q4         0101   17.5   22.7   24.5   10.9   14.2   15.4
-Q2+Q3         1010   15.9   23.6   19.6   10.0   14.7   12.6
-Q1+Q4         1010   19.0   23.8   28.1   12.6   16.2   18.6
+Q1+Q3         1010   27.6   36.7   33.2   19.0   24.9   22.6
+Q1+Q3         0101   33.6   44.6   38.9   21.6   29.2   25.1
+Q2+Q4         1010   57.7   69.1   68.9   37.2   44.1   43.9
+Q2+Q4         0101   49.3   58.9   63.7   34.5   39.3   43.8
+Q1+Q2         0101   18.3   24.2   25.4   11.6   15.3   16.4
+Q3+Q4         0101   17.3   22.5   24.2   10.7   14.0   15.2
+Q2+Q3         1010   15.7   23.5   19.5   9.9    14.5   12.4
+Q1+Q4         1010   18.6   23.3   27.6   12.3   15.7   18.1
+GN1+GN3       1010   116.6  174.9  201.1  170.5  258.6  286.2
+GN1+GN3       0101   56.6   111.9  111.8  38.1   74.7   74.6
+Q1+GN3        1010   58.7   114.9  67.1   39.0   76.4   46.3
+Q1+GN3        0101   50.0   97.3   54.2   33.1   64.8   35.9
+Q3+GN1        1010   56.5   111.1  62.0   37.1   73.2   41.6
+Q3+GN1        0101   52.0   100.1  57.1   34.3   66.2   37.9
+Q2+GN1        0101   53.3   106.8  54.0   34.6   69.2   35.2
+Q2+GN3        1010   55.5   107.8  58.6   36.6   71.4   38.6
+Q4+GN1        1010   54.8   105.1  58.2   35.8   68.7   38.1
+Q4+GN3        0101   51.5   103.1  52.1   33.7   67.2   34.2
+Q1+GN1        0101   223.0  227.2  444.7  255.9  260.3  507.3
+Q3+GN3        0101   291.5  303.3  575.7  398.1  413.7  781.3
 ============  =====  =====  =====  =====  =====  =====  =====
 
 Q1+Q2 and Q3+Q4 do not upset it in 1010, nor Q2+Q3 and Q1+Q4 in 0101, at any ratio or corner.
 The interlocked pairs Q1+Q3 and Q2+Q4 upset it in both states; each adjacent pair in one
-state, the one its group file gives (tests/test_seu_qcrit.py holds the two equal). The
-weakest pair is adjacent: Q2+Q3 in 1010 at 10.0 fC a node at ss.
+state, the one its group file gives (tests/test_seu_qcrit.py holds the two equal). An inverted
+clock struck with a node pairs as its written node does (GN1 as Q1, GN3 as Q3), from about
+33 fC a node at ss, and with its own written node from about 220 fC, where a node alone still
+holds at 1000 fC. The weakest pair is adjacent: Q2+Q3 in 1010 at 9.9 fC a node at ss.
 
 sg13g2_dlhq_1, the unhardened reference (state: qint qint_b; 10 holds D = 1), least charge
 that upsets it on one node, fC:
@@ -303,9 +323,9 @@ qint_b   01     70.0   49.9
 =======  =====  =====  =====
 
 Side by side: the kit latch upsets on one node at 11.3 fC at ss, while ep_dice_lat_1 holds
-every single node to 1000 fC, and only a pair hit together upsets it, at 10.0 fC a node on
+every single inner net to 1000 fC, and only a pair hit together upsets it, at 9.9 fC a node on
 the weakest pair. The hardening therefore rests entirely on the spacing of the pairs, which
-the spacing minimum (not yet computed) sets.
+the spacing minimum below sets.
 
 The specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -313,14 +333,18 @@ The specification rows
 signoff/epiguard.toml has a command bench, seu_dice_lat (seu/spec.py), that signoff runs at
 each corner on ep_dice_lat_1's extracted netlist with its own corner header. It prints
 single_node_upsets, the upsets over every storage node in both states at 10, 30, 100, 300
-and 1000 fC without bisection, and pair_qcrit_fc, the largest over the interlocked pairs
-(Q1+Q3, Q2+Q4) of the least equal charge that upsets the cell, in the state where it upsets
-least. ``signoff sim signoff/epiguard.toml seu_dice_lat`` on 2026-12-23 gave 0 upsets and
-49.9 fC at tt, 0 upsets and 35.1 fC at ss, so the locked rows dice_lat_single_node (at most 0)
-and dice_lat_pair (at most 1000 fC) hold, and their pending rows are gone. Held to two cores
-each corner took 19 s. In the clean-clone CI run at the commit "Critical-charge study: every
-storage node and all six node pairs of ep_dice_lat_1 ...", on two cores, signoff's spec check
-took 65 s with both corners, and its whole run 71.6 s (37.4 s in the run before).
+and 1000 fC without bisection, other_node_upsets, the same over every other inner net of the
+netlist (GN1, GN3, DN and the stack nodes a1, b1, a3 and b3), and pair_qcrit_fc, the largest
+over the interlocked pairs (Q1+Q3, Q2+Q4) of the least equal charge that upsets the cell, in
+the state where it upsets least. The bench finds the other nets from the netlist and stops
+when one of them has no level in seu/bench.py, so that no net goes unstruck. A stack node has
+the diffusion of one device kind only, so it is pulled as that diffusion can pull it: a1 and
+a3 (PMOS) up, b1 and b3 (NMOS) down. Our own row dice_lat_other_nodes in
+signoff/epiguard.toml holds other_node_upsets at 0, beside the locked rows. In ``signoff run
+signoff/epiguard.toml`` on 2026-12-24, in the working tree of the change that gave the latch
+its two inverted clocks, the bench gave 0, 0 and 49.3 fC at tt and 0, 0 and 34.5 fC at ss, so
+dice_lat_single_node (at most 0), dice_lat_other_nodes (at most 0) and dice_lat_pair (at most
+1000 fC) hold. Held to four cores, signoff's spec check took 69 s with both corners.
 
 Tests and CI
 ~~~~~~~~~~~~
@@ -330,11 +354,13 @@ hand-written deck tests/cases/qcrit_dlhq_point.sp just below and just above the 
 (15.938 fC bisected; the deck held Q at 15.79 fC and lost it at 15.99 fC in the run of
 2026-12-23). It also holds the strike's charge to I0 x 220 ps, picks the least and greatest
 of unequal values in both orders, refuses a node the netlist lacks and a garbled netlist, and
-counts an upset only above 1000 fC as none. Every CI run reruns a fixed subset of the study
+counts an upset only above 1000 fC as none. It holds the bench's other nets to the netlist's
+(an inner net without a level, and a level without its net, stop the bench) and the direction of
+each strike to the struck net's diffusions. Every CI run reruns a fixed subset of the study
 at ss, qint of sg13g2_dlhq_1 holding 1 and the pairs Q2+Q3 and Q1+Q3 of ep_dice_lat_1 in 1010
 at 1:1, from the committed csv's brackets, and fails when a figure differs from the csv by more
-than 0.2 fC; in the working tree it gave 11.185, 9.969 and 19.24 fC against 11.3, 10.0 and
-19.3 fC, and took 6.1 s on two cores (the whole file 11.5 s). The full study is not part of
+than 0.2 fC; in the working tree of 2026-12-24 it gave 11.185, 9.869 and 18.941 fC against
+11.3, 9.9 and 19.0 fC, and took 5.8 s on two cores. The full study is not part of
 ``make check``.
 
 Spacing minimum
@@ -366,44 +392,58 @@ sweep runs at ten times the least LET at which a track through the centre of a d
 sg13g2_dlhq_1 upsets it at ss, in the same model (qint and qint_b in both states, each from the
 drain that pulls it, on a 0.005 MeV·cm²/mg grid).
 
-The run was ``make spacing-full`` on 2026-12-23 in the working tree of the change that added
-the sweep, on six cores in 4 min 10 s. sg13g2_dlhq_1 upsets from 2.380 MeV·cm²/mg at ss on a
-track through qint's NMOS drain holding 1 (qint at 0: 3.840; qint_b: 9.915 and 12.555), so the
-design LET is 23.80 MeV·cm²/mg. At it, each pair's minimum in um:
+The run was ``make spacing-full`` on 2026-12-24 in the working tree of the change that gave
+ep_dice_lat_1 its two inverted clocks, held to three cores (``taskset -c 5-7``) in 11 min 28 s.
+sg13g2_dlhq_1 upsets from 2.380 MeV·cm²/mg at ss on a track through qint's NMOS drain holding 1
+(qint at 0: 3.840; qint_b: 9.915 and 12.555), so the design LET is 23.80 MeV·cm²/mg. At it,
+each pair's minimum in um:
 
-============  =====  ======  ======  =========================
+============  =====  ======  ======  ================================
 pair          state  tt      ss      position that upset last
-============  =====  ======  ======  =========================
-Q1+Q3         1010   0.825   1.025   a quarter
-Q1+Q3         0101   0.450   0.575   a quarter
-Q2+Q4         1010   0.300   0.475   three quarters
-Q2+Q4         0101   0.400   0.575   a quarter
-Q1+Q2         0101   0.750   0.975   on the first at tt, a quarter at ss
+============  =====  ======  ======  ================================
+Q1+Q3         1010   0.825   1.050   a quarter
+Q1+Q3         0101   0.475   0.575   a quarter
+Q2+Q4         1010   0.325   0.475   three quarters
+Q2+Q4         0101   0.425   0.600   a quarter
+Q1+Q2         0101   0.725   1.000   a quarter
 Q3+Q4         0101   0.775   1.025   a quarter
-Q2+Q3         1010   0.675   0.850   a quarter
-Q1+Q4         1010   0.575   0.700   three quarters
-============  =====  ======  ======  =========================
+Q2+Q3         1010   0.625   0.825   a quarter
+Q1+Q4         1010   0.600   0.725   three quarters
+GN1+GN3       1010   0.000   0.000   none
+GN1+GN3       0101   0.000   0.000   none
+Q1+GN3        1010   0.225   0.325   midway
+Q1+GN3        0101   0.225   0.325   midway
+Q3+GN1        1010   0.325   0.450   midway
+Q3+GN1        0101   0.225   0.350   midway
+Q2+GN1        0101   0.825   1.075   three quarters
+Q2+GN3        1010   0.200   0.275   midway
+Q4+GN1        1010   0.275   0.375   midway
+Q4+GN3        0101   0.750   0.950   three quarters
+Q1+GN1        0101   0.000   0.000   none
+Q3+GN3        0101   0.000   0.000   none
+============  =====  ======  ======  ================================
 
-The pair minimum is 1.025 um (1025 dbu), set by Q1+Q3 holding 1010 and Q3+Q4 holding 0101 at
-ss. The worst positions lie between the nodes, a quarter of the way from one, not midway and
-not on a node: there one node takes nearly a direct hit and the other still most of the
-diffusion charge. In 1010 the interlocked pair Q1+Q3 both hold 1, so both take electrons,
-which travel far in the substrate; in 0101 both hold 0 and take holes, which the 1 um NWell
-holds back, so the same pair needs less spacing in that state.
+The pair minimum is 1.075 um (1075 dbu), set by Q2+GN1 holding 0101 at ss. The worst positions
+of the storage pairs lie between the nodes, a quarter of the way from one, not midway and not on
+a node: there one node takes nearly a direct hit and the other still most of the diffusion
+charge. In 1010 the interlocked pair Q1+Q3 both hold 1, so both take electrons, which travel far
+in the substrate; in 0101 both hold 0 and take holes, which the 1 um NWell holds back, so the
+same pair needs less spacing in that state. An inverted clock holds 1 while the latch holds, so
+it takes electrons at its NMOS drain, and Q2+GN1 needs more spacing than Q1+Q2 (1.075 against
+1.000 um at ss). GN1+GN3, Q1+GN1 and Q3+GN3 upset at no position even with their drains
+together, in both of their states.
 
 ``make spacing``, part of ``make check``, regenerates the file into build/rules/ from the
 committed file's findings as brackets: on the grid, a search that starts at (k − 1, k) tries
 k and k − 1 and lands on the same k as a search from nothing, or widens and lands elsewhere
 when the figures have moved. signoff's rebuilt check then fails on any difference, and the
-committed file is never rewritten by the build. Held to two cores (``taskset -c 2,3``) on the
-same day it took 72 s and wrote a file identical to the full search's; in the clean-clone CI
-run at the commit "Pair spacing minimum: strike-position sweep on ep_dice_lat_1 ...", on two
-cores, its stage took 82.1 s and signoff's rebuilt check passed 10 of 10 (make check 857 s).
+committed file is never rewritten by the build. Held to two cores (``taskset -c 6,7``) on the
+same day, beside other runs on the other cores, it took 3 min 8 s and wrote a file identical to
+the full search's.
 
-The deck's verdict. With the rules file present, ``make decks`` judges the six pairs of
-ep_dice_lat_1, 1.59 to 5.83 um apart, against 1.025 um: all pass. The fault pair_inside, which
-would damage the built GDS to 1 dbu inside the minimum, is not built, because no drain of
-ep_dice_lat_1 can be moved 0.57 um toward its partner without redrawing the cell (signoff/pending,
+The deck's verdict. With the rules file present, ``make decks`` judges the fifteen pairs of
+ep_dice_lat_1, 1.15 to 8.70 um apart, against 1.075 um: all pass. The fault pair_inside, which
+would damage the built GDS to 1 dbu inside the minimum, is not planted yet (signoff/pending,
 ``epiguard_decks:fault:pair_inside``); tests/test_seu_minimum.py instead holds a drawn pair 1
 dbu inside the committed minimum failing the deck, and at it and 1 dbu outside passing, and
 sweeps the worst pair at the committed minimum (no position upsets) and one grid step inside
@@ -416,18 +456,18 @@ spacing_let.png):
 LET (MeV·cm²/mg)    pair minimum um  set by
 ==================  ===============  ==================
 10                  0.425            Q1+Q2 in 0101
-20                  0.875            Q1+Q3 in 1010
-23.80 (design)      1.025            Q1+Q3 in 1010
-40                  1.550            Q1+Q3 in 1010
-60                  2.000            Q1+Q3 in 1010
-100                 2.675            Q1+Q3 in 1010
+20                  0.900            Q1+Q3 in 1010
+23.80 (design)      1.075            Q2+GN1 in 0101
+40                  1.650            Q2+GN1 in 0101
+60                  2.150            Q2+GN1 in 0101
+100                 2.825            Q2+GN1 in 0101
 ==================  ===============  ==================
 
-The run was ``make spacing-table`` on 2026-12-23 in the same working tree, on six cores in
-8 min 39 s (the design LET's row is the ss column of ``make spacing-full`` above). With its
-adjacent pairs 1.59 um apart, ep_dice_lat_1 would pass the deck at every LET of the table up to
-40 MeV·cm²/mg; the minimum of 2.0 um at 60 MeV·cm²/mg would fail those pairs, while its
-interlocked pairs, 3.68 and 3.86 um apart, pass even the 2.675 um of 100 MeV·cm²/mg.
+The run was ``make spacing-table`` on 2026-12-24 in the same working tree, held to four cores
+(``taskset -c 0-3``) in 22 min 4 s (the design LET's row is the ss column of ``make
+spacing-full`` above). With its nearest pairs 1.15 and 1.25 um apart, ep_dice_lat_1 passes the
+deck at the design LET but would fail it at 40 MeV·cm²/mg, while its interlocked pairs, 3.03 and
+3.18 um apart, pass even the 2.825 um of 100 MeV·cm²/mg.
 
 What the sweep leaves out: the model's own limits above ("What the model leaves out"), its
 collecting surface first, which makes these minima too small by an amount not bounded yet;

@@ -53,6 +53,9 @@ class Latch:
     # nodes that hold !D; the others hold D
     inverted: frozenset
     others: tuple = ()
+    # those of the others that pair as storage nodes do: each inverted clock opens one written
+    # node's write path
+    paired: tuple = ()
 
     def holds(self, node, st):
         if node in self.nodes:
@@ -72,13 +75,15 @@ class Latch:
 
 
 # The DICE latch's nodes, with Q1 = Q3 = !D (its group file: 0101 holds D = 1). In the bench D
-# has moved to !D when the strike falls, so DN holds the stored D. GN = !GATE is 1 while the
-# latch holds. Each stack node is joined to its written node (Q1 or Q3) by the series device that
-# is on in hold, and holds that node's value, weakly where the device passes it poorly.
-# The kit latch's qint = D and qint_b = !D (Q is qint_b inverted), as its CDL names them.
+# has moved to !D when the strike falls, so DN holds the stored D. GN1 and GN3, the inverted
+# clocks, are 1 while the latch holds. Each stack node is joined to its written node (Q1 or Q3)
+# by the series device that is on in hold, and holds that node's value, weakly where the device
+# passes it poorly. The kit latch's qint = D and qint_b = !D (Q is qint_b inverted), as its CDL
+# names them.
 LATCHES = {
     "ep_dice_lat_1": Latch("ep_dice_lat_1", ("q1", "q2", "q3", "q4"), frozenset({"q1", "q3"}),
-                           (("gn", "1"), ("dn", "D"), ("a1", "!D"), ("b1", "!D"), ("a3", "!D"), ("b3", "!D"))),
+                           (("gn1", "1"), ("gn3", "1"), ("dn", "D"), ("a1", "!D"), ("b1", "!D"), ("a3", "!D"),
+                            ("b3", "!D")), ("gn1", "gn3")),
     "sg13g2_dlhq_1": Latch("sg13g2_dlhq_1", ("qint", "qint_b"), frozenset({"qint_b"})),
 }
 

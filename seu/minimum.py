@@ -1,7 +1,8 @@
 """python -m seu.minimum: the pair spacing minimum of the hardening decks, by a sweep of the
 strike position on ep_dice_lat_1's extracted netlist (`make spacing`).
 
-For a pair of storage nodes at spacing s, the second node's drains are moved along the line
+For a pair of nodes at spacing s (two storage nodes, or an inverted clock, which opens one
+written node's write path, and another node), the second node's drains are moved along the line
 from the first node's drains to them, until their least distance is s. An ion track then
 falls at each of POSITIONS: on either node, between them, beyond each and off the line
 between them. Each node takes the charge-collection model's current for its own distance from
@@ -248,12 +249,13 @@ def kit_let(model, netlists, work, corner, workers=None, brackets_in=None):
 
 
 def dice_drains(gds):
-    """{node: {"nmos": rectangles, "pmos": rectangles}} of ep_dice_lat_1's storage nodes, and its group file."""
+    """{node: {"nmos": rectangles, "pmos": rectangles}} of ep_dice_lat_1's storage nodes and inverted
+    clocks, and its group file."""
     cell = ROOT / "cells" / CELL
     groups = cell / f"{CELL}.groups.toml"
     latch = LATCHES[CELL]
     found = study.drains_of(str(gds), CELL, str(cell / f"{CELL}.spice"), str(groups),
-                            [node.upper() for node in latch.nodes])
+                            [node.upper() for node in latch.nodes + latch.paired])
     return {node.lower(): drains for node, drains in found.items()}, groups
 
 

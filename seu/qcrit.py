@@ -1,7 +1,7 @@
 """python -m seu.qcrit: the critical-charge study of ep_dice_lat_1 and sg13g2_dlhq_1 on their
 extracted netlists, at tt and ss, into build/seu/qcrit_CORNER.csv and plots.
 
-A search is one storage node, or one node pair with a charge ratio, in one stored state. It
+A search is one inner net, or one node pair with a charge ratio, in one stored state. It
 bisects the strike charge to RESOLUTION_FC, bounded by a count of runs, starting from the
 bracket that the same search found at the corner before; up to the study's largest charge,
 1000 fC, and a search that finds no upset there (nor at the ladder below it) reports none.
@@ -53,12 +53,12 @@ class Search:
 
 
 def searches(cell):
-    """Every search of the study for one cell: each node alone, and for a DICE each pair at
-    1:1, 1:0.5 and 0.5:1, both stored states."""
+    """Every search of the study for one cell: each inner net alone, and for a DICE each pair of
+    its storage nodes and inverted clocks at 1:1, 1:0.5 and 0.5:1, both stored states."""
     latch = LATCHES[cell]
-    found = [Search(cell, "node", (node,), (1.0,), st) for node in latch.nodes for st in (0, 1)]
+    found = [Search(cell, "node", (node,), (1.0,), st) for node in latch.struck for st in (0, 1)]
     if len(latch.nodes) == 4:
-        for pair in combinations(latch.nodes, 2):
+        for pair in combinations(latch.nodes + latch.paired, 2):
             for ratio in RATIOS:
                 for st in (0, 1):
                     found.append(Search(cell, "pair", pair, ratio, st))

@@ -151,7 +151,7 @@ def test_kit_lvs_matches_the_latch(tmp_path):
     assert cdl.main(["--out", str(netlist), "--cells", "ep_dice_lat_1"]) == 0
     log, devices, match = kit_lvs(tmp_path, netlist, "ep_dice_lat_1")
     assert MATCH in log and NO_MATCH not in log, log[-4000:]
-    assert match and devices == 22
+    assert match and devices == 24
 
 
 def test_kit_lvs_finds_a_wrong_width(maj3_cdl, tmp_path):

@@ -102,11 +102,12 @@ def test_single_node_strikes_hold(logs, corner):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_group_file_pairs_are_the_upsetting_pairs(logs, corner):
+    # the quick bench strikes the storage nodes only; the pairs with an inverted clock are the study's
     _, rows, _ = parse(logs[corner])
-    written = groups.load(GROUPS)
-    expected = {frozenset(pair.nodes): set(pair.states) for pair in written.pairs}
-    assert upsetting_pairs(rows) == expected
-    for pair in written.pairs:
+    written = [pair for pair in groups.load(GROUPS).pairs if set(pair.nodes) <= set(NODES)]
+    expected = {frozenset(pair.nodes): set(pair.states) for pair in written}
+    assert len(written) == 6 and upsetting_pairs(rows) == expected
+    for pair in written:
         same_value = STATES["0"][NODES.index(pair.nodes[0])] == STATES["0"][NODES.index(pair.nodes[1])]
         assert pair.interlocked == same_value, pair.nodes
 

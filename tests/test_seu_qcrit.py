@@ -164,6 +164,14 @@ def test_a_strike_on_a_stack_node_comes_through_its_own_diffusion():
     assert "vs0 xl.b1 s0 0" in lines and any(line.startswith("is0 s0 0 ") for line in lines)
 
 
+def test_the_study_strikes_every_inner_net_and_pairs_the_inverted_clocks():
+    found = qcrit.searches(DICE)
+    assert {search.nodes[0] for search in found if search.kind == "node"} == set(LATCHES[DICE].struck)
+    pairs = {search.nodes for search in found if search.kind == "pair"}
+    assert len(pairs) == 15 and ("gn1", "gn3") in pairs and ("q1", "gn1") in pairs
+    assert not any("a1" in pair or "dn" in pair for pair in pairs)
+
+
 # the bisection against a hand-written deck just below and just above its result
 def _hand_deck(folder, charge):
     folder.mkdir(parents=True, exist_ok=True)

@@ -359,7 +359,7 @@ def test_both_decks_on_the_dice_latch(tmp_path):
              "--groups", str(ROOT / "cells" / cell / f"{cell}.groups.toml"), "--unjudged", "no minimum in this test"]
     code, failed, report = run(tmp_path, gds, cell=cell, extra=extra)
     assert code == 3 and failed == set()
-    assert len(report["spacing"]["pairs"]) == 6
+    assert len(report["spacing"]["pairs"]) == 15
     text = (tmp_path / "run" / f"{cell}.txt").read_text()
     assert "spacing deck on ep_dice_lat_1" in text and "template deck on ep_dice_lat_1" in text
     assert text.endswith("ep_dice_lat_1: exit status 3\n")

@@ -26,11 +26,11 @@ module ep_dice_lat_1 (Q, D, GATE);
   buf (Q, IQ);
 
   specify
-    (D => Q) = (0.268, 0.284);
-    (posedge GATE => (Q : D)) = (0.233, 0.277);
-    $setuphold (negedge GATE, posedge D, 0.172, -0.166, notifier);
-    $setuphold (negedge GATE, negedge D, 0.147, -0.138, notifier);
-    $width (posedge GATE, 0.174, 0, notifier);
+    (D => Q) = (0.266, 0.281);
+    (posedge GATE => (Q : D)) = (0.224, 0.265);
+    $setuphold (negedge GATE, posedge D, 0.171, -0.167, notifier);
+    $setuphold (negedge GATE, negedge D, 0.150, -0.140, notifier);
+    $width (posedge GATE, 0.170, 0, notifier);
   endspecify
 
 `ifdef __ICARUS__
@@ -54,23 +54,23 @@ module ep_dice_lat_1 (Q, D, GATE);
 
   always @(negedge GATE) begin
     GATE_fell = $realtime;
-    if (GATE_fell - 0.172 < D_rose && D_rose < GATE_fell - 0.166)
+    if (GATE_fell - 0.171 < D_rose && D_rose < GATE_fell - 0.167)
       violated;
-    if (GATE_fell - 0.147 < D_fell && D_fell < GATE_fell - 0.138)
+    if (GATE_fell - 0.150 < D_fell && D_fell < GATE_fell - 0.140)
       violated;
-    if (0 < GATE_fell - GATE_rose && GATE_fell - GATE_rose < 0.174)
+    if (0 < GATE_fell - GATE_rose && GATE_fell - GATE_rose < 0.170)
       violated;
   end
 
   always @(posedge D) begin
     D_rose = $realtime;
-    if (GATE_fell - 0.172 < D_rose && D_rose < GATE_fell - 0.166)
+    if (GATE_fell - 0.171 < D_rose && D_rose < GATE_fell - 0.167)
       violated;
   end
 
   always @(negedge D) begin
     D_fell = $realtime;
-    if (GATE_fell - 0.147 < D_fell && D_fell < GATE_fell - 0.138)
+    if (GATE_fell - 0.150 < D_fell && D_fell < GATE_fell - 0.140)
       violated;
   end
 

@@ -11,16 +11,20 @@ from pcells.draw import Drawer
 NAME = "ep_dice_lat_1"
 WIDTH = 23 * tech.SITE_WIDTH
 
-# Floorplan, left to right: input inverter, clock inverter, Q1 block, Q2, Q3 block, Q4 and
-# output inverter. Each node's PMOS sits left of its drain spine and its NMOS right of it, so
-# the node before and the node after reach their gates along the channel between the strips
-# without crossing a spine.
+# Floorplan, left to right: GN3's clock inverter, input inverter, GN1's clock inverter, Q1
+# block, Q2, Q3 block, Q4 and output inverter. Each node's PMOS sits left of its drain spine and
+# its NMOS right of it, so the node before and the node after reach their gates along the
+# channel between the strips without crossing a spine.
 #
-#   Q1 block  PMOS  VDD | P11 Q4 | a1 | P12 GATE | Q1 | P51 GN | DN
-#             NMOS       DN | N51 GATE | Q1 | N12 GN | b1 | N11 Q2 | VSS
+#   Q1 block  PMOS  VDD | P11 Q4 | a1 | P12 GATE | Q1 | P51 GN1 | DN
+#             NMOS       DN | N51 GATE | Q1 | N12 GN1 | b1 | N11 Q2 | VSS
 #   Q2        PMOS  VDD | P31 Q1 | Q2
 #             NMOS             Q2 | N31 Q3 | VSS
 # The Q3 block and Q4 repeat them with P21/P22/P61/N61/N22/N21 and P41/N41.
+#
+# Each written node has its own clock inverter, so that one hit opens one write path. A spine
+# in the channel would cut the interlock wires, so GN3's inverter sits at the left end, away from
+# Q1, and GN3 runs to Q3's block on Metal2 over the PMOS strip.
 
 # strips
 NMOS = (710, 1240)
@@ -40,16 +44,19 @@ PMOS_GATE_TOP = PMOS[1] + tech.ENDCAP
 GATE_STRAP = (220, 350)
 GN_STRAP = (3430, 3560)
 
-# gate tab Cont bottoms
+# gate tab Cont bottoms; GN3's tab keeps Gat.d from the PMOS strip
 LOWER = 1380
 UPPER = 1870
 GN_TAB = 3220
+GN3_TAB = 3200
 
 # Metal2 track centres
 DN_LOW = 860
 Q4_TRACK = LOWER + tech.CONT // 2
 Q1_TRACK = UPPER + tech.CONT // 2
 DN_HIGH = 2490
+# its Metal1 pads keep M1.b from the VDD rail
+GN3_TRACK = 3270
 
 # Via1, its Metal1 pad and Metal2
 VIA = 190
@@ -59,19 +66,23 @@ M2_WIDTH = 200
 # column pitches
 SPINE_TO_TAB = 405       # the tab's landing keeps M1.b from a spine
 TAB_TO_GATE = 400        # the tab keeps Gat.b from a gate column that crosses the channel
-SPREAD = 440             # spreads the four nodes apart
+SPREAD = 100             # spreads the four nodes apart
 
 
 def layout_columns():
     """Column centres, dbu."""
     pitch = tech.GATE_TO_CONT
     centre = {}
-    centre["dn"] = 320
+    centre["gn3"] = 270
+    centre["clock_gate3"] = centre["gn3"] + pitch
+    centre["supply_left"] = centre["clock_gate3"] + pitch
+    centre["dn"] = centre["supply_left"] + 510
     centre["input_gate"] = centre["dn"] + 320
     centre["supply0"] = centre["input_gate"] + pitch + 75
-    centre["clock_gate"] = centre["supply0"] + pitch + 75
-    centre["gn"] = centre["clock_gate"] + TAB_TO_GATE
-    start = centre["gn"] + 510
+    centre["clock_gate1"] = centre["supply0"] + pitch + 75
+    centre["gn1"] = centre["clock_gate1"] + TAB_TO_GATE
+    # GN1 pairs with Q1 too, so its drain keeps the pair minimum from Q1's
+    start = centre["gn1"] + 580
     for block in ("1", "3"):
         centre[f"vdd{block}"] = start
         # Block 3's VDD column is also Q2's VSS column, whose NMOS diffusion must keep Act.b
@@ -176,8 +187,13 @@ def written_block(drawing, block, pmos_tab_level):
     # GATE column, P12 over N51
     drawing.gate(gate_column, GATE_STRAP[0], PMOS_GATE_TOP)
 
-    # GN column, P51 over N12
-    drawing.gate(gn_column, NMOS_GATE_BOTTOM, GN_STRAP[1])
+    # GN column, P51 over N12: up to GN1's strap, or to the tab under GN3's Metal2
+    if block == "1":
+        drawing.gate(gn_column, NMOS_GATE_BOTTOM, GN_STRAP[1])
+    else:
+        drawing.gate(gn_column, NMOS_GATE_BOTTOM, GN3_TAB)
+        drawing.tab(gn_column, GN3_TAB)
+        drawing.via(gn_column, GN3_TRACK, pad=(gn_column - 145, 3050, gn_column + 145, GN3_TRACK + 105))
 
     # feedback NMOS from the node after
     drawing.gate(nmos_feedback, NMOS_GATE_BOTTOM, LOWER + tech.CONT + tech.POLY_ENCLOSES_CONT)
@@ -225,6 +241,17 @@ def draw(layout, cell):
     drawing.drawer.row_frame(WIDTH)
     half = tech.METAL1_WIDTH // 2
 
+    # GN3's clock inverter, its drain at the cell's edge
+    drawing.activ(COLUMN["gn3"], COLUMN["supply_left"], PMOS)
+    drawing.activ(COLUMN["gn3"], COLUMN["supply_left"], NMOS)
+    drawing.gate(COLUMN["clock_gate3"], GATE_STRAP[0], PMOS_GATE_TOP)
+    gn3_top = drawing.contacts(COLUMN["gn3"], PMOS_CONT_ROWS)
+    gn3_bottom = drawing.contacts(COLUMN["gn3"], NMOS_CONT_ROWS)
+    drawing.spine(COLUMN["gn3"], gn3_bottom[3], gn3_top[1])
+    drawing.via(COLUMN["gn3"], GN3_TRACK, pad=(COLUMN["gn3"] - half, gn3_top[3], COLUMN["gn3"] + half, GN3_TRACK))
+    drawing.to_vdd(drawing.contacts(COLUMN["supply_left"], PMOS_CONT_ROWS))
+    drawing.to_vss(drawing.contacts(COLUMN["supply_left"], NMOS_CONT_ROWS))
+
     # input inverter
     drawing.activ(COLUMN["dn"], COLUMN["supply0"], PMOS)
     drawing.activ(COLUMN["dn"], COLUMN["supply0"], NMOS)
@@ -238,17 +265,18 @@ def draw(layout, cell):
     drawing.to_vdd(drawing.contacts(COLUMN["supply0"], PMOS_CONT_ROWS))
     drawing.to_vss(drawing.contacts(COLUMN["supply0"], NMOS_CONT_ROWS))
 
-    # clock inverter and straps
-    drawing.activ(COLUMN["supply0"], COLUMN["gn"], PMOS)
-    drawing.activ(COLUMN["supply0"], COLUMN["gn"], NMOS)
-    drawing.gate(COLUMN["clock_gate"], GATE_STRAP[0], PMOS_GATE_TOP)
-    gate_pad = drawing.tab(COLUMN["clock_gate"], LOWER, shift=-85)
-    drawing.contacts(COLUMN["gn"], PMOS_CONT_ROWS)
-    gn_bottom = drawing.contacts(COLUMN["gn"], NMOS_CONT_ROWS)
-    drawing.spine(COLUMN["gn"], gn_bottom[3], GN_TAB + tech.CONT)
-    drawing.tab(COLUMN["gn"], GN_TAB)
-    drawing.box("GatPoly", COLUMN["gn"] - 65, GN_STRAP[0], COLUMN["gn_column3"] + 65, GN_STRAP[1])
-    drawing.box("GatPoly", COLUMN["clock_gate"] - 65, GATE_STRAP[0], COLUMN["gate_column3"] + 65, GATE_STRAP[1])
+    # GN1's clock inverter and the straps: GN1 over the PMOS strip to Q1's block, GATE under the
+    # NMOS strip from GN3's inverter to Q3's block
+    drawing.activ(COLUMN["supply0"], COLUMN["gn1"], PMOS)
+    drawing.activ(COLUMN["supply0"], COLUMN["gn1"], NMOS)
+    drawing.gate(COLUMN["clock_gate1"], GATE_STRAP[0], PMOS_GATE_TOP)
+    gate_pad = drawing.tab(COLUMN["clock_gate1"], LOWER, shift=-85)
+    drawing.contacts(COLUMN["gn1"], PMOS_CONT_ROWS)
+    gn1_bottom = drawing.contacts(COLUMN["gn1"], NMOS_CONT_ROWS)
+    drawing.spine(COLUMN["gn1"], gn1_bottom[3], GN_TAB + tech.CONT)
+    drawing.tab(COLUMN["gn1"], GN_TAB)
+    drawing.box("GatPoly", COLUMN["gn1"] - 65, GN_STRAP[0], COLUMN["gn_column1"] + 65, GN_STRAP[1])
+    drawing.box("GatPoly", COLUMN["clock_gate3"] - 65, GATE_STRAP[0], COLUMN["gate_column3"] + 65, GATE_STRAP[1])
 
     # storage nodes
     q1_tabs = written_block(drawing, "1", LOWER)
@@ -278,7 +306,7 @@ def draw(layout, cell):
     drawing.box("GatPoly", q4_tabs["nmos"], UPPER - tech.POLY_ENCLOSES_CONT,
                 COLUMN["output_gate"] + tech.GATE_LENGTH // 2, UPPER + tech.CONT + tech.POLY_ENCLOSES_CONT)
 
-    # Metal2 for Q1, Q4 and DN
+    # Metal2 for Q1, Q4, DN and GN3
     p31_tab, n41_tab, p11_tab = q2_tabs["pmos"], q4_tabs["nmos"], q1_tabs["pmos"]
     drawing.via(COLUMN["q1"], Q1_TRACK)
     drawing.via(p31_tab, Q1_TRACK, pad=(p31_tab - 290, Q1_TRACK - 110, p31_tab + 145, Q1_TRACK + 110))
@@ -289,6 +317,7 @@ def draw(layout, cell):
     drawing.track(p11_tab, COLUMN["q4"], Q4_TRACK)
     drawing.track(COLUMN["dn"], COLUMN["dn_nmos3"], DN_LOW)
     drawing.track(COLUMN["dn"], COLUMN["dn_pmos3"], DN_HIGH)
+    drawing.track(COLUMN["gn3"], COLUMN["gn_column3"], GN3_TRACK)
 
     # pins
     landing = tech.LANDING_HALF_WIDTH

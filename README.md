@@ -21,8 +21,8 @@ block.
 | `make` | makes the venv `.venv` from requirements.txt if it is missing. It builds every view of the built cells into build/: gds, lef, cdl, extract, lib, verilog and the datasheet. It measures the row template again from the kit into build/rules/, runs the decks on the built cells and on the kit's flip-flops and latches, and prints the deck tables and the per-cell table (width, height, sites, area, transistors, kit reference). It runs the charge-collection model into build/seu/. Last, it builds the block |
 | `make decks` | the spacing and template decks on every built cell and on fourteen kit cells, each spacing report cross-checked with gdstk (build/decks/); it accepts exit 0 and 3 on our cells, and 0, 1 and 3 on the kit's |
 | `make kit-decks` | the kit run, with its table written into doc/results.rst |
-| `make seu` | the critical-charge study of ep_dice_lat_1 and sg13g2_dlhq_1 at tt and ss on their extracted netlists (`python -m seu.qcrit`): build/seu/qcrit_tt.csv, qcrit_ss.csv, the step check and plots, in about 3 minutes on two cores; outside `make check`, and its csv files are committed in seu/results/ (doc/seu_study.rst) |
-| `make spacing` | regenerates rules/sg13g2_hardening.toml, the pair spacing minimum, into build/rules/ from the committed file's findings (about 72 s on two cores), for signoff's rebuilt check; `make spacing-full` searches from nothing (about 4 minutes on six cores) and `make spacing-table` gives the minimum at 10 to 100 MeV cm²/mg (doc/seu_study.rst) |
+| `make seu` | the critical-charge study of ep_dice_lat_1 and sg13g2_dlhq_1 at tt and ss on their extracted netlists (`python -m seu.qcrit`): build/seu/qcrit_tt.csv, qcrit_ss.csv, the step check and plots, in about 13 minutes on one core; outside `make check`, and its csv files are committed in seu/results/ (doc/seu_study.rst) |
+| `make spacing` | regenerates rules/sg13g2_hardening.toml, the pair spacing minimum, into build/rules/ from the committed file's findings (about 3 minutes on two cores), for signoff's rebuilt check; `make spacing-full` searches from nothing (about 11 minutes on three cores) and `make spacing-table` gives the minimum at 10 to 100 MeV cm²/mg (doc/seu_study.rst) |
 | `make collection` | the charge-collection model (`python -m seu.collection`) on the drains of ep_dice_lat_1's node Q1: its media, its closed-form check, the charge against distance at 1, 10 and 40 MeV cm²/mg, the sensitivity table, plots and a PWL example in build/seu/ (doc/seu_study.rst) |
 | `python -m epiguard --path GDS --topcell CELL [--schematic SPICE --groups TOML [--rules TOML] [--unjudged REASON]] [--template TOML] --run_dir DIR` | the decks on one cell: `--groups` runs the spacing deck, `--template rules/sg13g2_template.toml` the template deck. It writes CELL.lyrdb (open it with `klayout GDS -m CELL.lyrdb`), CELL.json and CELL.txt. The exit status is the first that applies: 2 could not run, 1 a finding, 3 something measured with no minimum to judge it, 0 everything judged and clean (doc/decks.rst) |
 | `python -m epiguard.measure_template --out TOML` | measures the row template over every cell of the kit's sg13g2_stdcell; rules/sg13g2_template.toml is its committed output, and `make rules` writes build/rules/sg13g2_template.toml for signoff to compare |
@@ -48,7 +48,7 @@ What each deck judges today:
 | deck | judges | state |
 |---|---|---|
 | template (`--template rules/sg13g2_template.toml`) | the row template of sg13g2_stdcell: height, whole sites, the Metal1 rails with their pins and labels, NWell, pSD and Metal1 along both sides stretch by stretch, taps under the rails, every NWell piece tied to VDD and the substrate to VSS, and gates that the extraction makes no device of | judges; exit 1 on a finding |
-| spacing (`--groups`, `--schematic`, `--rules rules/sg13g2_hardening.toml`) | the least distance between the drain diffusions of each node pair that the group file names, against the pair minimum (1.025 um, from the strike-position sweep of doc/seu_study.rst) | judges pairs; the copy minimum is not computed yet, so copies of a triple cell are measured and unjudged (exit 3) |
+| spacing (`--groups`, `--schematic`, `--rules rules/sg13g2_hardening.toml`) | the least distance between the drain diffusions of each node pair that the group file names, against the pair minimum (1.075 um, from the strike-position sweep of doc/seu_study.rst) | judges pairs; the copy minimum is not computed yet, so copies of a triple cell are measured and unjudged (exit 3) |
 | guard-ring closure (a `[[ring]]` in the group file) | each marked device's gate and drain inside one hole of a contacted tap ring on the named net, n-tap for PMOS and p-tap for NMOS (doc/decks.rst, "The guard-ring deck") | judges; no cell of ours has a ring yet, so it runs on drawn cases only |
 | common-mode (three copies sharing no net) | | not built yet |
 | area (`python -m epiguard.area`, `make table`) | width, height, sites, area and transistors of each built cell beside its kit reference, the smallest kit voter by search with the triple flop's bar, and the triple flop's sites against its least copy spacing from the spacing deck (doc/decks.rst, "The area report") | judges the site grid, the row height and a typed voter reference against the search |
