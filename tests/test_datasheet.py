@@ -164,6 +164,21 @@ def test_page_states_corners_and_generator(page):
             "the area report's search finds is sg13g2_xnor2_1 steering sg13g2_mux2_1, 32.66 um²") in words
 
 
+def test_the_triple_flop_clock_arcs_name_their_condition(page, tmp_path):
+    words = " ".join(page.split())
+    sentence = ("The clock arcs of ep_tmr_dfrbp_1 are measured with the three clocks rising together. When they "
+                "rise apart, Q follows the second clock and comes later than these figures.")
+    assert sentence in words
+    # without the triple flop among the built cells the sentence goes
+    listed = tmp_path / "library.toml"
+    text = (ROOT / "cells" / "library.toml").read_text()
+    changed = re.sub(r'(?s)(\[ep_tmr_dfrbp_1\].*?built\s*=\s*)true', r"\1false", text, count=1)
+    assert changed != text
+    listed.write_text(changed)
+    datasheet.write(tmp_path / "page.rst", LIBS, ROOT / "lef", "a test", listed)
+    assert "clock arcs" not in (tmp_path / "page.rst").read_text()
+
+
 def test_point_between_entries_is_said(tmp_path):
     """A delay index without 0.0186 makes the page say the figure is interpolated, and gives the straight-line value."""
     text = LIBS[0].read_text()

@@ -187,5 +187,6 @@ The PyPI packages, pinned, are in requirements.txt.
 |---|---|---|
 | ep_dice_lat_1 | transparent-high D latch with an NDICE core, in place of sg13g2_dlhq_1 | built |
 | ep_maj3_1 | X = A.B + B.C + C.A, drive 1 | built |
-| ep_tfilt_1 | guard-gate transient filter, X = A once A has held for its window (at least 300 ps), drive 1 | built; signoff's [[bench]] tfilt judges its window and delay |
-| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tmr_dfrbp_1, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the remaining latches, voter and flip-flops of the library | not built yet; each has its rows in signoff/pending |
+| ep_tfilt_1 | guard-gate transient filter, X = A once A has held for its window (at least 300 ps at tt and ss), drive 1 | built; signoff's [[bench]] tfilt judges its window and delay |
+| ep_tmr_dfrbp_1 | three D flip-flops with active-low reset, one clock each (CLK_A, CLK_B, CLK_C), Q and Q_N voted, drive 1, in place of three sg13g2_dfrbp_1 and a kit voter | built |
+| ep_hit_lat_1, ep_gdice_lat_1, ep_maj3_2, ep_tmr_dfrbp_2, ep_dice_dfrbp_1 | the remaining latches, voter and flip-flops of the library | not built yet; each has its rows in signoff/pending |

@@ -32,7 +32,7 @@ and bitN_tmr for the second bank's load voter, mux, filter and triple flop. The 
 than one copy are din, load_a, load_b, load_c, rst_n and the copies' Q nets, which feed the
 other copies' feedback voters by design. The flow leaves the ports unbuffered so that this
 holds in the routed block too. Each copy's ep_tfilt_1 passes rst_n to its flop only once it has
-held for the filter window (at least 300 ps by the specification), so a shorter glitch on
+held for the filter window (at least 300 ps at tt and ss by the specification), so a shorter glitch on
 rst_n clears no copy, and a strike on one copy's filter clears that copy alone, which the
 other two outvote.
 

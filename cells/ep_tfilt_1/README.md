@@ -36,9 +36,9 @@ into Y. Y has no keeper: it is held only for as long as A and AD differ, at most
 window, and the cell is smaller and its edges faster without the contention.
 
 The window is set by the delay element's delay and the time the guard gate takes to move X
-by 10%. Both ends of the specification bind at different corners: the window is narrowest
-at tt, where it must stay at least 300 ps, and the delay is longest at ss, where it must
-stay at most 1000 ps. L = 0.5 um in the two middle inverters puts the two margins about
+by 10%. Both ends of the specification bind at different corners. The window is narrower
+at tt than at ss, and there it must stay at least 300 ps. The delay is longer at ss than at tt,
+and there it must stay at most 1000 ps. L = 0.5 um in the two middle inverters puts the two margins about
 equal. On the extracted cell the filter bench (characterize/benches/tfilt.sp, signoff's
 [[bench]] tfilt) gave, in `signoff sim signoff/epiguard.toml tfilt` on 2026-12-23:
 
@@ -76,7 +76,7 @@ drawn.
 |---|---|
 | ep_tfilt_1.py | the PCell |
 | ep_tfilt_1.spice | the schematic, written apart from the layout |
-| ep_tfilt_1.v | the functional model, X = A; the built Verilog adds the Liberty's delays as specify paths, which Verilog treats as inertial, so a pulse narrower than the path delay does not reach X in simulation either |
+| ep_tfilt_1.v | the functional model, X = A; the built Verilog adds the Liberty's delays as specify paths, which Verilog treats as inertial. The inertial path delay is longer than the cell's window, so the model does not give the window: a pulse between the two reaches X in the cell but not in simulation, and without specify paths every pulse reaches X |
 | ep_tfilt_1.groups.toml | for the decks: no interlocked pair, no copies |
 
 The Liberty gives X = A with the A to X delay tables. X follows A only after the delay

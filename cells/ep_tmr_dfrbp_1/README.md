@@ -70,7 +70,9 @@ pSD follow the row template in cells/pcells/tech.py.
 At tt, at an input slew of 18.6 ps and a load of 23.4 fF (lib/epiguard_tt.lib, from `make lib`
 on 2026-12-23; doc/datasheet.rst has both corners): CLK to Q 396.9 ps rising and 366.7 ps
 falling, RESET_B to Q 355.3 ps; setup of D 6.2 ps falling and -28.0 ps rising, hold 30.0 ps
-rising; recovery of RESET_B -83.0 ps and removal 83.9 ps. The kit's three sg13g2_dfrbp_1 and
+rising; recovery of RESET_B -83.0 ps and removal 83.9 ps. The clock arcs are measured with the
+three clocks rising together. When they rise apart, Q follows the second clock and comes later
+than these figures. The kit's three sg13g2_dfrbp_1 and
 its smallest voter, extracted as this cell is, give 271.7 ps and 240.6 ps CLK to Q in the same
 bench run (doc/results.rst), so this cell is about 50% slower, for one site less.
 
