@@ -252,7 +252,8 @@ fifteen pairs of its storage nodes and inverted clocks, with equal charges and w
 1:0.5 and 0.5:1 (the searched charge goes to the node with the 1), in both stored states; for
 sg13g2_dlhq_1 its two storage nodes, qint and qint_b, in both states: 232 searches at the two
 corners. Each inverted clock opens one written node's write path, so it pairs as a storage
-node does; the stack nodes are joined to their written node in hold and are struck alone.
+node does. The stack nodes are struck alone, and their pairs are not studied yet (signoff/pending,
+``epiguard_decks:study:stack_node_pairs``).
 
 The time step is chosen by the critical charge itself (R10): after each corner, each cell's
 weakest search is bisected again at half the step, and ``make seu`` fails when the two differ

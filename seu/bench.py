@@ -164,7 +164,7 @@ def deck(latch, netlist, corner, st, strikes, step, header=None, stop=STOP):
     names, nets, diffusions = ports(netlist, latch.name)
     for node in strikes:
         if node not in latch.struck:
-            raise BenchError(f"{latch.name} has no storage node {node}; its nodes are {', '.join(latch.struck)}")
+            raise BenchError(f"{latch.name} has no inner net {node} to strike; its nets are {', '.join(latch.struck)}")
         if node not in nets:
             raise BenchError(f"netlist {netlist} has no net {node} in {latch.name}")
     vdd = corner.vdd

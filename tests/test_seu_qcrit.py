@@ -86,7 +86,7 @@ def test_the_bench_delivers_the_strike_charge(runner, tmp_path):
 
 # inputs the bench refuses
 def test_a_node_the_netlist_lacks_fails(runner, tmp_path):
-    with pytest.raises(BenchError, match="has no storage node q9"):
+    with pytest.raises(BenchError, match="has no inner net q9 to strike"):
         bench.deck(LATCHES[DICE], netlist(DICE), qcrit.CORNERS["tt"], 1, {"q9": 10.0}, qcrit.STEP_S)
     cut = tmp_path / f"{DICE}.spice"
     cut.write_text("\n".join(line for line in netlist(DICE).read_text().splitlines() if " q3 " not in line) + "\n")
