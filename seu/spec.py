@@ -57,22 +57,17 @@ def main():
             return bench.run(latch, netlist, corner, st, strikes, qcrit.STEP_S, work / f"run{index:03d}",
                              spiceinit, environment, lines).upset
 
-        # single nodes on the ladder
-        jobs = [(node, st, charge) for node in latch.nodes for st in (0, 1) for charge in CHARGES_FC]
+        # every inner net on the ladder: the storage nodes, then the others
+        others = bench.other_nets(latch, netlist)
+        jobs = [(node, st, charge) for node in latch.nodes + tuple(others) for st in (0, 1) for charge in CHARGES_FC]
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             upsets = list(pool.map(lambda item: one(item[0], item[1][1], {item[1][0]: item[1][2]}),
                                    enumerate(jobs)))
-        single = sum(upsets)
-
-        # the other inner nets on the same ladder
-        others = bench.other_nets(latch, netlist)
-        jobs = [(node, st, charge) for node in others for st in (0, 1) for charge in CHARGES_FC]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            other_upsets = list(pool.map(lambda item: one(200 + item[0], item[1][1], {item[1][0]: item[1][2]}),
-                                         enumerate(jobs)))
+        single = sum(upset for (node, _, _), upset in zip(jobs, upsets) if node in latch.nodes)
+        other = sum(upsets) - single
         struck = {}
-        for (node, st, charge), upset in zip(jobs, other_upsets):
-            if upset:
+        for (node, st, charge), upset in zip(jobs, upsets):
+            if upset and node not in latch.nodes:
                 struck.setdefault(node, []).append(f"{charge:g} fC with D = {st} stored")
 
         # interlocked pairs, bisected in both states
@@ -81,7 +76,7 @@ def main():
 
         def pair_search(index, pair, st):
             def upsets_at(charge):
-                return one(100 + index, st, {node: charge for node in pair})
+                return one(len(jobs) + index, st, {node: charge for node in pair})
             return qcrit.search_charge(upsets_at)[0]
 
         searches = [(pair, st) for pair in pairs for st in (0, 1)]
@@ -93,7 +88,7 @@ def main():
         per_pair = {pair: qcrit.least(states)[1] for pair, states in least_of_pair.items()}
         _, largest = qcrit.greatest(per_pair)
         print(f"single_node_upsets = {single}")
-        print(f"other_node_upsets = {sum(other_upsets)}")
+        print(f"other_node_upsets = {other}")
         print(f"pair_qcrit_fc = {NO_UPSET_FC if largest is None else largest:.1f}")
         for pair, charge in sorted(per_pair.items()):
             print(f"* {'+'.join(node.upper() for node in pair)}: least charge that upsets, {charge} fC")
